@@ -1,0 +1,3 @@
+from . import fourier, mixedmode, startup, stress, waveform
+
+__all__ = ["fourier", "mixedmode", "startup", "stress", "waveform"]

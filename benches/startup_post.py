@@ -1,0 +1,118 @@
+import itertools
+import os
+import sys
+
+import numpy
+
+from hqmeasure import startup, waveform
+
+UNITS = (1, 2, 3, 4)
+FLOOR_WINDOW = (80e-9, 100e-9)
+EARLY_WINDOW = (180e-9, 200e-9)
+LATE_WINDOW = (230e-9, 250e-9)
+MARGIN_DB = 10.0
+
+# A level of exactly zero (perfect symmetry) is -inf dBm, which no figure can
+# hold, so -300 dBm stands in for it in the printout and in the comparisons.
+ZERO_DBM = -300.0
+
+
+def finite(level):
+    return ZERO_DBM if level == -numpy.inf else level
+
+
+def read():
+    folder = os.environ.get("SIGNOFF_DIR")
+    if not folder:
+        raise ValueError("SIGNOFF_DIR is not set")
+    path = os.path.join(folder, "startup.txt")
+    if not os.path.isfile(path):
+        raise ValueError(f"{path} does not exist, did the transient run write it?")
+    vectors = waveform.read_wrdata(path)
+
+    # DRAIN ALIASES
+    # ngspice names a port net after the net above it, so it can only write the unit
+    # drains as v(xdut.drain_1p) and so on. Either name is taken for each drain.
+    for unit in UNITS:
+        for drain in ("dp", "dn"):
+            local = f"v(xdut.xu{unit}.{drain})"
+            top = f"v(xdut.drain_{unit}{drain[1]})"
+            if local not in vectors and top in vectors:
+                vectors[local] = vectors[top]
+
+    names = ["time", "v(outp)", "v(outn)"]
+    names += [f"v(xdut.xu{unit}.{drain})" for unit in UNITS for drain in ("dp", "dn")]
+    missing = [name for name in names if name not in vectors]
+    if missing:
+        raise ValueError(f"{path} lacks {', '.join(missing)}, a unit drain may also be written "
+                         "under its top net name, v(xdut.drain_1p) for v(xdut.xu1.dp)")
+    for name in names:
+        if numpy.iscomplexobj(vectors[name]):
+            raise ValueError(f"{path}: {name} is complex, a transient table is expected")
+    return vectors
+
+
+def modes(vectors):
+    outp, outn = vectors["v(outp)"], vectors["v(outn)"]
+    result = {
+        "dm": (outp - outn, 50.0),
+        "cm": ((outp + outn) / 2, 12.5),
+    }
+    for first, second in itertools.combinations(UNITS, 2):
+        for drain, suffix in (("dp", "p"), ("dn", "n")):
+            difference = vectors[f"v(xdut.xu{first}.{drain})"] - vectors[f"v(xdut.xu{second}.{drain})"]
+            result[f"u{first}{second}{suffix}"] = (difference, 50.0)
+    return result
+
+
+def measure():
+    vectors = read()
+    time = vectors["time"]
+    signals = modes(vectors)
+
+    dm, dm_resistance = signals["dm"]
+    floor = finite(startup.level_dbm(time, dm, *FLOOR_WINDOW, dm_resistance))
+
+    residual = {}
+    growth = {}
+    for name, (signal, resistance) in signals.items():
+        late = finite(startup.level_dbm(time, signal, *LATE_WINDOW, resistance))
+        early = finite(startup.level_dbm(time, signal, *EARLY_WINDOW, resistance))
+        residual[name] = late
+        growth[name] = late - early
+
+    above = [name for name in signals if residual[name] > floor + MARGIN_DB]
+    judged = above if above else list(signals)
+    figures = {
+        "residual_dbm": max(residual.values()),
+        "growth_db": max(growth[name] for name in judged),
+        "floor_dbm": floor,
+    }
+    figures.update({f"residual_{name}_dbm": value for name, value in residual.items()})
+    figures.update({f"growth_{name}_db": value for name, value in growth.items()})
+    growing = [name for name in above if growth[name] > 0]
+    return figures, growing, growth, residual, floor
+
+
+def main():
+    try:
+        figures, growing, growth, residual, floor = measure()
+    except ValueError as error:
+        print(f"startup_post: {error}", file=sys.stderr)
+        return 1
+
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+
+    if growing:
+        for name in growing:
+            print(f"startup_post: mode {name} grows by {growth[name]:.3g} dB from "
+                  f"{EARLY_WINDOW[0] * 1e9:g}-{EARLY_WINDOW[1] * 1e9:g} ns to "
+                  f"{LATE_WINDOW[0] * 1e9:g}-{LATE_WINDOW[1] * 1e9:g} ns, at {residual[name]:.4g} dBm, "
+                  f"{residual[name] - floor:.3g} dB above the floor", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,33 @@
+.subckt hq_unit inp inn dp dn ibias vdd vss
+
+* INPUT PAIR
+* 140 um at gm/ID near 11 gives 28 mS on 2.5 mA a side, so 5 mA peak of fundamental needs 0.18 V at the gate
+xinput_p source_p inp vss vss sky130_fd_pr__nfet_01v8 w=140 l=0.15 nf=28 ad=20.3 as=21.75 pd=8.12 ps=18.7
+xinput_n source_n inn vss vss sky130_fd_pr__nfet_01v8 w=140 l=0.15 nf=28 ad=20.3 as=21.75 pd=8.12 ps=18.7
+
+* CASCODES
+* The body sits on the source in an isolated p-well, because the drain peaks near 2.5 V at 1.89 V and
+* drain to substrate would exceed 2.0 V. Same width as the input pair, so the source stays near 0.7 V.
+xcascode_p dp gate_cascode source_p source_p sky130_fd_pr__nfet_01v8 w=140 l=0.15 nf=28 ad=20.3 as=21.75 pd=8.12 ps=18.7
+xcascode_n dn gate_cascode source_n source_n sky130_fd_pr__nfet_01v8 w=140 l=0.15 nf=28 ad=20.3 as=21.75 pd=8.12 ps=18.7
+
+* MIRROR
+* replica diode at 1:14 of one side on the 200 uA copy, so 2.8 mA a side before drain-voltage effects
+xreplica ibias ibias vss vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 nf=2 ad=1.45 as=2.9 pd=0.58 ps=11.16
+xcmirror ibias vss sky130_fd_pr__cap_mim_m3_1 w=15 l=15
+xfeed_p ibias inp vss sky130_fd_pr__res_high_po w=1.41 l=42 $ 10 kohm
+xfeed_n ibias inn vss sky130_fd_pr__res_high_po w=1.41 l=42 $ 10 kohm
+
+* CASCODE GATE
+* divider at 0.8 vdd with C1 holding the shared gate at RF ground
+xdivider_top vdd gate_cascode vss sky130_fd_pr__res_high_po w=1.41 l=42 $ 10 kohm
+xdivider_bottom gate_cascode vss vss sky130_fd_pr__res_high_po w=1.41 l=172 $ 40 kohm
+xc1 gate_cascode vss sky130_fd_pr__cap_mim_m3_1 w=70 l=71 $ 10 pF
+
+* DECOUPLING
+* 200 fF right at the unit, and 10 pF de-Q'ed by about 5 ohm (twelve 100 ohm segments)
+xdecouple_small vdd vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+xdecouple_large vdd decouple sky130_fd_pr__cap_mim_m3_1 w=70 l=71
+xdeq decouple vss vss sky130_fd_pr__res_high_po w=5.73 l=0.5 m=12
+
+.ends hq_unit

@@ -1,0 +1,100 @@
+import math
+
+import pytest
+
+import drive
+
+
+# NEXT DRIVE
+
+def test_one_probe_steps_one_db_per_db():
+    assert drive.next_drive([(0.5, 9.7)], 10.0) == pytest.approx(0.8)
+
+
+def test_one_probe_above_target_steps_down():
+    assert drive.next_drive([(2.0, 10.5)], 10.0) == pytest.approx(1.5)
+
+
+def test_two_probes_follow_the_secant():
+    # 0.8 dB/dB between the probes, 0.2 dB short at the second
+    assert drive.next_drive([(0.0, 9.0), (1.0, 9.8)], 10.0) == pytest.approx(1.25)
+
+
+def test_two_probes_in_either_order_give_one_answer():
+    rising = drive.next_drive([(0.0, 9.0), (1.0, 9.8)], 10.0)
+    falling = drive.next_drive([(1.0, 9.8), (0.0, 9.0)], 10.0)
+    assert rising == pytest.approx(falling)
+
+
+def test_expansion_slope_steps_less_than_the_error():
+    # 2 dB/dB, 1 dB short
+    assert drive.next_drive([(0.0, 8.0), (0.5, 9.0)], 10.0) == pytest.approx(1.0)
+
+
+def test_only_the_last_two_probes_set_the_slope():
+    points = [(-3.0, 5.0), (0.0, 9.0), (1.0, 9.5)]
+    assert drive.next_drive(points, 10.0) == pytest.approx(2.0)
+
+
+def test_step_is_limited_near_saturation():
+    points = [(0.0, 9.0), (1.0, 9.01)]
+    assert drive.next_drive(points, 10.0) == pytest.approx(1.0 + drive.LARGEST_STEP_DB)
+
+
+@pytest.mark.parametrize("points, message", [
+    ([], "no probe points"),
+    ([(0.0, float("nan"))], "not finite"),
+    ([(float("inf"), 9.0)], "not finite"),
+    ([(0.0, 9.0, 1.0)], "not an"),
+    ([("0", "9")], "not an"),
+    ([(1.0, 9.0), (1.0, 9.5)], "share the drive"),
+    ([(0.0, 9.5), (1.0, 9.2)], "falls or stays flat"),
+    ([(0.0, 9.5), (1.0, 9.5)], "falls or stays flat"),
+])
+def test_garbled_probes_raise(points, message):
+    with pytest.raises(ValueError, match=message):
+        drive.next_drive(points, 10.0)
+
+
+def test_nan_target_raises():
+    with pytest.raises(ValueError, match="not finite"):
+        drive.next_drive([(0.0, 9.0)], float("nan"))
+
+
+# LEVELS
+
+def test_source_amplitude_for_one_milliwatt():
+    # 1 mW available from 50 ohm differential is 0.632 V peak across both sides
+    assert drive.source_amplitude(0.0) == pytest.approx(math.sqrt(0.4) / 2.0)
+
+
+def test_source_amplitude_doubles_every_6_db():
+    assert drive.source_amplitude(6.0206) / drive.source_amplitude(0.0) == pytest.approx(2.0, rel=1e-4)
+
+
+def test_matched_through_has_no_gain():
+    assert drive.transducer_gain_db(0.5 + 0.0j) == pytest.approx(0.0, abs=1e-12)
+
+
+def test_gain_ignores_output_phase():
+    assert drive.transducer_gain_db(-2.5j) == pytest.approx(20.0 * math.log10(5.0))
+
+
+@pytest.mark.parametrize("output", [0.0, float("nan"), complex(float("inf"), 0.0)])
+def test_gain_without_output_raises(output):
+    with pytest.raises(ValueError, match="output voltage"):
+        drive.transducer_gain_db(output)
+
+
+def test_added_efficiency_known_answer():
+    assert drive.added_efficiency_pct(10.0, 0.0, 90.0) == pytest.approx(10.0)
+
+
+def test_added_efficiency_below_unity_gain_is_negative():
+    assert drive.added_efficiency_pct(0.0, 10.0, 90.0) == pytest.approx(-10.0)
+
+
+@pytest.mark.parametrize("pdc_mw", [0.0, -5.0, float("nan")])
+def test_added_efficiency_without_supply_power_raises(pdc_mw):
+    with pytest.raises(ValueError, match="DC power"):
+        drive.added_efficiency_pct(10.0, 0.0, pdc_mw)

@@ -1,0 +1,135 @@
+import os
+import pathlib
+import subprocess
+import sys
+
+import numpy
+import pytest
+
+ROOT = pathlib.Path(__file__).resolve().parent.parent
+SCRIPT = ROOT / "benches" / "startup_post.py"
+FREQUENCY = 2.45e9
+KICK = 100e-9
+
+
+def ring(time, amplitude, tau, phase=0.0, frequency=FREQUENCY):
+    # Ringing after the kick, exactly zero before it
+    after = numpy.clip(time - KICK, 0.0, None)
+    return numpy.where(time >= KICK,
+                       amplitude * numpy.exp(-after / tau) * numpy.sin(2 * numpy.pi * frequency * after + phase),
+                       0.0)
+
+
+def traces(growing=None, floor=0.0, matched_units=False):
+    generator = numpy.random.default_rng(3)
+    steps = generator.uniform(20e-12, 40e-12, 9000)
+    time = numpy.concatenate([[0.0], numpy.cumsum(steps)])
+    time = time[time <= 260e-9]
+
+    differential = ring(time, 0.2, 30e-9) + floor * numpy.sin(2 * numpy.pi * 3.1e9 * time)
+    common = ring(time, 0.05, 40e-9, 0.5)
+    vectors = {
+        "time": time,
+        "v(outp)": 0.9 + common + differential / 2,
+        "v(outn)": 0.9 + common - differential / 2,
+    }
+    for unit in (1, 2, 3, 4):
+        scale = 1 if matched_units else unit
+        vectors[f"v(xdut.xu{unit}.dp)"] = 1.8 + ring(time, 0.02 * scale, 25e-9)
+        vectors[f"v(xdut.xu{unit}.dn)"] = 1.8 + ring(time, -0.01 * scale, 15e-9, 1.0)
+    if growing:
+        name, amplitude = growing
+        vectors[name] = vectors[name] + ring(time, amplitude, -500e-9, 0.2, frequency=2.0e9)
+    return vectors
+
+
+def write(folder, vectors, drop=None):
+    # Full precision, as ngspice writes it with numdgt=15
+    names = [name for name in vectors if name != drop]
+    table = numpy.column_stack([vectors[name] for name in names])
+    header = " ".join(f"{name:<15}" for name in names)
+    numpy.savetxt(folder / "startup.txt", table, fmt="% .15e", header=header, comments=" ")
+
+
+def run(folder):
+    environment = dict(os.environ, SIGNOFF_DIR=str(folder))
+    result = subprocess.run([sys.executable, str(SCRIPT)], cwd=ROOT, env=environment,
+                            capture_output=True, text=True, timeout=120)
+    figures = {}
+    for line in result.stdout.splitlines():
+        name, value = line.split(" = ")
+        figures[name] = float(value)
+    return result, figures
+
+
+def test_decaying_ring_passes(tmp_path):
+    write(tmp_path, traces())
+    result, figures = run(tmp_path)
+
+    assert result.returncode == 0, result.stderr
+    assert figures["floor_dbm"] == -300.0
+    assert len(figures) == 3 + 2 * 14
+    assert all(numpy.isfinite(value) for value in figures.values())
+    # dm decays with tau = 30 ns, 50 ns apart: -8.686 * 50 / 30 dB
+    assert figures["growth_dm_db"] == pytest.approx(-14.476, abs=0.1)
+    assert figures["growth_u13p_db"] == pytest.approx(-17.372, abs=0.1)
+    assert figures["growth_db"] == pytest.approx(max(value for name, value in figures.items()
+                                                     if name.startswith("growth_") and name != "growth_db"))
+    assert figures["residual_dbm"] == max(figures[name] for name in figures
+                                          if name.startswith("residual_") and name != "residual_dbm")
+
+
+def test_drains_by_top_net_names(tmp_path):
+    vectors = traces(growing=("v(xdut.xu3.dn)", 1e-3))
+    renamed = {}
+    for name, value in vectors.items():
+        if name.startswith("v(xdut.xu"):
+            unit, drain = name[len("v(xdut.xu")], name[-2]
+            name = f"v(xdut.drain_{unit}{drain})"
+        renamed[name] = value
+    write(tmp_path, renamed)
+    result, figures = run(tmp_path)
+
+    assert result.returncode != 0
+    assert "u13n" in result.stderr
+    assert figures["growth_u13n_db"] == pytest.approx(0.8686, abs=0.1)
+
+
+def test_slow_growth_fails(tmp_path):
+    write(tmp_path, traces(growing=("v(xdut.xu2.dn)", 1e-3)))
+    result, figures = run(tmp_path)
+
+    assert result.returncode != 0
+    assert "u12n" in result.stderr
+    assert figures["growth_u12n_db"] == pytest.approx(0.8686, abs=0.1)
+    assert figures["growth_db"] == pytest.approx(0.8686, abs=0.1)
+    assert figures["growth_u13n_db"] < 0
+
+
+def test_growth_at_the_floor_passes(tmp_path):
+    # A growing mode that stays within 10 dB of the floor is round-off, not an oscillation
+    write(tmp_path, traces(growing=("v(xdut.xu4.dp)", 1e-12), floor=1e-12, matched_units=True))
+    result, figures = run(tmp_path)
+
+    assert result.returncode == 0, result.stderr
+    assert figures["floor_dbm"] == pytest.approx(10 * numpy.log10(1e-24 / 2 / 50 / 1e-3), abs=0.1)
+    assert figures["growth_u34p_db"] == pytest.approx(0.8686, abs=0.1)
+    assert figures["residual_u12p_dbm"] == -300.0
+    assert figures["growth_u12p_db"] == 0.0
+    assert figures["growth_db"] == pytest.approx(figures["growth_cm_db"])
+    assert figures["growth_db"] < 0
+
+
+def test_missing_column_fails(tmp_path):
+    write(tmp_path, traces(), drop="v(xdut.xu3.dn)")
+    result, figures = run(tmp_path)
+
+    assert result.returncode != 0
+    assert "v(xdut.xu3.dn)" in result.stderr
+    assert figures == {}
+
+
+def test_missing_folder_fails(tmp_path):
+    result, figures = run(tmp_path)
+    assert result.returncode != 0
+    assert "startup.txt" in result.stderr

@@ -1,0 +1,100 @@
+import numpy
+import pytest
+
+from hqmeasure.stress import Device, mosfets, nodes, worst_pair
+
+CELL = """
+* cascode cell
+.subckt cell d g bias s b w=1 l=0.15
+XM1 d bias mid b sky130_fd_pr__nfet_01v8 w = {w} l={ l }  $ cascode
++ nf=2 ; continued
+xm2 mid g s b
++ sky130_fd_pr__nfet_01v8 w={2*w} l=l
+xr1 d s sky130_fd_pr__res_high_po_0p35 l=2
+.ends cell
+"""
+
+PAIR = """
+.subckt pair outp outn gp gn vdd vss
+xa outp gp vdd vss vss cell w=2
+* second half
+xb outn gn vdd GND vss cell
+xp outp outn vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15
+.ends
+"""
+
+TOP = ["xdut op on ip in vdd 0 pair", "vsupply vdd 0 1.8"]
+
+
+@pytest.mark.parametrize("netlist", [CELL + PAIR, PAIR + CELL])
+def test_flatten(netlist):
+    devices = mosfets(netlist, TOP)
+
+    assert sorted(devices, key=lambda device: device.path) == [
+        Device("xdut.xa.xm1", "op", "vdd", "xdut.xa.mid", "0"),
+        Device("xdut.xa.xm2", "xdut.xa.mid", "ip", "0", "0"),
+        Device("xdut.xb.xm1", "on", "vdd", "xdut.xb.mid", "0"),
+        Device("xdut.xb.xm2", "xdut.xb.mid", "in", "0", "0"),
+        Device("xdut.xp", "op", "on", "vdd", "vdd"),
+    ]
+    assert nodes(devices) == ["in", "ip", "on", "op", "vdd", "xdut.xa.mid", "xdut.xb.mid"]
+
+
+def test_undefined_subcircuit_raises():
+    with pytest.raises(ValueError, match="cell"):
+        mosfets(PAIR, TOP)
+
+
+def waveforms():
+    time = numpy.linspace(0, 10e-9, 101)
+    ramp = time / 10e-9
+    return {
+        "time": time,
+        "vdd": numpy.full(time.size, 1.8),
+        "ip": numpy.full(time.size, 0.7),
+        "in": numpy.full(time.size, 0.7),
+        "op": 1.8 + 2.1 * ramp,
+        "on": 1.8 + 1.9 * ramp,
+        "xdut.xa.mid": numpy.full(time.size, 0.5),
+        "xdut.xb.mid": numpy.full(time.size, 0.5),
+    }
+
+
+@pytest.mark.parametrize("netlist", [CELL + PAIR, PAIR + CELL])
+def test_worst_pair_picks_larger(netlist):
+    # op reaches 3.9 V and on 3.7 V, so xa.xm1 drain to body (ground) is the worst
+    devices = mosfets(netlist, TOP)
+
+    volts, path, pair = worst_pair(waveforms(), devices)
+
+    assert (path, pair) == ("xdut.xa.xm1", "d-b")
+    assert volts == pytest.approx(3.9)
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_worst_pair_both_orders_of_devices(order):
+    devices = [Device("x1", "op", "ip", "0", "0"), Device("x2", "on", "in", "0", "0")][::order]
+    volts, path, pair = worst_pair(waveforms(), devices)
+    assert (volts, path, pair) == (pytest.approx(3.9), "x1", "d-s")
+
+
+def test_worst_pair_start():
+    # before 5 ns a large spike on on, after it the ramp decides
+    data = waveforms()
+    data["on"][10] = 9.0
+    devices = [Device("x1", "op", "ip", "0", "0"), Device("x2", "on", "in", "0", "0")]
+
+    assert worst_pair(data, devices)[1] == "x2"
+    assert worst_pair(data, devices, start=5e-9)[1] == "x1"
+
+
+def test_missing_node_raises():
+    data = waveforms()
+    del data["xdut.xb.mid"]
+    with pytest.raises(ValueError, match="xdut.xb.mid"):
+        worst_pair(data, mosfets(CELL + PAIR, TOP))
+
+
+def test_no_devices_raises():
+    with pytest.raises(ValueError, match="no devices"):
+        worst_pair(waveforms(), [])
