@@ -20,18 +20,18 @@ LOAD_OHMS = 50.0
 SOURCE_OHMS = 50.0
 
 TARGET_DBM = 10.0
-PROBE_CYCLES = 30
-PROBE_WINDOW = 10
-PROBE_TOLERANCE_DB = 0.3
-FINAL_CYCLES = 120
-FINAL_WINDOW = 100
+# The bias of the AC-coupled gates settles with a time constant near 25 ns once the drive starts,
+# so a short probe reads 0.1 dB low against the 100-cycle window. Every run is therefore the full
+# 120-cycle run, and the first one that lands is the one measured.
+CYCLES = 120
+WINDOW = 100
 LANDING_TOLERANCE_DB = 0.05
+RUNS = 4
 LARGEST_STEP_DB = 6.0
 
 FAILURES = re.compile(r"\berror\b|timestep too small|simulation\(s\) aborted", re.IGNORECASE)
 INCLUDE = re.compile(r'^(\s*\.inc(?:lude)?\s+)(["\']?)([^"\'\s]+)\2(.*)$', re.IGNORECASE)
-ENVIRONMENT = ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_VDD",
-               "SIGNOFF_CORNER", "SIGNOFF_TEMP", "SIGNOFF_SEED")
+ENVIRONMENT = ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_VDD")
 
 
 class BenchError(Exception):
@@ -43,18 +43,18 @@ class BenchError(Exception):
 def next_drive(points, target_dbm, largest_step_db=LARGEST_STEP_DB):
     """Available input power in dBm expected to give target_dbm out.
 
-    points holds (input dBm, output dBm) pairs from the probes run so far,
+    points holds (input dBm, output dBm) pairs from the drive runs so far,
     oldest first. With one point the output is taken to follow the drive at
     1 dB per dB; with more, the secant through the last two gives the slope.
     """
     points = list(points)
     if not points:
-        raise ValueError("no probe points to search from")
+        raise ValueError("no drive runs to search from")
     for point in points:
         if len(point) != 2 or not all(isinstance(value, (int, float)) for value in point):
-            raise ValueError(f"probe point {point!r} is not an (input dBm, output dBm) pair")
+            raise ValueError(f"drive run {point!r} is not an (input dBm, output dBm) pair")
         if not all(math.isfinite(value) for value in point):
-            raise ValueError(f"probe point {point!r} is not finite")
+            raise ValueError(f"drive run {point!r} is not finite")
     if not math.isfinite(target_dbm):
         raise ValueError(f"target {target_dbm!r} dBm is not finite")
 
@@ -63,7 +63,7 @@ def next_drive(points, target_dbm, largest_step_db=LARGEST_STEP_DB):
     if len(points) > 1:
         previous_drive, previous_output = points[-2]
         if drive == previous_drive:
-            raise ValueError(f"the last two probes share the drive {drive:g} dBm, no slope")
+            raise ValueError(f"the last two runs share the drive {drive:g} dBm, no slope")
         slope = (output - previous_output) / (drive - previous_drive)
         if slope <= 0:
             raise ValueError(f"output falls or stays flat as the drive rises (slope {slope:.3f} dB/dB "
@@ -111,6 +111,8 @@ def read_environment():
     if missing:
         raise BenchError(f"environment lacks {', '.join(missing)}")
     settings = {name: os.environ[name] for name in ENVIRONMENT}
+    for name in ("SIGNOFF_CORNER", "SIGNOFF_TEMP", "SIGNOFF_SEED"):
+        settings[name] = os.environ.get(name) or "none"
     for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST"):
         if not Path(settings[name]).is_file():
             raise BenchError(f"{name} names {settings[name]}, which is not a file")
@@ -147,9 +149,47 @@ def read_fixture():
     return "\n".join(lines), included
 
 
+def unique_subcircuits(text):
+    # The cell list repeats a cell under each cell that uses it. Keep the
+    # first of identical definitions and refuse two that differ.
+    kept = []
+    seen = {}
+    block = None
+    depth = 0
+    for line in text.splitlines():
+        words = line.split()
+        card = words[0].lower() if words else ""
+        if card == ".subckt":
+            depth += 1
+            if depth == 1:
+                if len(words) < 2:
+                    raise ValueError(f".subckt without a name: {line.strip()!r}")
+                block = (words[1].lower(), [])
+        if block is None:
+            kept.append(line)
+        else:
+            block[1].append(line)
+        if card == ".ends" and depth > 0:
+            depth -= 1
+            if depth == 0:
+                name, lines = block
+                body = [" ".join(entry.lower().split()) for entry in lines
+                        if entry.strip() and not entry.lstrip().startswith("*")]
+                body[-1] = ".ends"
+                if name not in seen:
+                    seen[name] = body
+                    kept.extend(lines)
+                elif seen[name] != body:
+                    raise ValueError(f"subcircuit {name} is defined twice, differently")
+                block = None
+    if block is not None:
+        raise ValueError(f"subcircuit {block[0]} has no .ends")
+    return "\n".join(kept)
+
+
 def read_devices(settings, fixture, included):
     netlist = Path(settings["SIGNOFF_NETLIST"]).read_text()
-    text = "\n".join([netlist] + [path.read_text() for path in included])
+    text = unique_subcircuits("\n".join([netlist] + [path.read_text() for path in included]))
     devices = stress.mosfets(text, fixture)
     if not devices:
         raise BenchError("the netlist holds no 1.8 V MOSFET to check for stress")
@@ -273,14 +313,6 @@ def output_dbm(table, start, cycles):
     return float(fourier.power_dbm(peak, LOAD_OHMS))
 
 
-def probe(settings, fixture, name, pin_dbm):
-    table = transient(settings, fixture, name, pin_dbm, PROBE_CYCLES)
-    start = window_start(table, name, PROBE_CYCLES, PROBE_WINDOW)
-    pout_dbm = output_dbm(table, start, PROBE_WINDOW)
-    print(f"{name}: {pin_dbm:.3f} dBm in gives {pout_dbm:.3f} dBm out")
-    return pout_dbm
-
-
 def supply_milliwatts(settings, table, start, cycles):
     time, current = fourier.check_trace(table["time"], table["i(vsupply)"])
     stop = start + cycles * PERIOD
@@ -301,21 +333,22 @@ def run():
     gain_ss_db = small_signal_gain(settings, fixture)
     print(f"ac: small-signal gain {gain_ss_db:.3f} dB")
 
-    # PROBES
+    # Search the drive
     points = []
     pin_dbm = TARGET_DBM - gain_ss_db
-    points.append((pin_dbm, probe(settings, fixture, "probe1", pin_dbm)))
-    if abs(points[-1][1] - TARGET_DBM) > PROBE_TOLERANCE_DB:
+    for count in range(1, RUNS + 1):
+        name = f"drive{count}"
+        table = transient(settings, fixture, name, pin_dbm, CYCLES, stress.nodes(devices))
+        start = window_start(table, name, CYCLES, WINDOW)
+        pout_dbm = output_dbm(table, start, WINDOW)
+        print(f"{name}: {pin_dbm:.3f} dBm in gives {pout_dbm:.3f} dBm out")
+        points.append((pin_dbm, pout_dbm))
+        if abs(pout_dbm - TARGET_DBM) <= LANDING_TOLERANCE_DB or count == RUNS:
+            break
         pin_dbm = next_drive(points, TARGET_DBM)
-        points.append((pin_dbm, probe(settings, fixture, "probe2", pin_dbm)))
-    pin_dbm = next_drive(points, TARGET_DBM)
 
-    # FINAL RUN
-    table = transient(settings, fixture, "final", pin_dbm, FINAL_CYCLES, stress.nodes(devices))
-    start = window_start(table, "final", FINAL_CYCLES, FINAL_WINDOW)
-    pout_dbm = output_dbm(table, start, FINAL_WINDOW)
     gain_db = pout_dbm - pin_dbm
-    pdc_mw = supply_milliwatts(settings, table, start, FINAL_WINDOW)
+    pdc_mw = supply_milliwatts(settings, table, start, WINDOW)
     pae_pct = added_efficiency_pct(pout_dbm, pin_dbm, pdc_mw)
 
     waveforms = {"time": table["time"]}
@@ -333,16 +366,16 @@ def run():
         "pdc_mw": pdc_mw,
         "stress_v": stress_v,
     }
-    for name, value in figures.items():
+    for figure, value in figures.items():
         if not math.isfinite(value):
-            raise BenchError(f"final: {name} is not finite ({value!r})")
-    for name, value in figures.items():
-        print(f"{name} = {value:.4f}")
-    print(f"final: worst stress {stress_v:.3f} V on {device}, terminals {pair}")
+            raise BenchError(f"{name}: {figure} is not finite ({value!r})")
+    for figure, value in figures.items():
+        print(f"{figure} = {value:.4f}")
+    print(f"{name}: worst stress {stress_v:.3f} V on {device}, terminals {pair}")
 
     landing = pout_dbm - TARGET_DBM
     if abs(landing) > LANDING_TOLERANCE_DB:
-        print(f"final: output lands {landing:+.3f} dB from {TARGET_DBM:g} dBm, "
+        print(f"{name}: output lands {landing:+.3f} dB from {TARGET_DBM:g} dBm after {RUNS} runs, "
               f"outside {LANDING_TOLERANCE_DB:g} dB")
         return 1
     return 0

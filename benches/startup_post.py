@@ -12,6 +12,10 @@ EARLY_WINDOW = (180e-9, 200e-9)
 LATE_WINDOW = (230e-9, 250e-9)
 MARGIN_DB = 10.0
 
+# A level that round-off holds still reads a few 1e-5 dB of growth. A growth of 0.01 dB in
+# 50 ns is a time constant of 43 us, so every mode that grows faster than that is caught.
+RESOLUTION_DB = 0.01
+
 # A level of exactly zero (perfect symmetry) is -inf dBm, which no figure can
 # hold, so -300 dBm stands in for it in the printout and in the comparisons.
 ZERO_DBM = -300.0
@@ -19,6 +23,11 @@ ZERO_DBM = -300.0
 
 def finite(level):
     return ZERO_DBM if level == -numpy.inf else level
+
+
+# ngspice names a unit's drain port after the top-level net that it is on
+def drain(unit, side):
+    return f"v(xdut.drain_{unit}{side})"
 
 
 def read():
@@ -30,22 +39,11 @@ def read():
         raise ValueError(f"{path} does not exist, did the transient run write it?")
     vectors = waveform.read_wrdata(path)
 
-    # DRAIN ALIASES
-    # ngspice names a port net after the net above it, so it can only write the unit
-    # drains as v(xdut.drain_1p) and so on. Either name is taken for each drain.
-    for unit in UNITS:
-        for drain in ("dp", "dn"):
-            local = f"v(xdut.xu{unit}.{drain})"
-            top = f"v(xdut.drain_{unit}{drain[1]})"
-            if local not in vectors and top in vectors:
-                vectors[local] = vectors[top]
-
     names = ["time", "v(outp)", "v(outn)"]
-    names += [f"v(xdut.xu{unit}.{drain})" for unit in UNITS for drain in ("dp", "dn")]
+    names += [drain(unit, side) for unit in UNITS for side in "pn"]
     missing = [name for name in names if name not in vectors]
     if missing:
-        raise ValueError(f"{path} lacks {', '.join(missing)}, a unit drain may also be written "
-                         "under its top net name, v(xdut.drain_1p) for v(xdut.xu1.dp)")
+        raise ValueError(f"{path} lacks {', '.join(missing)}")
     for name in names:
         if numpy.iscomplexobj(vectors[name]):
             raise ValueError(f"{path}: {name} is complex, a transient table is expected")
@@ -59,9 +57,9 @@ def modes(vectors):
         "cm": ((outp + outn) / 2, 12.5),
     }
     for first, second in itertools.combinations(UNITS, 2):
-        for drain, suffix in (("dp", "p"), ("dn", "n")):
-            difference = vectors[f"v(xdut.xu{first}.{drain})"] - vectors[f"v(xdut.xu{second}.{drain})"]
-            result[f"u{first}{second}{suffix}"] = (difference, 50.0)
+        for side in "pn":
+            difference = vectors[drain(first, side)] - vectors[drain(second, side)]
+            result[f"u{first}{second}{side}"] = (difference, 50.0)
     return result
 
 
@@ -90,7 +88,7 @@ def measure():
     }
     figures.update({f"residual_{name}_dbm": value for name, value in residual.items()})
     figures.update({f"growth_{name}_db": value for name, value in growth.items()})
-    growing = [name for name in above if growth[name] > 0]
+    growing = [name for name in above if growth[name] > RESOLUTION_DB]
     return figures, growing, growth, residual, floor
 
 

@@ -98,3 +98,43 @@ def test_added_efficiency_below_unity_gain_is_negative():
 def test_added_efficiency_without_supply_power_raises(pdc_mw):
     with pytest.raises(ValueError, match="DC power"):
         drive.added_efficiency_pct(10.0, 0.0, pdc_mw)
+
+
+# CELL LIST
+
+COIL = """.subckt coil a b
+l1 a b 1n
+.ends coil
+"""
+
+STAGE = """.subckt stage in out vss
+* LOAD
+xcoil in out coil
+xm1 out in vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15
+.ends
+"""
+
+
+def test_repeated_cell_is_kept_once():
+    text = drive.unique_subcircuits("* coil\n" + COIL + "* stage\n" + COIL.upper() + STAGE)
+    assert text.lower().count(".subckt coil") == 1
+    assert text.count(".subckt stage") == 1
+    assert "xm1 out in vss vss" in text
+
+
+def test_comments_and_ends_name_do_not_make_cells_differ():
+    twin = "* copy\n.subckt coil a b\n* SERIES\nl1  a  b  1n\n.ends\n"
+    assert drive.unique_subcircuits(COIL + twin).count(".subckt") == 1
+
+
+def test_cells_that_differ_raise():
+    other = COIL.replace("1n", "2n")
+    with pytest.raises(ValueError, match="coil is defined twice, differently"):
+        drive.unique_subcircuits(COIL + other)
+    with pytest.raises(ValueError, match="coil is defined twice, differently"):
+        drive.unique_subcircuits(other + COIL)
+
+
+def test_cell_without_ends_raises():
+    with pytest.raises(ValueError, match="stage has no .ends"):
+        drive.unique_subcircuits(COIL + STAGE.replace(".ends\n", ""))

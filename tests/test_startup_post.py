@@ -35,8 +35,8 @@ def traces(growing=None, floor=0.0, matched_units=False):
     }
     for unit in (1, 2, 3, 4):
         scale = 1 if matched_units else unit
-        vectors[f"v(xdut.xu{unit}.dp)"] = 1.8 + ring(time, 0.02 * scale, 25e-9)
-        vectors[f"v(xdut.xu{unit}.dn)"] = 1.8 + ring(time, -0.01 * scale, 15e-9, 1.0)
+        vectors[f"v(xdut.drain_{unit}p)"] = 1.8 + ring(time, 0.02 * scale, 25e-9)
+        vectors[f"v(xdut.drain_{unit}n)"] = 1.8 + ring(time, -0.01 * scale, 15e-9, 1.0)
     if growing:
         name, amplitude = growing
         vectors[name] = vectors[name] + ring(time, amplitude, -500e-9, 0.2, frequency=2.0e9)
@@ -79,24 +79,34 @@ def test_decaying_ring_passes(tmp_path):
                                           if name.startswith("residual_") and name != "residual_dbm")
 
 
-def test_drains_by_top_net_names(tmp_path):
-    vectors = traces(growing=("v(xdut.xu3.dn)", 1e-3))
-    renamed = {}
-    for name, value in vectors.items():
-        if name.startswith("v(xdut.xu"):
-            unit, drain = name[len("v(xdut.xu")], name[-2]
-            name = f"v(xdut.drain_{unit}{drain})"
-        renamed[name] = value
-    write(tmp_path, renamed)
+def steady(time, amplitude, tau):
+    return ring(time, amplitude, tau, 0.2, frequency=2.0e9)
+
+
+def test_level_held_by_round_off_passes(tmp_path):
+    vectors = traces(matched_units=True)
+    vectors["v(xdut.drain_3n)"] = vectors["v(xdut.drain_3n)"] + steady(vectors["time"], 1e-6, -1.0)
+    write(tmp_path, vectors)
+    result, figures = run(tmp_path)
+
+    assert result.returncode == 0, result.stderr
+    assert abs(figures["growth_u13n_db"]) < 0.01
+
+
+def test_growth_just_above_resolution_fails(tmp_path):
+    # A 4 us time constant grows by 0.11 dB between the two windows
+    vectors = traces(matched_units=True)
+    vectors["v(xdut.drain_3n)"] = vectors["v(xdut.drain_3n)"] + steady(vectors["time"], 1e-6, -4e-6)
+    write(tmp_path, vectors)
     result, figures = run(tmp_path)
 
     assert result.returncode != 0
     assert "u13n" in result.stderr
-    assert figures["growth_u13n_db"] == pytest.approx(0.8686, abs=0.1)
+    assert figures["growth_u13n_db"] == pytest.approx(0.1086, abs=0.01)
 
 
 def test_slow_growth_fails(tmp_path):
-    write(tmp_path, traces(growing=("v(xdut.xu2.dn)", 1e-3)))
+    write(tmp_path, traces(growing=("v(xdut.drain_2n)", 1e-3)))
     result, figures = run(tmp_path)
 
     assert result.returncode != 0
@@ -108,7 +118,7 @@ def test_slow_growth_fails(tmp_path):
 
 def test_growth_at_the_floor_passes(tmp_path):
     # A growing mode that stays within 10 dB of the floor is round-off, not an oscillation
-    write(tmp_path, traces(growing=("v(xdut.xu4.dp)", 1e-12), floor=1e-12, matched_units=True))
+    write(tmp_path, traces(growing=("v(xdut.drain_4p)", 1e-12), floor=1e-12, matched_units=True))
     result, figures = run(tmp_path)
 
     assert result.returncode == 0, result.stderr
@@ -121,11 +131,11 @@ def test_growth_at_the_floor_passes(tmp_path):
 
 
 def test_missing_column_fails(tmp_path):
-    write(tmp_path, traces(), drop="v(xdut.xu3.dn)")
+    write(tmp_path, traces(), drop="v(xdut.drain_3n)")
     result, figures = run(tmp_path)
 
     assert result.returncode != 0
-    assert "v(xdut.xu3.dn)" in result.stderr
+    assert "v(xdut.drain_3n)" in result.stderr
     assert figures == {}
 
 

@@ -1,0 +1,30 @@
+PYTHON ?= python3
+CONFIGS := $(wildcard signoff/*.toml)
+CORNER ?= tt
+
+.PHONY: install test pytest signoff sim gmid clean
+
+install:
+	$(PYTHON) -m pip install --quiet --no-cache-dir -r requirements.txt
+
+test: install
+	$(PYTHON) -m pytest -q tests
+	@for config in $(filter-out %.limits.toml,$(CONFIGS)); do \
+		signoff run $$config || exit 1; \
+	done
+	@echo "PENDING (signoff/pending)"
+	@cat signoff/pending
+
+pytest: install
+	$(PYTHON) -m pytest -q tests
+
+sim: install
+	@for bench in sparams drive startup; do \
+		signoff sim signoff/horizon_quad.toml $$bench --corner $(CORNER) || exit 1; \
+	done
+
+gmid: install
+	$(PYTHON) design/gmid.py
+
+clean:
+	rm -rf build
