@@ -42,7 +42,7 @@ def test_step_is_limited_near_saturation():
 
 
 @pytest.mark.parametrize("points, message", [
-    ([], "no probe points"),
+    ([], "no drive runs"),
     ([(0.0, float("nan"))], "not finite"),
     ([(float("inf"), 9.0)], "not finite"),
     ([(0.0, 9.0, 1.0)], "not an"),
