@@ -23,6 +23,11 @@ rload_p outp 0 25
 rload_n outn 0 25
 
 .tran 5p 250n 0 5p
+
+* TOLERANCE
+* A node is solved to vntol and no closer, so the post script takes a sine of vntol as the floor
+* below which growth is round-off. 100 nV puts that floor at -130 dBm into 50 ohm.
+.options vntol=100n
 .save v(outp) v(outn) v(xdut.drain_1p) v(xdut.drain_1n) v(xdut.drain_2p) v(xdut.drain_2n) v(xdut.drain_3p) v(xdut.drain_3n) v(xdut.drain_4p) v(xdut.drain_4n)
 
 .control

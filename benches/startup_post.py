@@ -1,5 +1,6 @@
 import itertools
 import os
+import re
 import sys
 
 import numpy
@@ -28,6 +29,17 @@ def finite(level):
 # ngspice names a unit's drain port after the top-level net that it is on
 def drain(unit, side):
     return f"v(xdut.drain_{unit}{side})"
+
+
+def solver_floor_dbm(folder):
+    deck = os.path.join(folder, "run.sp")
+    if not os.path.isfile(deck):
+        raise ValueError(f"{deck} does not exist, the floor needs the deck's vntol")
+    match = re.search(r"(?im)^\.options?\b.*\bvntol\s*=\s*([0-9.eE+-]+)(n|u)?\b", open(deck).read())
+    if not match:
+        raise ValueError(f"{deck} sets no vntol, so the run's floor is unknown")
+    volts = float(match[1]) * {"n": 1e-9, "u": 1e-6, None: 1.0}[match[2] and match[2].lower()]
+    return 10 * numpy.log10(volts ** 2 / 2 / 50.0 / 1e-3)
 
 
 def read():
@@ -69,7 +81,10 @@ def measure():
     signals = modes(vectors)
 
     dm, dm_resistance = signals["dm"]
-    floor = finite(startup.level_dbm(time, dm, *FLOOR_WINDOW, dm_resistance))
+    # The floor is the larger of what the symmetric circuit shows before the kick and what the
+    # solver resolves at all.
+    symmetric = finite(startup.level_dbm(time, dm, *FLOOR_WINDOW, dm_resistance))
+    floor = max(symmetric, solver_floor_dbm(os.environ["SIGNOFF_DIR"]))
 
     residual = {}
     growth = {}

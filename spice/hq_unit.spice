@@ -22,7 +22,7 @@ xfeed_n ibias inn vss sky130_fd_pr__res_high_po w=1.41 l=42 $ 10 kohm
 * divider at 0.8 vdd with C1 holding the shared gate at RF ground
 xdivider_top vdd gate_cascode vss sky130_fd_pr__res_high_po w=1.41 l=42 $ 10 kohm
 xdivider_bottom gate_cascode vss vss sky130_fd_pr__res_high_po w=1.41 l=172 $ 40 kohm
-xc1 gate_cascode vss sky130_fd_pr__cap_mim_m3_1 w=70 l=71 $ 10 pF
+xc1 gate_cascode vss sky130_fd_pr__cap_mim_m3_1 w=31 l=31 $ 2 pF, 16 ns with the divider
 
 * DECOUPLING
 * 200 fF right at the unit, and 10 pF de-Q'ed by about 5 ohm (twelve 100 ohm segments)

@@ -22,6 +22,16 @@ def test_level_of_sine_with_offset():
     assert level_dbm(time, value, 20e-9, 40e-9, 12.5) == pytest.approx(10.0 + 6.0206, abs=0.01)
 
 
+def test_settling_bias_is_no_signal():
+    # A 1 mV bias step that settles with 80 ns leaves a slope in the window, not a tone
+    time = uneven_time(260e-9)
+    drift = 1e-3 * numpy.exp(-time / 80e-9)
+    tone = 1e-6 * numpy.sin(2 * numpy.pi * 2.45e9 * time)
+
+    assert level_dbm(time, drift, 230e-9, 250e-9, 50.0) < -120.0
+    assert level_dbm(time, drift + tone, 230e-9, 250e-9, 50.0) == pytest.approx(-110.0, abs=0.2)
+
+
 def test_level_of_decaying_sine():
     # Envelope exp(-t/tau) averaged over the window in power
     tau = 50e-9

@@ -43,12 +43,13 @@ def traces(growing=None, floor=0.0, matched_units=False):
     return vectors
 
 
-def write(folder, vectors, drop=None):
+def write(folder, vectors, drop=None, vntol="100n"):
     # Full precision, as ngspice writes it with numdgt=15
     names = [name for name in vectors if name != drop]
     table = numpy.column_stack([vectors[name] for name in names])
     header = " ".join(f"{name:<15}" for name in names)
     numpy.savetxt(folder / "startup.txt", table, fmt="% .15e", header=header, comments=" ")
+    (folder / "run.sp").write_text(f".options vntol={vntol}\n" if vntol else "* no tolerance\n")
 
 
 def run(folder):
@@ -67,7 +68,7 @@ def test_decaying_ring_passes(tmp_path):
     result, figures = run(tmp_path)
 
     assert result.returncode == 0, result.stderr
-    assert figures["floor_dbm"] == -300.0
+    assert figures["floor_dbm"] == pytest.approx(-130.0, abs=0.01)
     assert len(figures) == 3 + 2 * 14
     assert all(numpy.isfinite(value) for value in figures.values())
     # dm decays with tau = 30 ns, 50 ns apart: -8.686 * 50 / 30 dB
@@ -118,7 +119,7 @@ def test_slow_growth_fails(tmp_path):
 
 def test_growth_at_the_floor_passes(tmp_path):
     # A growing mode that stays within 10 dB of the floor is round-off, not an oscillation
-    write(tmp_path, traces(growing=("v(xdut.drain_4p)", 1e-12), floor=1e-12, matched_units=True))
+    write(tmp_path, traces(growing=("v(xdut.drain_4p)", 1e-12), floor=1e-12, matched_units=True), vntol="1e-13")
     result, figures = run(tmp_path)
 
     assert result.returncode == 0, result.stderr
@@ -128,6 +129,26 @@ def test_growth_at_the_floor_passes(tmp_path):
     assert figures["growth_u12p_db"] == 0.0
     assert figures["growth_db"] == pytest.approx(figures["growth_cm_db"])
     assert figures["growth_db"] < 0
+
+
+def test_solver_floor_hides_round_off_growth(tmp_path):
+    # 1 nV that grows is below the -130 dBm that a 100 nV vntol resolves
+    vectors = traces(matched_units=True)
+    vectors["v(xdut.drain_3n)"] = vectors["v(xdut.drain_3n)"] + steady(vectors["time"], 1e-9, -200e-9)
+    write(tmp_path, vectors)
+    result, figures = run(tmp_path)
+
+    assert result.returncode == 0, result.stderr
+    assert figures["floor_dbm"] == pytest.approx(-130.0, abs=0.01)
+    assert figures["growth_u13n_db"] > 2
+
+
+def test_deck_without_vntol_fails(tmp_path):
+    write(tmp_path, traces(), vntol=None)
+    result, figures = run(tmp_path)
+
+    assert result.returncode != 0
+    assert "vntol" in result.stderr
 
 
 def test_missing_column_fails(tmp_path):

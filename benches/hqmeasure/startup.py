@@ -17,8 +17,14 @@ def level_dbm(time, value, start, stop, resistance):
 
     # Only samples inside the window feed the spline, so that a kick just after the
     # window cannot ring back into it. The ends extrapolate by one step at most.
-    _, samples = resample(time, value, start, stop, max(4096, 8 * numpy.count_nonzero(inside)), margin=0)
-    power = numpy.mean((samples - numpy.mean(samples)) ** 2) / resistance
+    grid, samples = resample(time, value, start, stop, max(4096, 8 * numpy.count_nonzero(inside)), margin=0)
+
+    # Take off the window's straight-line fit, not only its mean. A bias that still settles after
+    # the ramp (the cascode gate divider has 80 ns) is then no residual signal, while a tone of
+    # 100 MHz or more keeps nearly all of its power.
+    centred = grid - numpy.mean(grid)
+    slope, offset = numpy.polyfit(centred, samples, 1)
+    power = numpy.mean((samples - slope * centred - offset) ** 2) / resistance
     if power == 0:
         return -numpy.inf
     return float(10.0 * numpy.log10(power / 1e-3))
