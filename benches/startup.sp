@@ -36,4 +36,5 @@ set wr_singlescale
 set wr_vecnames
 set numdgt=15
 wrdata startup.txt v(outp) v(outn) v(xdut.drain_1p) v(xdut.drain_1n) v(xdut.drain_2p) v(xdut.drain_2n) v(xdut.drain_3p) v(xdut.drain_3n) v(xdut.drain_4p) v(xdut.drain_4n)
+rusage time
 .endc

@@ -14,13 +14,14 @@ xinput_p drain_p inp tail vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 nf=1 ad=1.45 as
 xinput_n drain_n inn tail vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 m={size}
 
 * SPLITTING CASCODES
-* Each input drain feeds two cascodes, one for each output. Their gates sit on the filtered supply,
-* which keeps the input drains near 0.45 V above the tail at ss_hot and 1.71 V. The body is on the
-* source in an isolated p-well, because the outputs swing above vdd.
-xcascode_ap out_ap supply drain_p drain_p sky130_fd_pr__nfet_01v8 w=2.5 l=0.15 nf=1 ad=0.725 as=0.725 pd=5.58 ps=5.58 m={size}
-xcascode_bp out_bp supply drain_p drain_p sky130_fd_pr__nfet_01v8 w=2.5 l=0.15 nf=1 ad=0.725 as=0.725 pd=5.58 ps=5.58 m={size}
-xcascode_an out_an supply drain_n drain_n sky130_fd_pr__nfet_01v8 w=2.5 l=0.15 nf=1 ad=0.725 as=0.725 pd=5.58 ps=5.58 m={size}
-xcascode_bn out_bn supply drain_n drain_n sky130_fd_pr__nfet_01v8 w=2.5 l=0.15 nf=1 ad=0.725 as=0.725 pd=5.58 ps=5.58 m={size}
+* Each input drain feeds two cascodes, one for each output, at 25 uA/um so that their low
+* gate-source voltage leaves the input pair out of triode at ss_hot and 1.71 V. Their gates sit on
+* the filtered supply. The body is on the source in an isolated p-well, because the outputs swing
+* above vdd.
+xcascode_ap out_ap supply drain_p drain_p sky130_fd_pr__nfet_01v8 w=5 l=0.15 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 m={size}
+xcascode_bp out_bp supply drain_p drain_p sky130_fd_pr__nfet_01v8 w=5 l=0.15 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 m={size}
+xcascode_an out_an supply drain_n drain_n sky130_fd_pr__nfet_01v8 w=5 l=0.15 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 m={size}
+xcascode_bn out_bn supply drain_n drain_n sky130_fd_pr__nfet_01v8 w=5 l=0.15 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 m={size}
 
 * GATE BIAS REPLICA
 * One input cell at a fifth of its current on 6 kohm, which stands for the tail at 0.3 V.

@@ -7,7 +7,7 @@ xinput_n source_n inn vss vss sky130_fd_pr__nfet_01v8 w=140 l=0.15 nf=28 ad=20.3
 
 * CASCODES
 * The body sits on the source in an isolated p-well, because the drain peaks near 2.5 V at 1.89 V and
-* drain to substrate would exceed 2.0 V. Same width as the input pair, so the source stays near 0.7 V.
+* drain to substrate would exceed 2.0 V. Same width as the input pair, so the source stays near 0.75 V.
 xcascode_p dp gate_cascode source_p source_p sky130_fd_pr__nfet_01v8 w=140 l=0.15 nf=28 ad=20.3 as=21.75 pd=8.12 ps=18.7
 xcascode_n dn gate_cascode source_n source_n sky130_fd_pr__nfet_01v8 w=140 l=0.15 nf=28 ad=20.3 as=21.75 pd=8.12 ps=18.7
 
@@ -19,9 +19,10 @@ xfeed_p ibias inp vss sky130_fd_pr__res_high_po w=1.41 l=42 $ 10 kohm
 xfeed_n ibias inn vss sky130_fd_pr__res_high_po w=1.41 l=42 $ 10 kohm
 
 * CASCODE GATE
-* divider at 0.8 vdd with C1 holding the shared gate at RF ground
-xdivider_top vdd gate_cascode vss sky130_fd_pr__res_high_po w=1.41 l=42 $ 10 kohm
-xdivider_bottom gate_cascode vss vss sky130_fd_pr__res_high_po w=1.41 l=172 $ 40 kohm
+* divider at 0.85 vdd with C1 holding the shared gate at RF ground, which leaves the input pair
+* about 0.55 V at the current peak and lowers the cascode's drain-source peak at 1.89 V
+xdivider_top vdd gate_cascode vss sky130_fd_pr__res_high_po w=1.41 l=31.3 $ 7.5 kohm
+xdivider_bottom gate_cascode vss vss sky130_fd_pr__res_high_po w=1.41 l=183 $ 42.5 kohm
 xc1 gate_cascode vss sky130_fd_pr__cap_mim_m3_1 w=31 l=31 $ 2 pF, 16 ns with the divider
 
 * DECOUPLING
