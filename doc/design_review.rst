@@ -46,7 +46,7 @@ that covers it now. A row says plainly when its cover is not built yet.
        of the start-up run.
      - medium
      - A single drive search and a 250 ns start-up run. The budget holds every item.
-     - The CPU time of each bench at one corner, read from the run logs, is in cpu_time.md.
+     - The CPU time of each bench at one corner, read from the run logs, is recorded in the note on CPU time.
    * - 5
      - A symmetric supply ramp and a noiseless simulator leave a growing differential mode at
        round-off, so it never shows at the output. k from the S-parameters misses an inner loop
@@ -87,4 +87,4 @@ that covers it now. A row says plainly when its cover is not built yet.
 Checked and found sound in the first review: the unit stack's headroom at ss_cold and 1.71 V,
 stress at 1.89 V with isolated p-well cascodes, the package resonance, the combiner's ratio of
 1.2, the unit load arithmetic and the drive bench's settling. The last of these did not hold on
-the circuit (see failures/drive_bias_settling.md).
+the circuit, and the failure note on the drive search says why.
