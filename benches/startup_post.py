@@ -8,7 +8,6 @@ import numpy
 from hqmeasure import startup, waveform
 
 UNITS = (1, 2, 3, 4)
-FLOOR_WINDOW = (80e-9, 100e-9)
 EARLY_WINDOW = (180e-9, 200e-9)
 LATE_WINDOW = (230e-9, 250e-9)
 MARGIN_DB = 10.0
@@ -80,11 +79,9 @@ def measure():
     time = vectors["time"]
     signals = modes(vectors)
 
-    dm, dm_resistance = signals["dm"]
-    # The floor is the larger of what the symmetric circuit shows before the kick and what the
-    # solver resolves at all.
-    symmetric = finite(startup.level_dbm(time, dm, *FLOOR_WINDOW, dm_resistance))
-    floor = max(symmetric, solver_floor_dbm(os.environ["SIGNOFF_DIR"]))
+    # The floor is what the solver resolves at all. The level before the kick is no floor, since an
+    # asymmetric circuit (a fault, a mismatch sample) already carries the ramp's response there.
+    floor = solver_floor_dbm(os.environ["SIGNOFF_DIR"])
 
     residual = {}
     growth = {}

@@ -79,8 +79,8 @@ that covers it now. A row says plainly when its cover is not built yet.
        and the growth figure gated nothing.
      - medium
      - The start-up post script exits non-zero when any mode more than 10 dB above the floor
-       grows by more than 0.01 dB between 180 to 200 ns and 230 to 250 ns. The floor is the
-       larger of the symmetric circuit's level before the kick and a sine of the deck's vntol.
+       grows by more than 0.01 dB between 180 to 200 ns and 230 to 250 ns. The floor is a sine
+       of the deck's vntol (100 nV, so -130 dBm into 50 ohm).
      - The row startup at all four corners, and tests/test_startup_post.py (a 4 us growth
        fails, a level held by round-off passes).
 

@@ -119,11 +119,11 @@ def test_slow_growth_fails(tmp_path):
 
 def test_growth_at_the_floor_passes(tmp_path):
     # A growing mode that stays within 10 dB of the floor is round-off, not an oscillation
-    write(tmp_path, traces(growing=("v(xdut.drain_4p)", 1e-12), floor=1e-12, matched_units=True), vntol="1e-13")
+    write(tmp_path, traces(growing=("v(xdut.drain_4p)", 1e-12), matched_units=True))
     result, figures = run(tmp_path)
 
     assert result.returncode == 0, result.stderr
-    assert figures["floor_dbm"] == pytest.approx(10 * numpy.log10(1e-24 / 2 / 50 / 1e-3), abs=0.1)
+    assert figures["floor_dbm"] == pytest.approx(-130.0, abs=0.01)
     assert figures["growth_u34p_db"] == pytest.approx(0.8686, abs=0.1)
     assert figures["residual_u12p_dbm"] == -300.0
     assert figures["growth_u12p_db"] == 0.0
@@ -131,16 +131,12 @@ def test_growth_at_the_floor_passes(tmp_path):
     assert figures["growth_db"] < 0
 
 
-def test_solver_floor_hides_round_off_growth(tmp_path):
-    # 1 nV that grows is below the -130 dBm that a 100 nV vntol resolves
-    vectors = traces(matched_units=True)
-    vectors["v(xdut.drain_3n)"] = vectors["v(xdut.drain_3n)"] + steady(vectors["time"], 1e-9, -200e-9)
-    write(tmp_path, vectors)
+def test_floor_ignores_the_level_before_the_kick(tmp_path):
+    # An asymmetric circuit rings from the ramp already, which must not raise the floor
+    write(tmp_path, traces(floor=1e-3))
     result, figures = run(tmp_path)
 
-    assert result.returncode == 0, result.stderr
     assert figures["floor_dbm"] == pytest.approx(-130.0, abs=0.01)
-    assert figures["growth_u13n_db"] > 2
 
 
 def test_deck_without_vntol_fails(tmp_path):

@@ -9,5 +9,5 @@ The common-mode output still carried the settling of the unit cascode gates (10 
 ## Fix
 - The cascode gate capacitor C1 is 2 pF (16 ns), since the larger one did nothing for k_cm.
 - The level in each window is taken after removing its straight-line fit, so a settling bias no longer counts while a tone of 100 MHz or more keeps nearly all of its power.
-- The floor is the larger of the symmetric level before the kick and a sine of the deck's vntol, which the deck sets to 100 nV (-130 dBm).
+- The floor is a sine of the deck's vntol, which the deck sets to 100 nV (-130 dBm). We first took the larger of that and the differential level before the kick, but a circuit made asymmetric by a fault already rings from the ramp there (-94 dBm with 400 fF across one unit), which hid its modes.
 - A growth must exceed 0.01 dB (a time constant of 43 us) to fail the bench.
