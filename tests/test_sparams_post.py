@@ -1,10 +1,9 @@
-import os
 import pathlib
-import subprocess
-import sys
 
 import numpy
 import pytest
+
+import postscript
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 SCRIPT = ROOT / "benches" / "sparams_post.py"
@@ -45,14 +44,7 @@ def tables(folder, band=BAND):
 
 
 def run(folder):
-    environment = dict(os.environ, SIGNOFF_DIR=str(folder))
-    result = subprocess.run([sys.executable, str(SCRIPT)], cwd=ROOT, env=environment,
-                            capture_output=True, text=True, timeout=120)
-    figures = {}
-    for line in result.stdout.splitlines():
-        name, value = line.split(" = ")
-        figures[name] = float(value)
-    return result, figures
+    return postscript.run(SCRIPT, folder)
 
 
 def test_figures(tmp_path):

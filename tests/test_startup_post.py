@@ -1,10 +1,9 @@
-import os
 import pathlib
-import subprocess
-import sys
 
 import numpy
 import pytest
+
+import postscript
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 SCRIPT = ROOT / "benches" / "startup_post.py"
@@ -53,14 +52,7 @@ def write(folder, vectors, drop=None, vntol="100n"):
 
 
 def run(folder):
-    environment = dict(os.environ, SIGNOFF_DIR=str(folder))
-    result = subprocess.run([sys.executable, str(SCRIPT)], cwd=ROOT, env=environment,
-                            capture_output=True, text=True, timeout=120)
-    figures = {}
-    for line in result.stdout.splitlines():
-        name, value = line.split(" = ")
-        figures[name] = float(value)
-    return result, figures
+    return postscript.run(SCRIPT, folder)
 
 
 def test_decaying_ring_passes(tmp_path):
