@@ -2,8 +2,8 @@ Design review
 =============
 
 The plan was reviewed from the specification and the plan alone, before any circuit existed, by
-working concrete cases through it. A second review of the plan added two cases on the stability
-benches. The table keeps each failing case, its severity, what was changed, and the test or run
+working concrete cases through it. A second reading of the plan, with no simulation, added two
+cases on the stability benches. The table keeps each failing case, its severity, what was changed, and the test or run
 that covers it now. A row says plainly when its cover is not built yet.
 
 .. list-table::

@@ -56,7 +56,7 @@ The project needs `signoff`, the machine's sign-off command, together with ngspi
 |---|---|
 | spice/ | one block a file (hq_inductor, hq_input_match, hq_splitter, hq_interstage, hq_unit, hq_combiner, hq_bias) and the top level horizon_quad |
 | benches/ | the bench fixture, the sparams and startup decks, the drive command bench, the post scripts and the measurement package hqmeasure |
-| design/ | the gm/ID table script and its tables, and the junction-area helper |
+| design/ | the gm/ID table script and its tables, and the junction-area script |
 | signoff/ | the configuration, the copied locked limits and the pending list |
 | tests/ | pytest tests of the measurement code and of the operating point |
 | doc/ | the datasheet, the design review, the failure notes and the plots |
