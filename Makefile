@@ -2,13 +2,12 @@ PYTHON ?= python3
 CONFIGS := $(wildcard signoff/*.toml)
 CORNER ?= tt
 
-.PHONY: install test pytest signoff sim gmid clean
+.PHONY: install test pytest sim gmid clean
 
 install:
 	$(PYTHON) -m pip install --quiet --no-cache-dir -r requirements.txt
 
-test: install
-	$(PYTHON) -m pytest -q tests
+test: pytest
 	@for config in $(filter-out %.limits.toml,$(CONFIGS)); do \
 		signoff run $$config || exit 1; \
 	done
