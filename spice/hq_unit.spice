@@ -16,7 +16,7 @@ xcascode_n dn gate_cascode source_n source_n sky130_fd_pr__nfet_01v8 w=140 l=0.1
 xreplica ibias ibias vss vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 nf=2 ad=1.45 as=2.9 pd=0.58 ps=11.16
 xcmirror ibias vss sky130_fd_pr__cap_mim_m3_1 w=15 l=15
 * The gate feeds are 5 kohm so that the gate bias settles in about 11 ns on the coupling cap once
-* the drive starts. They take about 0.5 dB of the interstage's load.
+* the drive starts. Across the interstage they cost about 0.5 dB of gain.
 xfeed_p ibias inp vss sky130_fd_pr__res_high_po w=1.41 l=20.6 $ 5 kohm
 xfeed_n ibias inn vss sky130_fd_pr__res_high_po w=1.41 l=20.6 $ 5 kohm
 
