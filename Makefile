@@ -1,8 +1,9 @@
 PYTHON ?= python3
 CONFIGS := $(wildcard signoff/*.toml)
 CORNER ?= tt
+JOBS ?= $(shell nproc)
 
-.PHONY: install test pytest sim gmid clean
+.PHONY: install test pytest sim gmid crossings mismatch clean
 
 install:
 	$(PYTHON) -m pip install --quiet --no-cache-dir -r requirements.txt
@@ -24,6 +25,16 @@ sim: install
 
 gmid: install
 	$(PYTHON) design/gmid.py
+
+# LONG SWEEPS
+# Each writes its record into doc/records, failures too, with the command that made it.
+crossings: install
+	sweeps/record.sh doc/records/crossings.md "Crossings" \
+		signoff sim sweeps/crossings.toml sparams drive --at vdd=1.71,1.89 --samples 0 -j $(JOBS) --out build/crossings
+
+mismatch: install
+	sweeps/record.sh doc/records/mismatch.md "Quiescent spread over mismatch" \
+		signoff sim sweeps/mismatch.toml quiescent --corner tt --samples 30 -j $(JOBS) --out build/mismatch
 
 clean:
 	rm -rf build
