@@ -1,0 +1,187 @@
+import math
+import os
+import sys
+from pathlib import Path
+
+BENCHES = Path(os.path.abspath(__file__)).parent
+sys.path.insert(0, str(BENCHES))
+
+import drive  # noqa: E402
+from hqmeasure import fourier  # noqa: E402
+
+SPICE = BENCHES.parent / "spice"
+BLOCKS = ("hq_inductor", "hq_interstage", "hq_bias")
+
+# The combiner's even-mode load at 2.45 GHz, 120 ohm a side behind the feed coils
+LOAD_OHMS = 240.0
+FEED = "14n"
+SOURCE_OHMS = drive.SOURCE_OHMS
+TARGET_DBM = 10.0 * math.log10(3.0)
+
+
+# LEVELS
+
+def gain_db(output, source=1.0):
+    # Transducer gain from a 50 ohm differential source into the 240 ohm differential load.
+    if not abs(source) > 0 or not math.isfinite(abs(source)):
+        raise ValueError(f"source voltage {source!r} is not a finite nonzero value")
+    if not abs(output) > 0 or not math.isfinite(abs(output)):
+        raise ValueError(f"output voltage {output!r} is not a finite nonzero value")
+    available = abs(source) ** 2 / (8.0 * SOURCE_OHMS)
+    delivered = abs(output) ** 2 / (2.0 * LOAD_OHMS)
+    return 10.0 * math.log10(delivered / available)
+
+
+# DECKS
+
+def block_files():
+    paths = [SPICE / f"{name}.spice" for name in BLOCKS]
+    missing = [str(path) for path in paths if not path.is_file()]
+    if missing:
+        raise drive.BenchError(f"missing block netlists: {', '.join(missing)}")
+    return paths
+
+
+def write_deck(settings, name, sources, analysis, saved):
+    lines = [
+        f"* hq_unit alone, {name}",
+        f'.include "{settings["SIGNOFF_HEADER"]}"',
+        f'.include "{settings["SIGNOFF_NETLIST"]}"',
+        *[f'.include "{path}"' for path in block_files()],
+        "",
+        "* PACKAGE AND SUPPLY",
+        "vsupply supply 0 dc {vdd}",
+        "lvdd supply vdd_package 1n",
+        "rvdd vdd_package vdd 0.2",
+        "lvss vss 0 0.2n",
+        "",
+        "* BIAS",
+        "* 50 uA reference with 1 Mohm beside it, and the unit's 200 uA copy from the bias block",
+        "iiref iref 0 dc 50u",
+        "riref iref 0 1meg",
+        "ciref iref 0 0.5p",
+        "xbias iref vdd vss vdd vdd vdd vdd vdd vdd ibias vdd vdd vdd hq_bias",
+        "",
+        "* SOURCE",
+        *sources,
+        "* The interstage's coils hold its input at vdd, so the source comes through a DC block.",
+        "rp sp source_p 25",
+        "rn sn source_n 25",
+        "csource_p source_p stage_p 100n",
+        "csource_n source_n stage_n 100n",
+        "xstage stage_p stage_n gate_p gate_n vdd vss hq_interstage l=15n length=4.8 couple=31 tune=1",
+        "",
+        "* UNIT",
+        "xdut gate_p gate_n dp dn ibias vdd vss hq_unit",
+        "",
+        "* LOAD",
+        f"xfeed_p vdd dp vss hq_inductor l={FEED}",
+        f"xfeed_n vdd dn vss hq_inductor l={FEED}",
+        "cblock_p dp outp 100n",
+        "cblock_n dn outn 100n",
+        f"rload_p outp 0 {LOAD_OHMS / 2:g}",
+        f"rload_n outn 0 {LOAD_OHMS / 2:g}",
+        "",
+        "* ANALYSIS",
+        ".save " + " ".join(saved),
+        analysis,
+        "",
+        ".control",
+        "set num_threads=1",
+        "run",
+        "set wr_singlescale",
+        "set wr_vecnames",
+        "set numdgt=15",
+        f"wrdata {name}.txt " + " ".join(saved),
+        ".endc",
+        ".end",
+    ]
+    path = settings["work"] / f"{name}.sp"
+    path.write_text("\n".join(lines) + "\n")
+    return path
+
+
+def small_signal(settings):
+    sources = ["vp sp 0 dc 0 ac 0.5", "vn sn 0 dc 0 ac -0.5"]
+    saved = ["v(outp)", "v(outn)"]
+    analysis = f".ac lin 1 {drive.FREQUENCY:g} {drive.FREQUENCY:g}"
+    deck = write_deck(settings, "unit_ac", sources, analysis, saved)
+    table = drive.simulate(settings, deck, "frequency", saved)
+    return gain_db(complex(table["v(outp)"][0] - table["v(outn)"][0]))
+
+
+def transient(settings, name, pin_dbm):
+    amplitude = drive.source_amplitude(pin_dbm)
+    sources = [
+        f".param amplitude={amplitude:.9g}",
+        f"vp sp 0 dc 0 sin(0 {{amplitude}} {drive.FREQUENCY:g})",
+        f"vn sn 0 dc 0 sin(0 {{-amplitude}} {drive.FREQUENCY:g})",
+    ]
+    step = drive.PERIOD / drive.STEPS_PER_CYCLE
+    analysis = f".tran {step:.12e} {drive.CYCLES * drive.PERIOD:.12e} 0 {step:.12e}"
+    saved = ["v(outp)", "v(outn)", "i(vsupply)"]
+    deck = write_deck(settings, name, sources, analysis, saved)
+    return drive.simulate(settings, deck, "time", saved)
+
+
+def output_dbm(table, start):
+    difference = table["v(outp)"] - table["v(outn)"]
+    peak = fourier.fundamental(table["time"], difference, drive.FREQUENCY, start, drive.WINDOW)
+    return float(fourier.power_dbm(peak, LOAD_OHMS))
+
+
+# MAIN
+
+def run():
+    settings = drive.read_environment()
+    print(f"corner {settings['SIGNOFF_CORNER']} at {settings['SIGNOFF_TEMP']} C and {settings['vdd']:g} V")
+
+    gain_ss_db = small_signal(settings)
+    print(f"unit_ac: small-signal gain {gain_ss_db:.3f} dB")
+
+    # Search the drive for 3.0 mW out
+    points = []
+    pin_dbm = TARGET_DBM - gain_ss_db
+    for count in range(1, drive.RUNS + 1):
+        name = f"unit_drive{count}"
+        table = transient(settings, name, pin_dbm)
+        start = drive.window_start(table, name, drive.CYCLES, drive.WINDOW)
+        pout_dbm = output_dbm(table, start)
+        print(f"{name}: {pin_dbm:.3f} dBm in gives {pout_dbm:.3f} dBm out")
+        points.append((pin_dbm, pout_dbm))
+        if abs(pout_dbm - TARGET_DBM) <= drive.LANDING_TOLERANCE_DB or count == drive.RUNS:
+            break
+        pin_dbm = drive.next_drive(points, TARGET_DBM)
+
+    pdc_mw = drive.supply_milliwatts(settings, table, start, drive.WINDOW)
+    figures = {
+        "gain_db": gain_ss_db,
+        "pin_dbm": pin_dbm,
+        "pout_dbm": pout_dbm,
+        "compression_db": abs(gain_ss_db - (pout_dbm - pin_dbm)),
+        "pdc_mw": pdc_mw,
+    }
+    for figure, value in figures.items():
+        if not math.isfinite(value):
+            raise drive.BenchError(f"{name}: {figure} is not finite ({value!r})")
+    for figure, value in figures.items():
+        print(f"{figure} = {value:.4f}")
+
+    landing = pout_dbm - TARGET_DBM
+    if abs(landing) > drive.LANDING_TOLERANCE_DB:
+        print(f"{name}: output lands {landing:+.3f} dB from {TARGET_DBM:.3f} dBm after {drive.RUNS} runs, "
+              f"outside {drive.LANDING_TOLERANCE_DB:g} dB")
+        return 1
+    return 0
+
+
+def main():
+    try:
+        return run()
+    except (drive.BenchError, ValueError, OSError) as error:
+        print(f"unit: {error}", file=sys.stderr)
+        return 1
+
+
+if __name__ == "__main__":
+    sys.exit(main())

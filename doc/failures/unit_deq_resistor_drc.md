@@ -1,0 +1,10 @@
+# De-Q resistor of the drawn unit fails Magic's DRC
+
+## What we saw
+`signoff run signoff/hq_unit.toml` on the first drawn unit (extracted layout) reported 12 marks of "xhrpoly resistor width < 0.35um (P+ poly.1a)" from Magic's full rules, one on each of the twelve de-Q bars (w = 5.73 um, l = 0.5 um). KLayout's deck passed them, LVS matched them, and the extraction read l = 0.5 um.
+
+## Cause
+Magic's GDS input takes the resistor's contact head 0.08 um further into the body, so a 0.5 um body keeps 0.34 um of resistor, under its 0.35 um width rule. A bar of 0.5 um drawn by the kit's own Magic generator (res_high_po_5p73, whose least length is 0.5 um) gives the same mark, so the bar is drawn as the kit draws it. A body of 0.51 um or more passes, but LVS then reads l 2 % above the schematic's 0.5 um, outside its 1 % tolerance.
+
+## Fix
+Not fixed in the layout, which draws the schematic exactly. The de-Q resistor of the schematic (twelve bars of 0.5 um) needs a body of at least 0.51 um, for example twelve bars of 0.52 um, which changes the resistor by under 1 %, or the mark is carried as a tool item of Magic's deck.
