@@ -44,12 +44,12 @@ Most of the wiring capacitance is on nets held at RF ground: 424 fF from the 10 
 
 | Net | To vss | To the other nets | Total |
 |---|---|---|---|
-| inp | 10.4 fF | 3.3 fF to source_p, 1.1 fF to inn | 15.2 fF |
-| inn | 8.6 fF | 2.4 fF to source_n, 1.1 fF to inp, 0.4 fF to source_p | 12.8 fF |
+| inp | 10.4 fF | 3.3 fF to source_p, 1.1 fF to inn, 0.4 fF to ibias and source_n | 15.3 fF |
+| inn | 8.6 fF | 2.4 fF to source_n, 1.1 fF to inp, 0.6 fF to source_p and ibias | 12.7 fF |
 | dp | 0.4 fF | 30.3 fF to source_p, 2.5 fF to gate_cascode, 1.0 fF to vdd | 34.2 fF |
 | dn | 0.4 fF | 30.3 fF to source_n, 2.5 fF to gate_cascode, 1.0 fF to vdd | 34.2 fF |
-| source_p | 29.5 fF | 18.1 fF to vdd, 6.6 fF to gate_cascode | 84.3 fF with dp |
-| source_n | 31.6 fF | 18.1 fF to vdd, 6.6 fF to gate_cascode | 86.5 fF with dn |
+| source_p | 29.5 fF | 30.3 fF to dp, 18.1 fF to vdd, 6.6 fF to gate_cascode, 5.2 fF to source_n, 4.3 fF to the gates and ibias | 94.0 fF |
+| source_n | 31.6 fF | 30.3 fF to dn, 18.1 fF to vdd, 6.6 fF to gate_cascode, 5.2 fF to source_p, 3.1 fF to the gates and ibias | 95.0 fF |
 
 The drain-to-source term comes from the cascode row's two met2 tracks, which cross the met1 strips of the other net. The inp bus is longer than the inn bus, which gives inp 2.4 fF more.
 
