@@ -12,9 +12,8 @@ from hqmeasure import fourier  # noqa: E402
 SPICE = BENCHES.parent / "spice"
 BLOCKS = ("hq_inductor", "hq_interstage", "hq_bias")
 
-# The combiner's even-mode load at 2.45 GHz, 120 ohm a side behind the feed coils
-LOAD_OHMS = 240.0
-FEED = "14n"
+# One unit's share of the combiner in even mode, into four times the 25 ohm load a side
+LOAD_OHMS = 200.0
 SOURCE_OHMS = drive.SOURCE_OHMS
 TARGET_DBM = 10.0 * math.log10(3.0)
 
@@ -22,7 +21,7 @@ TARGET_DBM = 10.0 * math.log10(3.0)
 # LEVELS
 
 def gain_db(output, source=1.0):
-    # Transducer gain from a 50 ohm differential source into the 240 ohm differential load.
+    # Transducer gain from a 50 ohm differential source into the 200 ohm differential load.
     if not abs(source) > 0 or not math.isfinite(abs(source)):
         raise ValueError(f"source voltage {source!r} is not a finite nonzero value")
     if not abs(output) > 0 or not math.isfinite(abs(output)):
@@ -75,10 +74,16 @@ def write_deck(settings, name, sources, analysis, saved):
         "xdut gate_p gate_n dp dn ibias vdd vss hq_unit",
         "",
         "* LOAD",
-        f"xfeed_p vdd dp vss hq_inductor l={FEED}",
-        f"xfeed_n vdd dn vss hq_inductor l={FEED}",
-        "cblock_p dp outp 100n",
-        "cblock_n dn outn 100n",
+        "* When all four units drive in phase, each sees its own feed coils and series caps, half of a",
+        "* sum node's shunt cap and twice its section coil, into four times the 25 ohm load a side.",
+        "xfeed_p vdd dp vss hq_inductor l=14n",
+        "xfeed_n vdd dn vss hq_inductor l=14n",
+        "xseries_p dp sum_p sky130_fd_pr__cap_mim_m3_1 w=44.6 l=44.6",
+        "xseries_n dn sum_n sky130_fd_pr__cap_mim_m3_1 w=44.6 l=44.6",
+        "xshunt_p sum_p vss sky130_fd_pr__cap_mim_m3_1 w=10.82 l=10.82",
+        "xshunt_n sum_n vss sky130_fd_pr__cap_mim_m3_1 w=10.82 l=10.82",
+        "xsection_p sum_p outp vss hq_inductor l=2.9n",
+        "xsection_n sum_n outn vss hq_inductor l=2.9n",
         f"rload_p outp 0 {LOAD_OHMS / 2:g}",
         f"rload_n outn 0 {LOAD_OHMS / 2:g}",
         "",

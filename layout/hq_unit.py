@@ -448,7 +448,7 @@ def draw():
     vss_bus = (-50.9, -49.1)
     for row, body_y in ((0, -47.25), (1, -53.25)):
         for index in range(6):
-            heads = resistor(72.0 + deq_pitch * index, body_y, 5.73, 0.5)
+            heads = resistor(72.0 + deq_pitch * index, body_y, 5.73, 0.52)
             heads.sort(key=lambda head: head[1])
             decouple = heads[1] if row == 0 else heads[0]
             stack(decouple[0], decouple[1], decouple[2], decouple[3], "met1", "met3", pads=False)

@@ -1,19 +1,22 @@
 .subckt hq_unit inp inn dp dn ibias vdd vss
 
 * INPUT PAIR
-* 140 um at gm/ID near 11 gives 28 mS on 2.5 mA a side, so 5 mA peak of fundamental needs 0.18 V at the gate
-xinput_p source_p inp vss vss sky130_fd_pr__nfet_01v8 w=140 l=0.15 nf=28 ad=20.3 as=21.75 pd=8.12 ps=18.7
-xinput_n source_n inn vss vss sky130_fd_pr__nfet_01v8 w=140 l=0.15 nf=28 ad=20.3 as=21.75 pd=8.12 ps=18.7
+* 200 um on 2.2 mA a side (11 uA/um) biases the pair near the point where its third-order gm
+* changes sign, so the class AB expansion cancels the compression of the peaks. At 2.8 mA on 140 um
+* the unit alone compressed 1.2 dB at 3 mW at ff_cold.
+xinput_p source_p inp vss vss sky130_fd_pr__nfet_01v8 w=200 l=0.15 nf=40 ad=29 as=30.45 pd=11.6 ps=22.18
+xinput_n source_n inn vss vss sky130_fd_pr__nfet_01v8 w=200 l=0.15 nf=40 ad=29 as=30.45 pd=11.6 ps=22.18
 
 * CASCODES
 * The body sits on the source in an isolated p-well, because the drain peaks near 2.5 V at 1.89 V and
-* drain to substrate would exceed 2.0 V. Same width as the input pair, so the source stays near 0.75 V.
+* drain to substrate would exceed 2.0 V. They stay at 140 um, whose drain capacitance the combiner's
+* feed coils resonate.
 xcascode_p dp gate_cascode source_p source_p sky130_fd_pr__nfet_01v8 w=140 l=0.15 nf=28 ad=20.3 as=21.75 pd=8.12 ps=18.7
 xcascode_n dn gate_cascode source_n source_n sky130_fd_pr__nfet_01v8 w=140 l=0.15 nf=28 ad=20.3 as=21.75 pd=8.12 ps=18.7
 
 * MIRROR
-* replica diode at 1:14 of one side on the 200 uA copy, so 2.8 mA a side before drain-voltage effects
-xreplica ibias ibias vss vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 nf=2 ad=1.45 as=2.9 pd=0.58 ps=11.16
+* replica diode at 1:11 of one side on the 200 uA copy, so 2.2 mA a side before drain-voltage effects
+xreplica ibias ibias vss vss sky130_fd_pr__nfet_01v8 w=18 l=0.15 nf=4 ad=2.61 as=3.915 pd=1.16 ps=10.74
 xcmirror ibias vss sky130_fd_pr__cap_mim_m3_1 w=15 l=15
 * The gate feeds are 5 kohm so that the gate bias settles in about 11 ns on the coupling cap once
 * the drive starts. Across the interstage they cost about 0.5 dB of gain.
@@ -31,6 +34,8 @@ xc1 gate_cascode vss sky130_fd_pr__cap_mim_m3_1 w=31 l=31 $ 2 pF, 16 ns with the
 * 200 fF right at the unit, and 10 pF de-Q'ed by about 5 ohm (twelve 100 ohm segments)
 xdecouple_small vdd vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 xdecouple_large vdd decouple sky130_fd_pr__cap_mim_m3_1 w=70 l=71
-xdeq decouple vss vss sky130_fd_pr__res_high_po w=5.73 l=0.5 m=12
+* The bars are 0.52 um long because Magic's rules count 0.08 um at each end as head and want 0.35 um
+* of body between them, which the kit's least length of 0.5 um does not leave.
+xdeq decouple vss vss sky130_fd_pr__res_high_po w=5.73 l=0.52 m=12
 
 .ends hq_unit

@@ -13,16 +13,16 @@ PERIOD = drive.PERIOD
 # GAIN
 
 def test_power_of_the_available_power_reads_zero_db():
-    # 240 ohm takes the 50 ohm source's available power at 1.2 times the source voltage squared
-    assert unit.gain_db(math.sqrt(1.2)) == pytest.approx(0.0, abs=1e-12)
+    # 200 ohm takes the 50 ohm source's available power when the output equals the source voltage
+    assert unit.gain_db(1.0) == pytest.approx(0.0, abs=1e-12)
 
 
 def test_twice_the_voltage_is_six_db_more():
-    assert unit.gain_db(2 * math.sqrt(1.2)) == pytest.approx(20 * math.log10(2), abs=1e-12)
+    assert unit.gain_db(2.0) == pytest.approx(20 * math.log10(2), abs=1e-12)
 
 
 def test_phase_and_source_scale_do_not_change_the_gain():
-    assert unit.gain_db(-1j * math.sqrt(1.2) * 0.5, source=0.5) == pytest.approx(0.0, abs=1e-12)
+    assert unit.gain_db(-0.5j, source=0.5) == pytest.approx(0.0, abs=1e-12)
 
 
 @pytest.mark.parametrize("output, source", [
@@ -49,33 +49,36 @@ def trace(peak_p, peak_n, cycles=drive.CYCLES):
     return {"time": time, "v(outp)": peak_p * numpy.sin(phase), "v(outn)": peak_n * numpy.sin(phase)}
 
 
-def test_three_milliwatts_across_240_ohm():
-    # 1.2 V peak across 240 ohm is 3.0 mW
-    table = trace(0.6, -0.6)
+SIDE = math.sqrt(1.2) / 2
+
+
+def test_three_milliwatts_across_200_ohm():
+    # 1.095 V peak across 200 ohm is 3.0 mW
+    table = trace(SIDE, -SIDE)
     start = drive.window_start(table, "case", drive.CYCLES, drive.WINDOW)
     assert unit.output_dbm(table, start) == pytest.approx(10 * math.log10(3.0), abs=1e-4)
 
 
 def test_one_side_alone_is_six_db_down():
-    table = trace(0.6, 0.0)
+    table = trace(SIDE, 0.0)
     start = drive.window_start(table, "case", drive.CYCLES, drive.WINDOW)
     assert unit.output_dbm(table, start) == pytest.approx(10 * math.log10(3.0 / 4), abs=1e-4)
 
 
 def test_common_mode_carries_no_output():
-    table = trace(0.6, 0.6)
+    table = trace(SIDE, SIDE)
     start = drive.window_start(table, "case", drive.CYCLES, drive.WINDOW)
     assert unit.output_dbm(table, start) < -100
 
 
 def test_a_run_cut_short_fails():
-    table = trace(0.6, -0.6, cycles=drive.CYCLES - 10)
+    table = trace(SIDE, -SIDE, cycles=drive.CYCLES - 10)
     with pytest.raises(drive.BenchError):
         drive.window_start(table, "case", drive.CYCLES, drive.WINDOW)
 
 
 def test_a_garbled_trace_fails():
-    table = trace(0.6, -0.6)
+    table = trace(SIDE, -SIDE)
     table["v(outn)"][100] = float("nan")
     start = drive.window_start(table, "case", drive.CYCLES, drive.WINDOW)
     with pytest.raises(ValueError):

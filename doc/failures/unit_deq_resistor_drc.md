@@ -7,4 +7,4 @@
 Magic's GDS input takes the resistor's contact head 0.08 um further into the body, so a 0.5 um body keeps 0.34 um of resistor, under its 0.35 um width rule. A bar of 0.5 um drawn by the kit's own Magic generator (res_high_po_5p73, whose least length is 0.5 um) gives the same mark, so the bar is drawn as the kit draws it. A body of 0.51 um or more passes, but LVS then reads l 2 % above the schematic's 0.5 um, outside its 1 % tolerance.
 
 ## Fix
-Not fixed in the layout, which draws the schematic exactly. The de-Q resistor of the schematic (twelve bars of 0.5 um) needs a body of at least 0.51 um, for example twelve bars of 0.52 um, which changes the resistor by under 1 %, or the mark is carried as a tool item of Magic's deck.
+The de-Q bars are 0.52 um long in the schematic and in the layout, which moves the resistor by under 1 % and leaves 0.36 um of body for Magic's rule.
