@@ -12,9 +12,10 @@ EARLY_WINDOW = (180e-9, 200e-9)
 LATE_WINDOW = (230e-9, 250e-9)
 MARGIN_DB = 10.0
 
-# A level that round-off holds still reads a few 1e-5 dB of growth. A growth of 0.01 dB in
-# 50 ns is a time constant of 43 us, so every mode that grows faster than that is caught.
-RESOLUTION_DB = 0.01
+# With no mode above the floor there is no growth to judge, so growth_db prints this instead.
+# A mode above the floor sits at -120 dBm or more in the late window and no node of the IP reaches
+# +30 dBm, so no measured growth can come this low.
+UNJUDGED_DB = -999.0
 
 # A level of exactly zero (perfect symmetry) is -inf dBm, which no figure can
 # hold, so -300 dBm stands in for it in the printout and in the comparisons.
@@ -91,22 +92,24 @@ def measure():
         residual[name] = late
         growth[name] = late - early
 
+    # Modes held near the floor grow or decay by round-off alone, so only modes
+    # above it are judged, and the others print the stated sentinel.
     above = [name for name in signals if residual[name] > floor + MARGIN_DB]
-    judged = above if above else list(signals)
+    judged = {name: growth[name] if name in above else UNJUDGED_DB for name in signals}
     figures = {
         "residual_dbm": max(residual.values()),
-        "growth_db": max(growth[name] for name in judged),
+        "growth_db": max(judged.values()),
+        "modes_above_floor": len(above),
         "floor_dbm": floor,
     }
     figures.update({f"residual_{name}_dbm": value for name, value in residual.items()})
-    figures.update({f"growth_{name}_db": value for name, value in growth.items()})
-    growing = [name for name in above if growth[name] > RESOLUTION_DB]
-    return figures, growing, growth, residual, floor
+    figures.update({f"growth_{name}_db": value for name, value in judged.items()})
+    return figures, above, floor
 
 
 def main():
     try:
-        figures, growing, growth, residual, floor = measure()
+        figures, above, floor = measure()
     except ValueError as error:
         print(f"startup_post: {error}", file=sys.stderr)
         return 1
@@ -114,13 +117,16 @@ def main():
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
 
-    if growing:
-        for name in growing:
-            print(f"startup_post: mode {name} grows by {growth[name]:.3g} dB from "
-                  f"{EARLY_WINDOW[0] * 1e9:g}-{EARLY_WINDOW[1] * 1e9:g} ns to "
-                  f"{LATE_WINDOW[0] * 1e9:g}-{LATE_WINDOW[1] * 1e9:g} ns, at {residual[name]:.4g} dBm, "
-                  f"{residual[name] - floor:.3g} dB above the floor", file=sys.stderr)
-        return 1
+    # Growth is judged by the configuration's row on growth_db, not by the exit code, which
+    # only says whether the run could be measured.
+    if above:
+        worst = max(above, key=lambda name: figures[f"growth_{name}_db"])
+        print(f"startup_post: {len(above)} modes above the floor, the largest growth is "
+              f"{figures['growth_db']:.3g} dB in mode {worst} at {figures[f'residual_{worst}_dbm']:.4g} dBm",
+              file=sys.stderr)
+    else:
+        print(f"startup_post: no mode is more than {MARGIN_DB:g} dB above the floor of {floor:.4g} dBm, "
+              f"so no growth is judged and growth_db prints {UNJUDGED_DB:g}", file=sys.stderr)
     return 0
 
 

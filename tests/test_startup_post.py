@@ -4,6 +4,7 @@ import numpy
 import pytest
 
 import postscript
+from startup_post import UNJUDGED_DB
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 SCRIPT = ROOT / "benches" / "startup_post.py"
@@ -61,7 +62,8 @@ def test_decaying_ring_passes(tmp_path):
 
     assert result.returncode == 0, result.stderr
     assert figures["floor_dbm"] == pytest.approx(-130.0, abs=0.01)
-    assert len(figures) == 3 + 2 * 14
+    assert len(figures) == 4 + 2 * 14
+    assert figures["modes_above_floor"] == 14
     assert all(numpy.isfinite(value) for value in figures.values())
     # dm decays with tau = 30 ns, 50 ns apart: -8.686 * 50 / 30 dB
     assert figures["growth_dm_db"] == pytest.approx(-14.476, abs=0.1)
@@ -86,41 +88,100 @@ def test_level_held_by_round_off_passes(tmp_path):
     assert abs(figures["growth_u13n_db"]) < 0.01
 
 
-def test_growth_just_above_resolution_fails(tmp_path):
-    # A 4 us time constant grows by 0.11 dB between the two windows
+def test_growth_just_above_the_row_reads_as_growth(tmp_path):
+    # A 4 us time constant grows by 0.11 dB between the two windows. The row on growth_db
+    # judges it, so the script measures and exits 0.
     vectors = traces(matched_units=True)
     vectors["v(xdut.drain_3n)"] = vectors["v(xdut.drain_3n)"] + steady(vectors["time"], 1e-6, -4e-6)
     write(tmp_path, vectors)
     result, figures = run(tmp_path)
 
-    assert result.returncode != 0
+    assert result.returncode == 0, result.stderr
     assert "u13n" in result.stderr
     assert figures["growth_u13n_db"] == pytest.approx(0.1086, abs=0.01)
+    assert figures["growth_db"] == pytest.approx(0.1086, abs=0.01)
 
 
-def test_slow_growth_fails(tmp_path):
+def test_slow_growth_reads_as_growth(tmp_path):
     write(tmp_path, traces(growing=("v(xdut.drain_2n)", 1e-3)))
     result, figures = run(tmp_path)
 
-    assert result.returncode != 0
-    assert "u12n" in result.stderr
+    assert result.returncode == 0, result.stderr
+    assert "largest growth" in result.stderr
     assert figures["growth_u12n_db"] == pytest.approx(0.8686, abs=0.1)
     assert figures["growth_db"] == pytest.approx(0.8686, abs=0.1)
     assert figures["growth_u13n_db"] < 0
 
 
-def test_growth_at_the_floor_passes(tmp_path):
+@pytest.mark.parametrize("first, second", [(-100e-9, -400e-9), (-400e-9, -100e-9)])
+def test_largest_growth_is_taken_in_either_order(tmp_path, first, second):
+    # 100 ns grows by 4.34 dB and 400 ns by 1.09 dB, on two different modes
+    vectors = traces(matched_units=True)
+    vectors["v(xdut.drain_2n)"] = vectors["v(xdut.drain_2n)"] + steady(vectors["time"], 1e-4, first)
+    vectors["v(xdut.drain_4p)"] = vectors["v(xdut.drain_4p)"] + steady(vectors["time"], 1e-4, second)
+    write(tmp_path, vectors)
+    result, figures = run(tmp_path)
+
+    assert result.returncode == 0, result.stderr
+    assert figures["growth_db"] == pytest.approx(4.343, abs=0.1)
+    assert figures["growth_db"] == max(figures["growth_u12n_db"], figures["growth_u34p_db"])
+    assert sorted([figures["growth_u12n_db"], figures["growth_u34p_db"]]) == \
+        [pytest.approx(1.086, abs=0.1), pytest.approx(4.343, abs=0.1)]
+
+
+def test_growth_at_the_floor_is_not_judged(tmp_path):
     # A growing mode that stays within 10 dB of the floor is round-off, not an oscillation
     write(tmp_path, traces(growing=("v(xdut.drain_4p)", 1e-12), matched_units=True))
     result, figures = run(tmp_path)
 
     assert result.returncode == 0, result.stderr
     assert figures["floor_dbm"] == pytest.approx(-130.0, abs=0.01)
-    assert figures["growth_u34p_db"] == pytest.approx(0.8686, abs=0.1)
+    assert figures["residual_u34p_dbm"] < -120.0
+    assert figures["growth_u34p_db"] == UNJUDGED_DB
     assert figures["residual_u12p_dbm"] == -300.0
-    assert figures["growth_u12p_db"] == 0.0
+    assert figures["growth_u12p_db"] == UNJUDGED_DB
+    assert figures["modes_above_floor"] == 2
     assert figures["growth_db"] == pytest.approx(figures["growth_cm_db"])
     assert figures["growth_db"] < 0
+
+
+def quiet(growing_tau):
+    # Every mode exactly zero but the output pair, which carries a tone near -260 dBm
+    time = traces()["time"]
+    tone = ring(time, 1e-14, growing_tau, 0.2, frequency=2.0e9)
+    vectors = {"time": time, "v(outp)": tone, "v(outn)": numpy.zeros(time.size)}
+    for unit in (1, 2, 3, 4):
+        for side in "pn":
+            vectors[f"v(xdut.drain_{unit}{side})"] = numpy.full(time.size, 1.8)
+    return vectors
+
+
+def test_round_off_growth_with_no_mode_above_the_floor_is_no_growth(tmp_path):
+    # A 120 ns growth time constant gives +3.6 dB between the windows, at round-off level
+    write(tmp_path, quiet(-120.6e-9))
+    result, figures = run(tmp_path)
+
+    assert result.returncode == 0, result.stderr
+    assert -270.0 < figures["residual_dm_dbm"] < -250.0
+    assert figures["residual_u12p_dbm"] == -300.0
+    assert figures["modes_above_floor"] == 0
+    assert figures["growth_db"] == UNJUDGED_DB
+    assert UNJUDGED_DB < -500.0
+    assert all(figures[f"growth_{name}_db"] == UNJUDGED_DB for name in ("dm", "cm", "u12p", "u34n"))
+    assert "no growth is judged" in result.stderr
+
+
+def test_same_tone_above_the_floor_reads_as_growth(tmp_path):
+    # The tone of the case above, raised by 160 dB, must read its 3.6 dB
+    vectors = quiet(-120.6e-9)
+    vectors["v(outp)"] = vectors["v(outp)"] * 1e8
+    write(tmp_path, vectors)
+    result, figures = run(tmp_path)
+
+    assert result.returncode == 0, result.stderr
+    assert figures["modes_above_floor"] == 2
+    assert figures["growth_dm_db"] == pytest.approx(3.6, abs=0.1)
+    assert figures["growth_db"] == pytest.approx(3.6, abs=0.1)
 
 
 def test_floor_ignores_the_level_before_the_kick(tmp_path):
@@ -145,6 +206,28 @@ def test_missing_column_fails(tmp_path):
 
     assert result.returncode != 0
     assert "v(xdut.drain_3n)" in result.stderr
+    assert figures == {}
+
+
+def test_garbled_table_fails(tmp_path):
+    write(tmp_path, traces())
+    table = tmp_path / "startup.txt"
+    lines = table.read_text().splitlines()
+    lines[500] = lines[500].replace("e", "x", 1)
+    table.write_text("\n".join(lines) + "\n")
+    result, figures = run(tmp_path)
+
+    assert result.returncode != 0
+    assert figures == {}
+
+
+def test_nan_in_table_fails(tmp_path):
+    vectors = traces()
+    vectors["v(outn)"][700] = numpy.nan
+    write(tmp_path, vectors)
+    result, figures = run(tmp_path)
+
+    assert result.returncode != 0
     assert figures == {}
 
 
