@@ -11,7 +11,7 @@ import numpy
 BENCHES = Path(os.path.abspath(__file__)).parent
 sys.path.insert(0, str(BENCHES))
 
-from hqmeasure import fourier, stress, waveform  # noqa: E402
+from hqmeasure import fourier, settling, stress, waveform  # noqa: E402
 
 FREQUENCY = 2.45e9
 PERIOD = 1.0 / FREQUENCY
@@ -28,6 +28,10 @@ WINDOW = 100
 LANDING_TOLERANCE_DB = 0.05
 RUNS = 4
 LARGEST_STEP_DB = 6.0
+
+# The gate bias still settles inside the window, so the fundamental of its first 20 cycles is
+# compared with that of its last 20, and the change counts against the compression margin.
+SETTLING_SPAN = 20
 
 FAILURES = re.compile(r"\berror\b|timestep too small|simulation\(s\) aborted", re.IGNORECASE)
 INCLUDE = re.compile(r'^(\s*\.inc(?:lude)?\s+)(["\']?)([^"\'\s]+)\2(.*)$', re.IGNORECASE)
@@ -313,6 +317,21 @@ def output_dbm(table, start, cycles):
     return float(fourier.power_dbm(peak, LOAD_OHMS))
 
 
+def output_settling_db(table, start, cycles):
+    difference = table["v(outp)"] - table["v(outn)"]
+    return settling.settling_db(table["time"], difference, FREQUENCY, start, cycles, SETTLING_SPAN)
+
+
+def compression_bound_db(compression_db, settling_db):
+    # A window that still rises or falls can hide the same amount of compression either way.
+    for name, value in (("compression", compression_db), ("settling", settling_db)):
+        if not math.isfinite(value):
+            raise ValueError(f"{name} {value!r} dB is not finite")
+    if compression_db < 0:
+        raise ValueError(f"compression {compression_db!r} dB is negative, an absolute difference is expected")
+    return compression_db + abs(settling_db)
+
+
 def supply_milliwatts(settings, table, start, cycles):
     time, current = fourier.check_trace(table["time"], table["i(vsupply)"])
     stop = start + cycles * PERIOD
@@ -341,13 +360,17 @@ def run():
         table = transient(settings, fixture, name, pin_dbm, CYCLES, stress.nodes(devices))
         start = window_start(table, name, CYCLES, WINDOW)
         pout_dbm = output_dbm(table, start, WINDOW)
-        print(f"{name}: {pin_dbm:.3f} dBm in gives {pout_dbm:.3f} dBm out")
+        landing_db = pout_dbm - TARGET_DBM
+        settling_db = output_settling_db(table, start, WINDOW)
+        print(f"{name}: {pin_dbm:.3f} dBm in gives {pout_dbm:.3f} dBm out, landing {landing_db:+.3f} dB, "
+              f"settling {settling_db:+.3f} dB")
         points.append((pin_dbm, pout_dbm))
-        if abs(pout_dbm - TARGET_DBM) <= LANDING_TOLERANCE_DB or count == RUNS:
+        if abs(landing_db) <= LANDING_TOLERANCE_DB or count == RUNS:
             break
         pin_dbm = next_drive(points, TARGET_DBM)
 
     gain_db = pout_dbm - pin_dbm
+    compression_db = abs(gain_ss_db - gain_db)
     pdc_mw = supply_milliwatts(settings, table, start, WINDOW)
     pae_pct = added_efficiency_pct(pout_dbm, pin_dbm, pdc_mw)
 
@@ -361,7 +384,10 @@ def run():
         "gain_ss_db": gain_ss_db,
         "gain_db": gain_db,
         "pout_dbm": pout_dbm,
-        "compression_db": abs(gain_ss_db - gain_db),
+        "compression_db": compression_db,
+        "landing_db": landing_db,
+        "settling_db": settling_db,
+        "compression_bound_db": compression_bound_db(compression_db, settling_db),
         "pae_pct": pae_pct,
         "pdc_mw": pdc_mw,
         "stress_v": stress_v,
@@ -373,9 +399,8 @@ def run():
         print(f"{figure} = {value:.4f}")
     print(f"{name}: worst stress {stress_v:.3f} V on {device}, terminals {pair}")
 
-    landing = pout_dbm - TARGET_DBM
-    if abs(landing) > LANDING_TOLERANCE_DB:
-        print(f"{name}: output lands {landing:+.3f} dB from {TARGET_DBM:g} dBm after {RUNS} runs, "
+    if abs(landing_db) > LANDING_TOLERANCE_DB:
+        print(f"{name}: output lands {landing_db:+.3f} dB from {TARGET_DBM:g} dBm after {RUNS} runs, "
               f"outside {LANDING_TOLERANCE_DB:g} dB")
         return 1
     return 0

@@ -1,5 +1,6 @@
 import math
 
+import numpy
 import pytest
 
 import drive
@@ -138,3 +139,34 @@ def test_cells_that_differ_raise():
 def test_cell_without_ends_raises():
     with pytest.raises(ValueError, match="stage has no .ends"):
         drive.unique_subcircuits(COIL + STAGE.replace(".ends\n", ""))
+
+
+# SETTLING
+
+def test_settling_is_read_on_the_differential_output():
+    # Only the differential output settles, by 6.02 dB between the spans, while a common-mode
+    # tone of fixed amplitude rides on both sides
+    time = numpy.linspace(0.0, drive.CYCLES * drive.PERIOD, drive.CYCLES * 64 + 1)
+    angle = 2 * numpy.pi * drive.FREQUENCY * time
+    start = time[-1] - drive.WINDOW * drive.PERIOD
+    envelope = numpy.where(time < start + 50 * drive.PERIOD, 0.5, 1.0)
+    common = 0.7 * numpy.cos(angle)
+    table = {"time": time, "v(outp)": common + envelope * numpy.sin(angle) / 2,
+             "v(outn)": common - envelope * numpy.sin(angle) / 2}
+
+    assert drive.output_settling_db(table, start, drive.WINDOW) == pytest.approx(6.0206, abs=1e-3)
+
+
+@pytest.mark.parametrize("settling_db", [0.12, -0.12])
+def test_settling_counts_against_the_margin_either_way(settling_db):
+    assert drive.compression_bound_db(0.74, settling_db) == pytest.approx(0.86)
+
+
+@pytest.mark.parametrize("compression_db, settling_db, message", [
+    (-0.1, 0.05, "negative"),
+    (float("nan"), 0.05, "not finite"),
+    (0.7, float("inf"), "not finite"),
+])
+def test_garbled_bound_raises(compression_db, settling_db, message):
+    with pytest.raises(ValueError, match=message):
+        drive.compression_bound_db(compression_db, settling_db)

@@ -1,3 +1,3 @@
-from . import fourier, mixedmode, startup, stress, waveform
+from . import fourier, mixedmode, settling, startup, stress, waveform
 
-__all__ = ["fourier", "mixedmode", "startup", "stress", "waveform"]
+__all__ = ["fourier", "mixedmode", "settling", "startup", "stress", "waveform"]
