@@ -16,4 +16,4 @@ The drive bench's settling in the same runs was +0.05 to +0.11 dB, so the compre
 The crossing corners were added after the last circuit change, and the circuit has not been changed for them yet. The plan's budgets give the causes at ff_hot_low (mobility and the low res_high_po corner in the interstage damping).
 
 ## Fix
-Open. The circuit work for the crossings is under way, and the rows stand as measured.
+Open. The rows stand as measured until the circuit is changed for the crossings.
