@@ -4,14 +4,17 @@
 xbias iref vdd vss tail_1 bias_1 tail_2a bias_2a tail_2b bias_2b unit_1 unit_2 unit_3 unit_4 hq_bias
 
 * INPUT
+* SP1 at 4 mA and SP2 at 6.5 mA. Both splitters compress by the ratio of signal to tail current,
+* which reached 0.75 at the ff_hot_low crossing with 3 and 5 mA. The filter segments and reservoirs
+* grow with the current, which holds the filter drop near 0.1 V and its time constant.
 xmatch inp inn gate_1p gate_1n bias_1 vss hq_input_match
-xsplit_1 gate_1p gate_1n split_1ap split_1an split_1bp split_1bn tail_1 bias_1 supply_1 vdd vss hq_splitter size=6 filter=3 reservoir=88
+xsplit_1 gate_1p gate_1n split_1ap split_1an split_1bp split_1bn tail_1 bias_1 supply_1 vdd vss hq_splitter size=8 filter=4 reservoir=103
 
 * SECOND SPLITTERS
 xstage_1a split_1ap split_1an gate_2ap gate_2an supply_1 vss hq_interstage l=15n length=5.5 couple=22.2 tune=8.2
 xstage_1b split_1bp split_1bn gate_2bp gate_2bn supply_1 vss hq_interstage l=15n length=5.5 couple=22.2 tune=8.2
-xsplit_2a gate_2ap gate_2an split_2a1p split_2a1n split_2a2p split_2a2n tail_2a bias_2a supply_2a vdd vss hq_splitter size=10 filter=5 reservoir=100
-xsplit_2b gate_2bp gate_2bn split_2b3p split_2b3n split_2b4p split_2b4n tail_2b bias_2b supply_2b vdd vss hq_splitter size=10 filter=5 reservoir=100
+xsplit_2a gate_2ap gate_2an split_2a1p split_2a1n split_2a2p split_2a2n tail_2a bias_2a supply_2a vdd vss hq_splitter size=13 filter=7 reservoir=118
+xsplit_2b gate_2bp gate_2bn split_2b3p split_2b3n split_2b4p split_2b4n tail_2b bias_2b supply_2b vdd vss hq_splitter size=13 filter=7 reservoir=118
 
 * UNITS
 xstage_1 split_2a1p split_2a1n gate_u1p gate_u1n supply_2a vss hq_interstage l=15n length=4.8 couple=31 tune=1

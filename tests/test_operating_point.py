@@ -8,7 +8,7 @@ import pytest
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 LIBRARY = pathlib.Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.tech/combined/sky130.lib.spice"
 BLOCKS = ["hq_inductor", "hq_input_match", "hq_splitter", "hq_interstage", "hq_unit", "hq_combiner", "hq_bias"]
-TAILS = {"xsplit_1": 3e-3, "xsplit_2a": 5e-3, "xsplit_2b": 5e-3}
+TAILS = {"xsplit_1": 4e-3, "xsplit_2a": 6.5e-3, "xsplit_2b": 6.5e-3}
 
 # CORNERS
 # The kit pairs its passive corners with typical transistors only, so the section's passive

@@ -13,12 +13,89 @@ The units then carried most of the compression at ff_cold (0.80 dB at 1.71 V, 0.
 ## Attempt 3: unit quiescent current (not kept)
 We moved the unit bias copy from 200 uA to 250 uA and to 150 uA. At ff_cold and 1.71 V the units compressed by 0.87 dB and 0.73 dB, against 0.86 dB at 200 uA, so the class AB depth is not what limits them there. At 250 uA the PAE at ff_cold and 1.89 V fell to 10.3 %. We kept 200 uA.
 
+## Per-stage split
+From attempt 4 on, every figure of a stage comes from `python3 design/stage_split.py FOLDER`, run on the drive bench's folder for one corner and supply (build/sim_NAME/spec/drive/CORNER_vdd_V). It takes the fundamental at each stage's output in the landing run over the last 100 cycles, reruns the bench's own .ac deck saving the same nodes, and gives each stage's .ac gain less its transient gain. The stages add up to the bench's compression_db. The script refuses a folder whose .ac rerun no longer matches the bench's own .ac figure, because the deck includes the working netlist.
+
+Before any change (schematic, `signoff sim signoff/horizon_quad.toml drive --corner C --at vdd=1.71,1.89 --samples 0 -j 2`):
+
+| Point | Gain (dB) | Compression (dB) | SP1 | SP2 | Units | PAE (%) |
+|---|---|---|---|---|---|---|
+| ff_hot_low, 1.71 V | 11.76 | 1.99 | 0.67 | 0.63 | 0.70 | 11.34 |
+| ff_hot_low, 1.89 V | 13.90 | 1.51 | 0.41 | 0.46 | 0.66 | 10.38 |
+| ff_cold, 1.71 V | 18.31 | 1.46 | 0.22 | 0.32 | 0.93 | 12.65 |
+| ff_cold, 1.89 V | 20.97 | 1.28 | 0.14 | 0.24 | 0.91 | 11.06 |
+
+The interstages and the combiner take less than 0.03 dB each at every point. The ff_cold split was made after the netlist had changed, so it comes from the bench's decks rerun on copies of the first netlist (the method of attempts 4 to 8).
+
+Attempts 4 to 8 were run at the ff_hot_low crossing, the worst point. Each reruns the bench's own decks from the folder above on an edited copy of the netlist, at two drive levels around 10 dBm out, and interpolates the stage figures to 10 dBm. They are schematic runs outside signoff, and their figures agree with the bench's to 0.02 dB on the unchanged netlist.
+
+## Attempt 4: common-mode second harmonic at the unit gates (not kept)
+An ideal common-mode short at 4.9 GHz across each unit gate pair raised the units' share from 0.70 to 1.15 dB, and the same short at the SP2 outputs gave 1.11 dB. The second harmonic that reaches the gates expands the units, so a trap is the wrong way. An ideal common-mode admittance at 4.9 GHz gave:
+
+| Admittance a side | Common-mode H2 at the gates (dBc) | Units (dB) |
+|---|---|---|
+| none | -21.4 | 0.70 |
+| +3 mS | -20.9 | 0.68 |
+| -3 mS | -22.5 | 0.83 |
+| +j5 mS (capacitive) | -24.9 | 0.84 |
+| -j5 mS (inductive) | -16.2 | 0.44 |
+
+An inductive admittance, which moves the gate node toward a common-mode resonance at the second harmonic, is worth about 0.26 dB of the units' share at no current. We did not build it, because the real network (the interstage coils returned to a centre node with its own tank, so that the differential mode does not see it) is a change of topology.
+
+## Attempt 5: splitter tail bypass (not kept)
+A capacitor from each splitter tail to vss makes the splitters pseudo-differential at RF. With 4 pF the total went from 2.01 to 1.91 dB, with 50 pF to 1.83 dB (SP1 0.55, SP2 0.70, units 0.58). The second harmonic that the pseudo-differential SP2 passes on helps the units, but SP2 itself gets no better, and 50 pF is larger than the supply reservoir.
+
+## Attempt 6: splitter device sizes (not kept)
+The drain currents of the input pairs showed both splitters steered to 75 % of their tails (2.24 mA differential of 3 mA in SP1, 3.75 mA of 5 mA in SP2). At a fixed tail the device sizes only move the compression between the stages:
+
+| Change | Gain (dB) | Total (dB) | SP1 | SP2 | Units |
+|---|---|---|---|---|---|
+| none | 11.76 | 2.01 | 0.68 | 0.64 | 0.71 |
+| input pairs twice as wide | 17.07 | 2.07 | 0.52 | 0.84 | 0.74 |
+| SP1 input pair twice as wide | 14.98 | 2.23 | 0.92 | 0.64 | 0.68 |
+| SP2 input pair twice as wide | 13.73 | 1.98 | 0.40 | 0.84 | 0.76 |
+| cascodes twice as wide | 12.29 | 1.98 | 0.64 | 0.66 | 0.69 |
+| cascode gates on vdd | 12.18 | 1.92 | 0.62 | 0.62 | 0.69 |
+
+## Attempt 7: splitter tail sweep (kept in part)
+All three splitters scaled together (tail, input pair, cascodes and replica at the same current density):
+
+| Tails | Supply | Gain (dB) | Total (dB) | SP1 | SP2 | Units | PAE (%) |
+|---|---|---|---|---|---|---|---|
+| 1.00 | 1.71 V | 11.76 | 2.01 | 0.68 | 0.64 | 0.71 | 11.47 |
+| 1.26 | 1.71 V | 15.24 | 1.30 | 0.27 | 0.38 | 0.67 | 11.43 |
+| 1.41 | 1.71 V | 16.86 | 1.13 | 0.18 | 0.30 | 0.66 | 11.16 |
+| 1.00 | 1.89 V | 13.90 | 1.51 | 0.41 | 0.46 | 0.66 | 10.41 |
+| 1.26 | 1.89 V | 17.38 | 1.10 | 0.18 | 0.28 | 0.65 | 10.08 |
+| 1.41 | 1.89 V | 19.01 | 1.02 | 0.13 | 0.23 | 0.67 | 9.80 |
+
+The gain rises by 3.5 dB at 1.26 times, which settles the gain at the hot crossings without touching the interstage damping. The units' share does not move, so the tails alone cannot bring the total below about 0.7 dB, and PAE at 1.89 V falls below 10 % at 1.41 times.
+
+## Attempt 8: unit bias copies at 150 uA (kept)
+With the splitters at 1.33 times (SP1) and 1.3 times (SP2), the unit copies at 150 uA in place of 200 uA cut the units' share from 0.68 to 0.51 dB at 1.71 V and raised PAE at 1.89 V from 10.01 to 10.54 %. The gain fell by 1.25 dB, so the splitters compressed more and the total stayed at 1.24 dB. Splitters at 1.5 and 1.4 times with 150 uA units gave 1.04 dB (1.71 V) and 0.98 dB (1.89 V, PAE 10.31 %), but took k_cm below 1 near 4 GHz at fs_hot_low and ss_cold_low (see the failure note on splitter common-mode stability). The circuit keeps SP1 at 4 mA (size 8), SP2 at 6.5 mA (size 13) and the unit copies at 150 uA.
+
 ## Where it stands
-The signoff run now misses the row at three points: ff_cold at 1.71 V (1.36 dB) and at 1.89 V (1.21 dB), and ss_hot at 1.71 V (1.001 dB). At ff_cold the units carry 0.86 dB of it.
+All figures below are from the schematic, `signoff sim signoff/horizon_quad.toml drive --corner C --at vdd=1.71,1.89 --samples 0 -j 2` and `signoff sim signoff/horizon_quad.toml sparams --corner C -j 2`, on the netlists as committed. Gain, flatness, k and S11 come from the sparams bench (each corner at its own supply), PAE at 1.89 V and stress (worst of both supplies) from the drive bench.
 
-Runs outside the benches, made to locate the units' share, all at ff_cold and 1.71 V:
-- One unit alone, driven by ideal sines through 10 pF into an ideal 120 ohm a side, compresses by 0.42 dB at the in-circuit gate swing of 0.17 V peak.
-- The four units into the real combiner and the 25 ohm loads, driven the same way, compress by 0.24 dB, with an ideal supply and with the 1 nH package alike.
-- The full circuit with either package inductance shorted keeps the units' share near 0.86 dB or above.
+| Corner | Gain (dB) | Flatness (dB) | k_dm | k_cm | Compression 1.71 V (dB) | Compression 1.89 V (dB) | PAE 1.89 V (%) | Stress (V) |
+|---|---|---|---|---|---|---|---|---|
+| tt | 22.31 | 1.26 | 1.0e6 | 1.028 | 0.30 | 0.34 | 10.91 | 1.48 |
+| ss_hot | 21.43 | 1.87 | 1.1e6 | 1.032 | 0.51 | 0.32 | 10.92 | 1.48 |
+| ss_cold | 25.10 | 1.76 | 1.1e6 | 1.032 | 0.45 | 0.43 | 11.10 | 1.54 |
+| ff_cold | 24.16 | 0.69 | 6.2e5 | 1.024 | 1.09 | 1.06 | 10.83 | 1.45 |
+| ff_hot_low | 14.83 | 0.77 | 9.9e5 | 1.024 | 1.23 | 1.08 | 10.54 | 1.40 |
+| fs_hot_low | 16.71 | 0.73 | 1.2e6 | 1.022 | 0.55 | 0.46 | 10.69 | 1.50 |
+| sf_hot_low | 17.48 | 0.72 | 2.1e6 | 1.023 | 0.45 | 0.43 | 10.71 | 1.43 |
+| ss_cold_low | 20.24 | 0.61 | 1.9e6 | 1.021 | 0.63 | 0.61 | 10.97 | 1.57 |
+| ff_cold_high | 26.00 | 1.76 | 3.5e5 | 1.035 | 0.88 | 0.90 | 10.93 | 1.43 |
 
-So the devices and the combiner account for about a quarter of a dB. The rest comes with the drive that the units get in circuit, where the gates carry the harmonics of the interstage and of the second splitter (the units are pseudo-differential, so a common-mode second harmonic at the gates mixes straight into the fundamental). That is the next place to look. The row stays in signoff/pending with these figures.
+S11 is -15.6 dB or lower at every corner. The split at the points still above the project's 0.75 dB:
+
+| Point | SP1 | SP2 | Units | Total (dB) |
+|---|---|---|---|---|
+| ff_hot_low, 1.71 V | 0.30 | 0.45 | 0.51 | 1.23 |
+| ff_hot_low, 1.89 V | 0.21 | 0.34 | 0.55 | 1.08 |
+| ff_cold, 1.71 V | 0.14 | 0.24 | 0.73 | 1.09 |
+| ff_cold, 1.89 V | 0.10 | 0.19 | 0.78 | 1.06 |
+
+The row misses the specification's 1 dB at four points, against thirteen before, and the project's 0.75 dB at six. At ff_cold the units alone carry 0.73 to 0.78 dB, so no share-out between the splitters can meet 0.75 dB there. The levers left are the units' drive (the inductive common-mode termination of attempt 4, worth about 0.26 dB of the units' share) and the units themselves. More splitter current is held back by k_cm near 4 GHz and by PAE at 1.89 V. The row stays in signoff/pending with these figures.
