@@ -14,7 +14,7 @@ BLOCKS = ["hq_inductor", "hq_input_match", "hq_splitter", "hq_interstage", "hq_u
 DEVICE = "msky130_fd_pr__nfet_01v8"
 WORKERS = 2
 
-TAILS = {"xsplit_1": 3e-3, "xsplit_2a": 5e-3, "xsplit_2b": 5e-3}
+TAILS = {"xsplit_1": 4e-3, "xsplit_2a": 6.5e-3, "xsplit_2b": 6.5e-3}
 TAIL_TOLERANCE = 0.05
 LEAST_TAIL_VOLTAGE = 0.2
 LEAST_HEADROOM = 0.1
