@@ -78,11 +78,12 @@ that covers it now. A row says plainly when its cover is not built yet.
      - A mode that grows slowly (a time constant of 200 ns) stays below -50 dBm in the window,
        and the growth figure gated nothing.
      - medium
-     - The start-up post script exits non-zero when any mode more than 10 dB above the floor
-       grows by more than 0.01 dB between 180 to 200 ns and 230 to 250 ns. The floor is a sine
-       of the deck's vntol (100 nV, so -130 dBm into 50 ohm).
-     - The row startup at all four corners, and tests/test_startup_post.py (a 4 us growth
-       fails, a level held by round-off passes).
+     - The start-up post script prints the largest growth between 180 to 200 ns and 230 to
+       250 ns among the modes more than 10 dB above the floor, and the project's row
+       startup_growth holds it to 0.01 dB. The floor is a sine of the deck's vntol (100 nV, so
+       -130 dBm into 50 ohm).
+     - The rows startup and startup_growth at every corner, and tests/test_startup_post.py (a
+       4 us growth fails the row's limit, a level held by round-off passes).
 
 Checked and found sound in the first review: the unit stack's headroom at ss_cold and 1.71 V,
 stress at 1.89 V with isolated p-well cascodes, the package resonance, the combiner's ratio of
