@@ -13,7 +13,7 @@ from hqmeasure import fourier, waveform  # noqa: E402
 
 FREQUENCY = 2.45e9
 WINDOW = 100
-LANDING = re.compile(r"^(drive\d+): (\S+) dBm in gives (\S+) dBm out$")
+LANDING = re.compile(r"^(drive\d+): (\S+) dBm in gives (\S+) dBm out(?:, landing .*)?$")
 AMPLITUDE = re.compile(r"^\.param amplitude=(\S+)$", re.MULTILINE)
 
 # Each stage runs from the first node pair to the second. The chain follows SP1's a output,

@@ -52,6 +52,12 @@ def test_landing_run_is_the_last_drive_line():
     assert landing_run(log) == ("drive3", 0.201, 9.968)
 
 
+def test_landing_run_with_landing_and_settling():
+    log = (CASES / "drive_command_settling.log").read_text()
+
+    assert landing_run(log) == ("drive3", -13.396, 10.0)
+
+
 def test_log_without_drive_runs_fails():
     with pytest.raises(ValueError, match="names no drive run"):
         landing_run("ac: small-signal gain 11.757 dB\ndrive1: ngspice used 10.7 s of CPU\n")
