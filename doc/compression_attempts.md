@@ -75,16 +75,16 @@ The gain rises by 3.5 dB at 1.26 times, which settles the gain at the hot crossi
 With the splitters at 1.33 times (SP1) and 1.3 times (SP2), the unit copies at 150 uA in place of 200 uA cut the units' share from 0.68 to 0.51 dB at 1.71 V and raised PAE at 1.89 V from 10.01 to 10.54 %. The gain fell by 1.25 dB, so the splitters compressed more and the total stayed at 1.24 dB. Splitters at 1.5 and 1.4 times with 150 uA units gave 1.04 dB (1.71 V) and 0.98 dB (1.89 V, PAE 10.31 %), but took k_cm below 1 near 4 GHz at fs_hot_low and ss_cold_low (see the failure note on splitter common-mode stability). The circuit keeps SP1 at 4 mA (size 8), SP2 at 6.5 mA (size 13) and the unit copies at 150 uA.
 
 ## Attempt 9: unit input pair at its third-order null (kept)
-The unit bench of signoff/hq_unit.toml drives one unit through an interstage from a 50 ohm source into its share of the combiner in even mode. On the extracted first unit it compressed 1.14 dB at ff_cold and 3 mW, against the plan's 0.6 dB, and with an ideal sine drive into the same load the schematic unit still gave 0.89 dB at 4.2 dBm. So most of the units' share is the devices' own, not their drive. The cascode source swung 0.3 V peak to peak, and neither a higher cascode gate (0.9 vdd gave 0.96 dB) nor wider cascodes (0.87 dB) changed it.
+The unit bench of signoff/hq_unit.toml drives one unit through an interstage from a 50 ohm source into its share of the combiner in even mode. On the extracted first unit it compressed 1.14 dB at ff_cold and 3 mW, against the plan's 0.6 dB, and with an ideal sine drive into the same load the schematic unit still gave 0.89 dB at 4.2 dBm out. So most of the units' share is the devices' own, not their drive. The cascode source swung 0.3 V peak to peak, and neither a higher cascode gate (0.9 vdd gave 0.96 dB) nor wider cascodes (0.87 dB) changed it.
 
-A wider input pair at a lower current density moves its bias toward the point where the third-order gm changes sign. Schematic unit runs with ideal drive at ff_cold and 1.89 V (compression at about 4.2 dBm out):
+A wider input pair at a lower current density moves its bias toward the point where the third-order gm changes sign. Schematic unit runs with ideal drive at ff_cold and 1.89 V, all at the same drive (-7 dBm available):
 
-| Input pair | Replica | Current a side | Compression (dB) |
-|---|---|---|---|
-| 140 um | 10 um (1:14) | 2.8 mA | 0.89 |
-| 140 um | 14 um (1:10) | 2.0 mA | 0.50 |
-| 200 um | 20 um (1:10) | 2.0 mA | -0.11 |
-| 200 um | 18 um (1:11) | 2.2 mA | 0.08 |
+| Input pair | Replica | Current a side | Output (dBm) | Compression (dB) |
+|---|---|---|---|---|
+| 140 um | 10 um (1:14) | 2.8 mA | 4.24 | 0.89 |
+| 140 um | 14 um (1:10) | 2.0 mA | 3.00 | 0.50 |
+| 200 um | 20 um (1:10) | 2.0 mA | 3.15 | -0.11 |
+| 200 um | 18 um (1:11) | 2.2 mA | 3.58 | 0.08 |
 
 We kept 200 um with an 18 um replica. Through the interstage, at 3 mW, that unit gave 0.22 dB at ff_cold and 1.89 V, -0.15 dB at tt and -0.21 dB at ss_cold (schematic). In the whole circuit the unit copies then set the balance between the ff corners, which compress, and the tt and ss corners, where the units expand (signoff sim drive at the corners below, schematic, 1.71 and 1.89 V):
 
