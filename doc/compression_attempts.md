@@ -77,6 +77,8 @@ With the splitters at 1.33 times (SP1) and 1.3 times (SP2), the unit copies at 1
 ## Attempt 9: unit input pair at its third-order null (kept)
 The unit bench of signoff/hq_unit.toml drives one unit through an interstage from a 50 ohm source into its share of the combiner in even mode. On the extracted first unit it compressed 1.14 dB at ff_cold and 3 mW, against the plan's 0.6 dB, and with an ideal sine drive into the same load the schematic unit still gave 0.89 dB at 4.2 dBm out. So most of the units' share is the devices' own, not their drive. The cascode source swung 0.3 V peak to peak, and neither a higher cascode gate (0.9 vdd gave 0.96 dB) nor wider cascodes (0.87 dB) changed it.
 
+The unit runs of this attempt reran the unit bench's own decks on edited copies of the schematic unit, outside signoff, at corners whose model headers were copied from the bench's runs.
+
 A wider input pair at a lower current density moves its bias toward the point where the third-order gm changes sign. Schematic unit runs with ideal drive at ff_cold and 1.89 V, all at the same drive (-7 dBm available):
 
 | Input pair | Replica | Current a side | Output (dBm) | Compression (dB) |
