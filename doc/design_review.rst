@@ -89,3 +89,104 @@ Checked and found sound in the first review: the unit stack's headroom at ss_col
 stress at 1.89 V with isolated p-well cascodes, the package resonance, the combiner's ratio of
 1.2, the unit load arithmetic and the drive bench's settling. The last of these did not hold on
 the circuit, and the failure note on the drive search says why.
+
+Review after the first circuit
+------------------------------
+
+The first circuit was run at the crossings of the specification's ranges (process tt, ss, ff, sf
+and fs, -40 and 85 C, low and high passives, 1.71 and 1.89 V), and the revised plan was reviewed
+from the specification, the plan and those runs alone. The changes that followed are sizes within
+the plan's blocks (the unit's input pair and replica, the unit bias copies, the splitter tails and
+their supply filters) and new benches, so the topology of the plan stands.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 28 30
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run that covers it
+   * - 9
+     - At ff, 85 C, 1.71 V with low passives, a point that no locked corner covers, the gain
+       was 11.9 dB against 12 and the compression 1.86 dB. fs and sf there missed the compression
+       too. The loss is mobility and the low resistor corner in the interstage damping, not the
+       operating point.
+     - high
+     - Every crossing where a row failed on the first circuit (eight of the seventeen) is a
+       corner of signoff/horizon_quad.toml. The splitter tails went to 4 and 6.5 mA, which
+       lifted the gain at the hot crossings by about 3.5 dB. Every signal-path MOSFET keeps
+       0.1 V above its saturation voltage.
+     - Every row at the eight crossing corners in CI. `make crossings` runs the other nine
+       crossings. tests/test_operating_point.py at every corner of the configuration.
+   * - 10
+     - ff_cold and ss_hot at 1.71 V compressed 1.36 and 1.00 dB. The loss is third order from
+       low levels, not clipping, and a second-harmonic trap at the unit drains made it worse.
+     - high
+     - Unit input pair at 200 um on 1.9 mA a side, near its third-order null, and unit bias
+       copies at 175 uA. The project's target is 0.75 dB at the worst point.
+     - The compression row at every corner. doc/compression_attempts.md keeps the per-stage
+       split of the drive bench's waveforms before and after each attempt.
+   * - 11
+     - More splitter tail current costs about 0.23 PAE points per mA at 1.89 V, so a tail
+       increase that fixes the splitters' share could take PAE below 10 % at the hot crossings.
+     - high
+     - The tails were set from a sweep at the worst crossing at both supply ends (1.0, 1.26
+       and 1.41 times), after the unit bias was chosen.
+     - Attempt 7 of doc/compression_attempts.md, and the pae row at every corner.
+   * - 12
+     - The 100-cycle window of the drive bench carried about 0.1 dB of unit gate bias settling,
+       which the compression figure did not show.
+     - medium
+     - Unit gate feeds at 5 kohm in place of 10 kohm. The drive bench prints each run's
+       landing error and the settling left in its window (the fundamental's change from the
+       window's first 20 cycles to its last 20), and a compression bound that adds the
+       settling.
+     - The drive bench's landing_db, settling_db and compression_bound_db at every corner, and
+       tests/test_settling.py.
+   * - 13
+     - A unit driven alone into the combiner sees about 30 ohm a side, not the 120 ohm of even
+       mode, so a model fitted from that run reads about 12 dB low.
+     - medium
+     - The unit bench loads one unit with its share of the combiner in even mode (its feed
+       coils and series caps, half a sum node's shunt cap, twice its section coil, into 100
+       ohm a side).
+     - The unit_compression row of signoff/hq_unit.toml. The model is not built yet and stands
+       in signoff/pending.
+   * - 14
+     - A single capacitor from a unit drain to its opposite gate cannot close a loop, and once
+       the unit is drawn a patch to its schematic is not simulated at all.
+     - medium
+     - The start-up fault is a crossed pair of 100 fF MIM caps on all four units in the top
+       level, sized by a sweep from 50 to 300 fF at tt.
+     - The crossed_unit_feedback fault entry, caught by the startup row. The sweep is in
+       doc/startup_fault_sweep.md.
+   * - 15
+     - With the crossings as corners, every row and every fault reruns at each of them, which
+       could pass the 30 minute aim on 8 cores.
+     - medium
+     - Only the eight crossings where a row failed are corners. The faults aim at the
+       startup row and at LVS.
+     - The CPU time of each bench at one corner on the extracted unit, in doc/cpu_time.md.
+   * - 16
+     - When no mode of the start-up bench is above the floor, the growth figure was the largest
+       growth among modes held at round-off (a mode at -260 dBm read +3.6 dB).
+     - low
+     - The post script prints the number of modes above the floor, and a growth of -999 dB
+       when there is none.
+     - tests/test_startup_post.py.
+   * - 17
+     - The first circuit with a crossed pair of 100 to 300 fF oscillated at about +22 dBm, but
+       the start-up post script exited non-zero on growth, so signoff recorded a run that could
+       not be measured rather than a failed row.
+     - medium
+     - The post script exits non-zero only when it cannot measure. The growth is judged by the
+       project's row startup_growth (at most 0.01 dB among the modes above the floor).
+     - The rows startup and startup_growth at every corner, and the crossed_unit_feedback
+       fault entry.
+
+Checked and found sound in the second review: the deep n-well islands against the n-well rules,
+that signoff's KLayout deck sets no largest MIM and no rule against a MIM over devices, netgen
+merging the common-centroid fingers, the combiner's even-mode load of 120 ohm at the MIM
+corners, and the stress budget of 1.74 V.
