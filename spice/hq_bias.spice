@@ -15,8 +15,7 @@ xtail_2b tail_2b iref vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=1 nf=8 ad=5.8 as=7.
 xgate_2b gate_2b iref vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=1 nf=8 ad=5.8 as=7.25 pd=2.32 ps=12.9
 
 * UNIT COPIES
-* 175 uA each, so 1.9 mA a unit side at rest through the unit's 1:11 replica. At 200 uA the ff
-* corners compressed 0.78 dB, at 150 uA the tt and ss corners expanded by 0.8 dB.
+* 175 uA each, so 1.75 mA a unit side at rest through the unit's 1:10 replica
 xunit_1 unit_1 iref vdd vdd sky130_fd_pr__pfet_01v8 w=140 l=1 nf=28 ad=20.3 as=21.75 pd=8.12 ps=18.7
 xunit_2 unit_2 iref vdd vdd sky130_fd_pr__pfet_01v8 w=140 l=1 nf=28 ad=20.3 as=21.75 pd=8.12 ps=18.7
 xunit_3 unit_3 iref vdd vdd sky130_fd_pr__pfet_01v8 w=140 l=1 nf=28 ad=20.3 as=21.75 pd=8.12 ps=18.7

@@ -1,11 +1,12 @@
 .subckt hq_unit inp inn dp dn ibias vdd vss
 
 * INPUT PAIR
-* 200 um on 1.9 mA a side (10 uA/um) biases the pair near the point where its third-order gm
-* changes sign, so the class AB expansion cancels the compression of the peaks. At 2.8 mA on 140 um
-* the unit alone compressed 1.2 dB at 3 mW at ff_cold.
-xinput_p source_p inp vss vss sky130_fd_pr__nfet_01v8 w=200 l=0.15 nf=40 ad=29 as=30.45 pd=11.6 ps=22.18
-xinput_n source_n inn vss vss sky130_fd_pr__nfet_01v8 w=200 l=0.15 nf=40 ad=29 as=30.45 pd=11.6 ps=22.18
+* 200 um on 1.75 mA a side (9 uA/um) biases the pair near the point where its third-order gm
+* changes sign, so the class AB expansion cancels the compression of the peaks. L is 0.18 um because
+* at 0.15 um the short-channel spread moved the unit alone from 0.7 dB of compression at ff_cold to
+* 0.5 dB of expansion at ss_hot.
+xinput_p source_p inp vss vss sky130_fd_pr__nfet_01v8 w=200 l=0.18 nf=40 ad=29 as=30.45 pd=11.6 ps=22.18
+xinput_n source_n inn vss vss sky130_fd_pr__nfet_01v8 w=200 l=0.18 nf=40 ad=29 as=30.45 pd=11.6 ps=22.18
 
 * CASCODES
 * The body sits on the source in an isolated p-well, because the drain peaks near 2.5 V at 1.89 V and
@@ -15,8 +16,8 @@ xcascode_p dp gate_cascode source_p source_p sky130_fd_pr__nfet_01v8 w=140 l=0.1
 xcascode_n dn gate_cascode source_n source_n sky130_fd_pr__nfet_01v8 w=140 l=0.15 nf=28 ad=20.3 as=21.75 pd=8.12 ps=18.7
 
 * MIRROR
-* replica diode at 1:11 of one side on the 175 uA copy, so 1.9 mA a side before drain-voltage effects
-xreplica ibias ibias vss vss sky130_fd_pr__nfet_01v8 w=18 l=0.15 nf=4 ad=2.61 as=3.915 pd=1.16 ps=10.74
+* replica diode of four input fingers, 1:10 of one side on the 175 uA copy, so 1.75 mA a side
+xreplica ibias ibias vss vss sky130_fd_pr__nfet_01v8 w=20 l=0.18 nf=4 ad=2.9 as=4.35 pd=1.16 ps=11.16
 xcmirror ibias vss sky130_fd_pr__cap_mim_m3_1 w=15 l=15
 * The gate feeds are 5 kohm so that the gate bias settles in about 11 ns on the coupling cap once
 * the drive starts. Across the interstage they cost about 0.5 dB of gain.
