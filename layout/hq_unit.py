@@ -80,11 +80,15 @@ def stack(x0, y0, x1, y1, low, high, pads=True):
         cuts(cut, x0, y0, x1, y1, size, pitch, max(below, above))
 
 
-def diffusion_contacts(x, y0, y1, width=0.17):
-    cuts("licon", x - width / 2, y0, x + width / 2, y1, 0.17, 0.34, (0.0, 0.06))
+def diffusion_contacts(x, y0, y1, contacted=None, strap=None):
+    # Licons and li over the contacted range of the strip, met1 over the strap range, which may run
+    # past the diffusion.
+    y0, y1 = contacted or (y0, y1)
+    bottom, top = strap or (y0, y1)
+    cuts("licon", x - 0.085, y0, x + 0.085, y1, 0.17, 0.34, (0.0, 0.08))
     box("li", x - 0.085, y0, x + 0.085, y1)
-    cuts("mcon", x - 0.085, y0, x + 0.085, y1, 0.17, 0.36, (0.0, 0.06))
-    box("met1", x - 0.145, y0, x + 0.145, y1)
+    cuts("mcon", x - 0.085, max(bottom, y0), x + 0.085, min(top, y1), 0.17, 0.36, (0.0, 0.06))
+    box("met1", x - 0.145, bottom, x + 0.145, top)
 
 
 # TRANSISTOR ROW
@@ -99,14 +103,22 @@ def row_geometry(x0, gates):
     return gate_left, strips, length
 
 
-def transistor_row(x0, y0, width, gate_nets, strip_nets, tracks):
+def row_strips(gate_nets, drains):
+    # Strips alternate between vss and the finger's drain, and a dummy has vss on both sides.
+    nets = ["vss"]
+    for net in gate_nets:
+        nets.append("vss" if net == "vss" or nets[-1] != "vss" else drains[net])
+    return nets
+
+
+def transistor_row(x0, y0, width, gate_nets, strip_nets, tracks, contacts=None, straps=None):
     gate_left, strips, length = row_geometry(x0, len(gate_nets))
     box("diff", x0, y0, x0 + length, y0 + width)
     box("nsdm", x0 - 0.125, y0 - 0.125, x0 + length + 0.125, y0 + width + 0.125)
     for left in gate_left:
         box("poly", left, y0, left + GATE, y0 + width)
     for x, net in zip(strips, strip_nets):
-        diffusion_contacts(x, y0, y0 + width)
+        diffusion_contacts(x, y0, y0 + width, (contacts or {}).get(net), (straps or {}).get(net))
         if net in tracks:
             bottom, top = tracks[net]
             cuts("via", x - 0.145, bottom, x + 0.145, top, 0.15, 0.32, (0.07, 0.085))
@@ -210,52 +222,59 @@ def draw():
     width = 5.0
 
     # INPUT ROW
-    # dummy, A (inp) 14, B (inn) 14, replica 2, B 14, A 14, dummy: one diffusion, common centroid
-    halves = [("vss", 1), ("inp", 14), ("inn", 14), ("ibias", 2), ("inn", 14), ("inp", 14), ("vss", 1)]
-    gate_nets = [net for net, count in halves for _ in range(count)]
-    drains = {"inp": "source_p", "inn": "source_n", "ibias": "ibias", "vss": "vss"}
-    strip_nets = ["vss"]
-    for index, net in enumerate(gate_nets):
-        if index == 0 or index == len(gate_nets) - 1:
-            strip_nets.append("vss")
-        else:
-            strip_nets.append(drains[net] if strip_nets[-1] == "vss" else "vss")
-    _, _, length = row_geometry(0.0, len(gate_nets))
-    x0 = -length / 2
+    # dummy, A (inp) 20, B (inn) 20 | replica 4 | B 20, A 20, dummy: common centroid around the replica.
+    # The replica has 4.5 um fingers, so it takes a diffusion of its own between the two halves.
+    drains = {"inp": "source_p", "inn": "source_n", "ibias": "ibias"}
+    halves = {
+        "left": [("vss", 1), ("inp", 20), ("inn", 20)],
+        "replica": [("ibias", 4)],
+        "right": [("inn", 20), ("inp", 20), ("vss", 1)],
+    }
+    gap = 0.5
+    replica_width = 4.5
+    lengths = [row_geometry(0.0, sum(count for _, count in blocks))[2] for blocks in halves.values()]
+    total = sum(lengths) + 2 * gap
+    x0 = -total / 2
+    x1 = x0 + total
     y0 = 0.0
     tracks = {"source_p": (0.15, 1.25), "source_n": (1.65, 2.75), "vss": (3.15, 4.85)}
-    gate_left, strips, length = transistor_row(x0, y0, width, gate_nets, strip_nets, tracks)
-    x1 = x0 + length
 
-    blocks = []
-    start = 0
-    for net, count in halves:
-        blocks.append((net, start, start + count - 1))
-        start += count
     bars = {}
-    for net, first, last in blocks:
-        if net in ("inp", "inn"):
-            bars.setdefault(net, []).append(gate_bar(gate_left, first, last, y0, "bottom"))
-            endcaps(gate_left, range(first, last + 1), y0 + width, "top")
-        elif net == "ibias":
-            left, right = gate_bar(gate_left, first, last, y0 + width, "top")
-            endcaps(gate_left, range(first, last + 1), y0, "bottom")
-            replica_drain = strips[first + 1]
-            box("li", replica_drain - 0.085, y0 + width, replica_drain + 0.085, y0 + width + 0.93)
-            replica = (left, right)
-        else:
-            # Dummy gate on vss through its outer strip, on li alone
-            index = first
-            centre = gate_left[index] + GATE / 2
-            outer = strips[0] if index == 0 else strips[-1]
-            pad_bottom, pad_top = y0 + width + 0.6, y0 + width + 0.93
-            box("poly", gate_left[index], y0 + width, gate_left[index] + GATE, pad_top)
-            box("poly", centre - 0.165, pad_bottom, centre + 0.165, pad_top)
-            box("licon", centre - 0.085, pad_bottom + 0.08, centre + 0.085, pad_top - 0.08)
-            box("npc", centre - 0.185, pad_bottom - 0.02, centre + 0.185, pad_top + 0.02)
-            box("li", min(centre, outer) - 0.085, pad_bottom, max(centre, outer) + 0.085, pad_top)
-            box("li", outer - 0.085, y0 + width, outer + 0.085, pad_top)
-            endcaps(gate_left, [index], y0, "bottom")
+    segment_x = x0
+    for name, blocks in halves.items():
+        gate_nets = [net for net, count in blocks for _ in range(count)]
+        bottom, height = (y0 + width - replica_width, replica_width) if name == "replica" else (y0, width)
+        gate_left, strips, length = transistor_row(segment_x, bottom, height, gate_nets,
+                                                   row_strips(gate_nets, drains), tracks)
+        segment_x += length + gap
+        first = 0
+        for net, count in blocks:
+            last = first + count - 1
+            if net in ("inp", "inn"):
+                bars.setdefault(net, []).append(gate_bar(gate_left, first, last, bottom, "bottom"))
+                endcaps(gate_left, range(first, last + 1), bottom + height, "top")
+            elif net == "ibias":
+                replica = gate_bar(gate_left, first, last, bottom + height, "top")
+                endcaps(gate_left, range(first, last + 1), bottom, "bottom")
+                for index in range(first + 1, last + 1, 2):
+                    edge = bottom + height
+                    box("li", strips[index] - 0.085, edge, strips[index] + 0.085, edge + 0.93)
+            else:
+                # Dummy gate on vss through its outer strip, on li alone
+                centre = gate_left[first] + GATE / 2
+                outer = strips[0] if first == 0 else strips[-1]
+                pad_bottom, pad_top = y0 + width + 0.6, y0 + width + 0.93
+                box("poly", gate_left[first], y0 + width, gate_left[first] + GATE, pad_top)
+                box("poly", centre - 0.165, pad_bottom, centre + 0.165, pad_top)
+                box("licon", centre - 0.085, pad_bottom + 0.08, centre + 0.085, pad_top - 0.08)
+                box("npc", centre - 0.185, pad_bottom - 0.02, centre + 0.185, pad_top + 0.02)
+                box("li", min(centre, outer) - 0.085, pad_bottom, max(centre, outer) + 0.085, pad_top)
+                box("li", outer - 0.085, y0 + width, outer + 0.085, pad_top)
+                endcaps(gate_left, [first], y0, "bottom")
+            first = last + 1
+
+    # One implant over the whole row, because separate boxes leave a notch under the shorter replica
+    box("nsdm", x0 - 0.125, y0 - 0.125, x1 + 0.125, y0 + width + 0.125)
 
     # Gate buses: inn on met1 joined under the replica, inp on met2 below it
     inn_bars = bars["inn"]
@@ -284,8 +303,8 @@ def draw():
 
     # CASCODES
     # One deep n-well, its n-well ring with a middle bar making two p-well islands
-    hole_width = 17.5
-    dnwell = (-(hole_width + 2.5), 10.0, hole_width + 2.5, 21.0)
+    hole_width = 19.5
+    dnwell = (-(hole_width + 2.5), 10.0, hole_width + 2.5, 23.0)
     box("dnwell", *dnwell)
     ring_outer = (dnwell[0] - 0.5, dnwell[1] - 0.5, dnwell[2] + 0.5, dnwell[3] + 0.5)
     ring_inner = (dnwell[0] + 1.5, dnwell[1] + 1.5, dnwell[2] - 1.5, dnwell[3] - 1.5)
@@ -297,18 +316,32 @@ def draw():
     ntap = (ring_inner[3] + 0.8, ring_inner[3] + 1.2)
     tap_strip(ring_outer[0] + 1.0, ntap[0], ring_outer[2] - 1.0, ntap[1], "n")
 
+    # The source strips carry met1 over the lower part of the fingers and the drain strips over the
+    # upper part and on up to a drain track above the row, so that no drain metal runs beside or over
+    # source metal. The licons and li of the two are staggered the same way, because full-length li
+    # at 0.31 um puts 12.5 fF from drain to source. The 2 um of diffusion left uncontacted at one end
+    # of each strip adds about 3 ohm in series with each drain and each source, which a
+    # capacitance-only extraction does not show. In series with the cascode's current it costs
+    # about 20 mV of headroom and next to no gain.
     cascode_y = ring_inner[1] + 2.0
-    cascode_tracks = {"source": (cascode_y + 0.15, cascode_y + 2.1), "drain": (cascode_y + 2.9, cascode_y + 4.85)}
+    uncontacted = 2.0
+    cascode_tracks = {"source": (cascode_y + 0.15, cascode_y + 2.1),
+                      "drain": (cascode_y + 5.6, cascode_y + 7.4)}
+    contacts = {"source": (cascode_y, cascode_y + width - uncontacted),
+                "drain": (cascode_y + uncontacted, cascode_y + width)}
+    straps = {"source": (cascode_y, cascode_y + 2.25),
+              "drain": (cascode_y + 2.75, cascode_tracks["drain"][1])}
     gates = 28
     _, _, cascode_length = row_geometry(0.0, gates)
     cascode_strips = ["source" if index % 2 == 0 else "drain" for index in range(gates + 1)]
+    source_x = x1 + 2.2
     gate_bus = None
     islands = {}
     for side, centre in (("p", -(1.0 + hole_width / 2)), ("n", 1.0 + hole_width / 2)):
         left = centre - cascode_length / 2
         right = left + cascode_length
         gate_left, strips, _ = transistor_row(left, cascode_y, width, ["gate_cascode"] * gates,
-                                              cascode_strips, cascode_tracks)
+                                              cascode_strips, cascode_tracks, contacts, straps)
         bar = gate_bar(gate_left, 0, gates - 1, cascode_y, "bottom")
         endcaps(gate_left, range(gates), cascode_y + width, "top")
         # Body taps on the cascode's own source at both ends
@@ -316,25 +349,27 @@ def draw():
             tap_strip(tap_x, cascode_y, tap_x + 0.4, cascode_y + width, "p")
             cuts("via", tap_x - 0.02, cascode_tracks["source"][0], tap_x + 0.42,
                  cascode_tracks["source"][1], 0.15, 0.32, 0.085)
-        for net in cascode_tracks:
-            box("met2", left - 1.0, cascode_tracks[net][0], right + 1.0, cascode_tracks[net][1])
+        # Source track on out through the ring to its riser, drain track over the row alone
+        outer = -source_x - 0.6 if side == "p" else source_x + 0.6
+        box("met2", min(left - 1.0, outer), cascode_tracks["source"][0], max(right + 1.0, outer),
+            cascode_tracks["source"][1])
+        box("met2", left, cascode_tracks["drain"][0], right, cascode_tracks["drain"][1])
         gate_bus = bar if gate_bus is None else (min(gate_bus[0], bar[0]), max(gate_bus[1], bar[1]))
         islands[side] = (left, right, centre)
 
     gate_bus_y = (cascode_y - 0.99, cascode_y - 0.54)
     box("met1", gate_bus[0], gate_bus_y[0], gate_bus[1], gate_bus_y[1])
 
-    # Drains leave at the top, away from the input gates
-    top = 24.0
+    # Drains leave at the top, away from the input gates and the source risers
+    top = 25.5
     for side, name in (("p", "dp"), ("n", "dn")):
         centre = islands[side][2]
         box("met2", centre - 1.0, cascode_tracks["drain"][0], centre + 1.0, top)
         label("met2", name, centre, top - 0.5)
 
-    # Cascode sources from the input row's drain tracks, on met3 beside the row
+    # Cascode sources from the input row's drain tracks, on met3 risers outside the ring
     for side, net in (("p", "source_p"), ("n", "source_n")):
-        sign = -1 if side == "p" else 1
-        x_in = sign * 16.5
+        x_in = -source_x if side == "p" else source_x
         lower = tracks[net]
         box("met2", min(x_in - 0.6, x0), lower[0], max(x_in + 0.6, x1), lower[1])
         stack(x_in - 0.5, lower[0], x_in + 0.5, lower[1], "met2", "met3")
