@@ -74,21 +74,18 @@ The gain rises by 3.5 dB at 1.26 times, which settles the gain at the hot crossi
 ## Attempt 8: unit bias copies at 150 uA (kept)
 With the splitters at 1.33 times (SP1) and 1.3 times (SP2), the unit copies at 150 uA in place of 200 uA cut the units' share from 0.68 to 0.51 dB at 1.71 V and raised PAE at 1.89 V from 10.01 to 10.54 %. The gain fell by 1.25 dB, so the splitters compressed more and the total stayed at 1.24 dB. Splitters at 1.5 and 1.4 times with 150 uA units gave 1.04 dB (1.71 V) and 0.98 dB (1.89 V, PAE 10.31 %), but took k_cm below 1 near 4 GHz at fs_hot_low and ss_cold_low (see the failure note on splitter common-mode stability). The circuit keeps SP1 at 4 mA (size 8), SP2 at 6.5 mA (size 13) and the unit copies at 150 uA.
 
-## Attempt 9: unit input pair at its third-order null (kept)
-The unit bench of signoff/hq_unit.toml drives one unit through an interstage from a 50 ohm source into its share of the combiner in even mode. On the extracted first unit it compressed 1.14 dB at ff_cold and 3 mW, against the plan's 0.6 dB, and with an ideal sine drive into the same load the schematic unit still gave 0.89 dB at 4.2 dBm out. So most of the units' share is the devices' own, not their drive. The cascode source swung 0.3 V peak to peak, and neither a higher cascode gate (0.9 vdd gave 0.96 dB) nor wider cascodes (0.87 dB) changed it.
+## Attempt 9: unit input pair at its third-order null (kept in part)
+The unit bench of signoff/hq_unit.toml drives one unit through an interstage from a 50 ohm source into its share of the combiner in even mode. On the first drawn unit it compressed 1.21 dB at ff_cold and 0.60 dB at tt, at 3 mW (`signoff sim signoff/hq_unit.toml unit --corner ff_cold`, extracted layout), against the plan's 0.6 dB. The splitters are not in that bench, so most of the units' share is the devices' own and not their drive. The cascode source swung 0.3 V peak to peak at ff_cold, and neither a higher cascode gate nor wider cascodes changed the figure by more than 0.1 dB.
 
-The unit runs of this attempt reran the unit bench's own decks on edited copies of the schematic unit, outside signoff, at corners whose model headers were copied from the bench's runs.
+A wider input pair at a lower current density moves its bias toward the point where the third-order gm changes sign. We reran the unit bench's own decks on edited copies of the schematic unit, outside signoff but with its .spiceinit, at the four locked corners, with the unit copies at 175 uA, and interpolated to 3 mW. A positive figure is compression, a negative one expansion:
 
-A wider input pair at a lower current density moves its bias toward the point where the third-order gm changes sign. Schematic unit runs with ideal drive at ff_cold and 1.89 V, all at the same drive (-7 dBm available):
+| Input pair | Replica | tt | ss_hot | ss_cold | ff_cold |
+|---|---|---|---|---|---|
+| 140 um, L 0.15 | 10 um (1:14) | +0.51 | +0.67 | +0.73 | +1.24 |
+| 200 um, L 0.15 | 18 um (1:11) | -0.36 | -0.48 | -0.23 | +0.69 |
+| 200 um, L 0.15 | 20 um (1:10) | -0.59 | -0.69 | -0.51 | +0.51 |
 
-| Input pair | Replica | Current a side | Output (dBm) | Compression (dB) |
-|---|---|---|---|---|
-| 140 um | 10 um (1:14) | 2.8 mA | 4.24 | 0.89 |
-| 140 um | 14 um (1:10) | 2.0 mA | 3.00 | 0.50 |
-| 200 um | 20 um (1:10) | 2.0 mA | 3.15 | -0.11 |
-| 200 um | 18 um (1:11) | 2.2 mA | 3.58 | 0.08 |
-
-We kept 200 um with an 18 um replica. Through the interstage, at 3 mW, that unit gave 0.22 dB at ff_cold and 1.89 V, -0.15 dB at tt and -0.21 dB at ss_cold (schematic). In the whole circuit the unit copies then set the balance between the ff corners, which compress, and the tt and ss corners, where the units expand (signoff sim drive at the corners below, schematic, 1.71 and 1.89 V):
+The wider pair takes the units from compression to expansion at tt and ss, but the spread over the corners stays above 1 dB, so no bias meets 0.6 dB at all four. In the whole circuit with the 200 um pair and the 18 um replica at L = 0.15 um, the unit copies set the balance between the ff corners and the rest (`signoff sim signoff/horizon_quad.toml drive --at vdd=1.71,1.89 --samples 0 --schematic`, absolute figures as the row holds them):
 
 | Unit copies | Worst compression | Worst expansion | Least PAE at 1.89 V |
 |---|---|---|---|
@@ -96,7 +93,7 @@ We kept 200 um with an 18 um replica. Through the interstage, at 3 mW, that unit
 | 175 uA | 0.67 dB (ff_cold) | 0.48 dB (ss_hot) | 10.49 % |
 | 200 uA | 0.78 dB (ff_hot_low) | 0.20 dB (ss_hot) | 10.28 % |
 
-The circuit keeps 175 uA. The row holds the absolute difference, so an expansion counts as much as a compression. The split at the worst points with 175 uA copies, from `python3 design/stage_split.py` on the drive runs of `signoff sim signoff/horizon_quad.toml drive --corner C --at vdd=1.71,1.89 --samples 0 --schematic`:
+We kept the 200 um pair and the 175 uA copies. The split at the worst points with 175 uA, from `python3 design/stage_split.py` on those drive runs:
 
 | Point | SP1 | SP2 | Units | Total (dB) |
 |---|---|---|---|---|
@@ -104,6 +101,18 @@ The circuit keeps 175 uA. The row holds the absolute difference, so an expansion
 | ff_hot_low, 1.71 V | 0.25 | 0.43 | 0.00 | 0.66 |
 | ss_hot, 1.89 V | 0.06 | 0.11 | -0.64 | -0.48 |
 | tt, 1.71 V | 0.09 | 0.18 | -0.65 | -0.41 |
+
+## Attempt 10: unit input pair at L = 0.18 um (kept)
+The same decks at further corners split the spread of attempt 9 by cause: ff against tt moved the unit by about 0.8 dB toward compression, 85 C against 27 C by about 0.3 dB toward expansion, and the passive corners by less than 0.05 dB. The short-channel spread of the process corner dominates, so we lengthened the input pair and its replica:
+
+| Input pair | Replica | tt | ss_hot | ss_cold | ff_cold | ff, 85 C |
+|---|---|---|---|---|---|---|
+| 200 um, L 0.18 | 16 um (1:12.5) | +0.29 | +0.38 | | +0.25 | -0.10 |
+| 200 um, L 0.18 | 18 um (1:11) | +0.04 | +0.12 | +0.22 | +0.03 | -0.21 |
+| 200 um, L 0.18 | 20 um (1:10) | -0.22 | -0.15 | | -0.20 | -0.35 |
+| 280 um, L 0.25 | 25 um (1:11) | +0.03 | +0.15 | | -0.00 | +0.06 |
+
+L = 0.25 um spreads least but costs about 0.7 dB of gain against L = 0.18 um. We kept L = 0.18 um with a replica of four input fingers (20 um, 1:10, 1.75 mA a side), whose slight expansion offsets the splitters' compression. In the whole circuit (`signoff sim signoff/horizon_quad.toml sparams drive --at vdd=1.71,1.89 --samples 0 --schematic`, all twelve corners) the compression row then gave at most 0.36 dB (ff_hot_high, 1.89 V), the gain at least 13.9 dB (ff_hot_low), and PAE at 1.89 V at least 10.81 %.
 
 ## Where it stands
 All figures below are from the schematic, `signoff sim signoff/horizon_quad.toml drive --corner C --at vdd=1.71,1.89 --samples 0 -j 2` and `signoff sim signoff/horizon_quad.toml sparams --corner C -j 2`, on the netlists as committed. Gain, flatness, k and S11 come from the sparams bench (each corner at its own supply), PAE at 1.89 V and stress (worst of both supplies) from the drive bench.
