@@ -107,10 +107,10 @@ The same decks at further corners split the spread of attempt 9 by cause: ff aga
 
 | Input pair | Replica | tt | ss_hot | ss_cold | ff_cold | ff, 85 C |
 |---|---|---|---|---|---|---|
-| 200 um, L 0.18 | 16 um (1:12.5) | +0.29 | +0.38 | | +0.25 | -0.10 |
+| 200 um, L 0.18 | 16 um (1:12.5) | +0.29 | +0.38 | not run | +0.25 | -0.10 |
 | 200 um, L 0.18 | 18 um (1:11) | +0.04 | +0.12 | +0.22 | +0.03 | -0.21 |
-| 200 um, L 0.18 | 20 um (1:10) | -0.22 | -0.15 | | -0.20 | -0.35 |
-| 280 um, L 0.25 | 25 um (1:11) | +0.03 | +0.15 | | -0.00 | +0.06 |
+| 200 um, L 0.18 | 20 um (1:10) | -0.22 | -0.15 | not run | -0.20 | -0.35 |
+| 280 um, L 0.25 | 25 um (1:11) | +0.03 | +0.15 | not run | -0.00 | +0.06 |
 
 L = 0.25 um spreads least but costs about 0.7 dB of gain against L = 0.18 um. We kept L = 0.18 um with a replica of four input fingers (20 um, 1:10, 1.75 mA a side), whose slight expansion offsets the splitters' compression. In the whole circuit (`signoff sim signoff/horizon_quad.toml sparams drive --at vdd=1.71,1.89 --samples 0 --schematic`, all twelve corners) the compression row then gave at most 0.36 dB (ff_hot_high, 1.89 V), the gain at least 13.9 dB (ff_hot_low), and PAE at 1.89 V at least 10.81 %.
 
