@@ -17,10 +17,11 @@ xsplit_2a gate_2ap gate_2an split_2a1p split_2a1n split_2a2p split_2a2n tail_2a 
 xsplit_2b gate_2bp gate_2bn split_2b3p split_2b3n split_2b4p split_2b4n tail_2b bias_2b supply_2b vdd vss hq_splitter size=13 filter=7 reservoir=118
 
 * UNITS
-xstage_1 split_2a1p split_2a1n gate_u1p gate_u1n supply_2a vss hq_interstage l=15n length=4.8 couple=31 tune=1
-xstage_2 split_2a2p split_2a2n gate_u2p gate_u2n supply_2a vss hq_interstage l=15n length=4.8 couple=31 tune=1
-xstage_3 split_2b3p split_2b3n gate_u3p gate_u3n supply_2b vss hq_interstage l=15n length=4.8 couple=31 tune=1
-xstage_4 split_2b4p split_2b4n gate_u4p gate_u4n supply_2b vss hq_interstage l=15n length=4.8 couple=31 tune=1
+* 11 nH centres the unit interstages on 2.45 GHz with the gate capacitance of the 200 um input pairs.
+xstage_1 split_2a1p split_2a1n gate_u1p gate_u1n supply_2a vss hq_interstage l=11n length=4.8 couple=31 tune=1
+xstage_2 split_2a2p split_2a2n gate_u2p gate_u2n supply_2a vss hq_interstage l=11n length=4.8 couple=31 tune=1
+xstage_3 split_2b3p split_2b3n gate_u3p gate_u3n supply_2b vss hq_interstage l=11n length=4.8 couple=31 tune=1
+xstage_4 split_2b4p split_2b4n gate_u4p gate_u4n supply_2b vss hq_interstage l=11n length=4.8 couple=31 tune=1
 xu1 gate_u1p gate_u1n drain_1p drain_1n unit_1 vdd vss hq_unit
 xu2 gate_u2p gate_u2n drain_2p drain_2n unit_2 vdd vss hq_unit
 xu3 gate_u3p gate_u3n drain_3p drain_3n unit_3 vdd vss hq_unit
