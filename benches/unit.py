@@ -68,7 +68,7 @@ def write_deck(settings, name, sources, analysis, saved):
         "rn sn source_n 25",
         "csource_p source_p stage_p 100n",
         "csource_n source_n stage_n 100n",
-        "xstage stage_p stage_n gate_p gate_n vdd vss hq_interstage l=15n length=4.8 couple=31 tune=1",
+        "xstage stage_p stage_n gate_p gate_n vdd vss hq_interstage l=11n length=4.8 couple=31 tune=1",
         "",
         "* UNIT",
         "xdut gate_p gate_n dp dn ibias vdd vss hq_unit",
