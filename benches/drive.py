@@ -223,6 +223,13 @@ def write_deck(settings, fixture, name, sources, analysis, saved):
         "rlp outp 0 25",
         "rln outn 0 25",
         "",
+        *analysis_lines(name, analysis, saved),
+    ]
+    return save_deck(settings, name, lines)
+
+
+def analysis_lines(name, analysis, saved):
+    return [
         "* ANALYSIS",
         ".save " + saved[0],
         *[f"+ {vector}" for vector in saved[1:]],
@@ -238,6 +245,9 @@ def write_deck(settings, fixture, name, sources, analysis, saved):
         ".endc",
         ".end",
     ]
+
+
+def save_deck(settings, name, lines):
     path = settings["work"] / f"{name}.sp"
     path.write_text("\n".join(lines) + "\n")
     return path

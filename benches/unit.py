@@ -87,23 +87,9 @@ def write_deck(settings, name, sources, analysis, saved):
         f"rload_p outp 0 {LOAD_OHMS / 2:g}",
         f"rload_n outn 0 {LOAD_OHMS / 2:g}",
         "",
-        "* ANALYSIS",
-        ".save " + " ".join(saved),
-        analysis,
-        "",
-        ".control",
-        "set num_threads=1",
-        "run",
-        "set wr_singlescale",
-        "set wr_vecnames",
-        "set numdgt=15",
-        f"wrdata {name}.txt " + " ".join(saved),
-        ".endc",
-        ".end",
+        *drive.analysis_lines(name, analysis, saved),
     ]
-    path = settings["work"] / f"{name}.sp"
-    path.write_text("\n".join(lines) + "\n")
-    return path
+    return drive.save_deck(settings, name, lines)
 
 
 def small_signal(settings):
