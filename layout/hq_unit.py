@@ -28,9 +28,10 @@ CUTS = {
 }
 METALS = ["li", "met1", "met2", "met3", "met4"]
 
-# MOSFET rows
-GATE = 0.15
-PITCH = 0.48
+# MOSFET rows: gate lengths, inner and end diffusion strips
+INPUT_GATE = 0.18
+CASCODE_GATE = 0.15
+STRIP = 0.33
 END = 0.31
 ENDCAP = 0.15
 
@@ -93,13 +94,14 @@ def diffusion_contacts(x, y0, y1, contacted=None, strap=None):
 
 # TRANSISTOR ROW
 
-def row_geometry(x0, gates):
+def row_geometry(x0, gates, gate):
     # Strip i lies left of gate i. The end strips are 0.31 um wide, the inner ones 0.33 um.
-    gate_left = [x0 + END + index * PITCH for index in range(gates)]
+    pitch = gate + STRIP
+    gate_left = [x0 + END + index * pitch for index in range(gates)]
     strips = [x0 + END / 2]
-    strips += [left + GATE + (PITCH - GATE) / 2 for left in gate_left[:-1]]
-    strips.append(gate_left[-1] + GATE + END / 2)
-    length = gate_left[-1] + GATE + END - x0
+    strips += [left + gate + STRIP / 2 for left in gate_left[:-1]]
+    strips.append(gate_left[-1] + gate + END / 2)
+    length = gate_left[-1] + gate + END - x0
     return gate_left, strips, length
 
 
@@ -111,12 +113,12 @@ def row_strips(gate_nets, drains):
     return nets
 
 
-def transistor_row(x0, y0, width, gate_nets, strip_nets, tracks, contacts=None, straps=None):
-    gate_left, strips, length = row_geometry(x0, len(gate_nets))
+def transistor_row(x0, y0, width, gate, gate_nets, strip_nets, tracks, contacts=None, straps=None):
+    gate_left, strips, length = row_geometry(x0, len(gate_nets), gate)
     box("diff", x0, y0, x0 + length, y0 + width)
     box("nsdm", x0 - 0.125, y0 - 0.125, x0 + length + 0.125, y0 + width + 0.125)
     for left in gate_left:
-        box("poly", left, y0, left + GATE, y0 + width)
+        box("poly", left, y0, left + gate, y0 + width)
     for x, net in zip(strips, strip_nets):
         diffusion_contacts(x, y0, y0 + width, (contacts or {}).get(net), (straps or {}).get(net))
         if net in tracks:
@@ -127,21 +129,21 @@ def transistor_row(x0, y0, width, gate_nets, strip_nets, tracks, contacts=None, 
     return gate_left, strips, length
 
 
-def gate_bar(gate_left, first, last, y_gate_edge, side, connect=True):
+def gate_bar(gate_left, gate, first, last, y_gate_edge, side, connect=True):
     # Poly bar joining gates first..last beyond the diffusion, contacted at the strips between them.
     sign = -1 if side == "bottom" else 1
     near = y_gate_edge + sign * 0.6
     far = y_gate_edge + sign * 0.93
     left = gate_left[first]
-    right = gate_left[last] + GATE
+    right = gate_left[last] + gate
     for index in range(first, last + 1):
-        box("poly", gate_left[index], y_gate_edge, gate_left[index] + GATE, far)
+        box("poly", gate_left[index], y_gate_edge, gate_left[index] + gate, far)
     box("poly", left, near, right, far)
     if not connect:
         return left, right
     middle = (near + far) / 2
     for index in range(first, last):
-        x = gate_left[index] + GATE + (PITCH - GATE) / 2
+        x = gate_left[index] + gate + STRIP / 2
         box("licon", x - 0.085, middle - 0.085, x + 0.085, middle + 0.085)
         box("mcon", x - 0.085, middle - 0.085, x + 0.085, middle + 0.085)
     box("npc", left, middle - 0.185, right, middle + 0.185)
@@ -150,10 +152,10 @@ def gate_bar(gate_left, first, last, y_gate_edge, side, connect=True):
     return left, right
 
 
-def endcaps(gate_left, indices, y, side):
+def endcaps(gate_left, gate, indices, y, side):
     sign = -1 if side == "bottom" else 1
     for index in indices:
-        box("poly", gate_left[index], y, gate_left[index] + GATE, y + sign * ENDCAP)
+        box("poly", gate_left[index], y, gate_left[index] + gate, y + sign * ENDCAP)
 
 
 def tap_strip(x0, y0, x1, y1, kind):
@@ -222,59 +224,45 @@ def draw():
     width = 5.0
 
     # INPUT ROW
-    # dummy, A (inp) 20, B (inn) 20 | replica 4 | B 20, A 20, dummy: common centroid around the replica.
-    # The replica has 4.5 um fingers, so it takes a diffusion of its own between the two halves.
+    # dummy, A (inp) 20, B (inn) 20, replica 4, B 20, A 20, dummy: common centroid around the replica.
+    # The replica's fingers are 5 um like the input fingers, so it shares their diffusion, and only the
+    # dummies sit at the diffusion's ends.
     drains = {"inp": "source_p", "inn": "source_n", "ibias": "ibias"}
-    halves = {
-        "left": [("vss", 1), ("inp", 20), ("inn", 20)],
-        "replica": [("ibias", 4)],
-        "right": [("inn", 20), ("inp", 20), ("vss", 1)],
-    }
-    gap = 0.5
-    replica_width = 4.5
-    lengths = [row_geometry(0.0, sum(count for _, count in blocks))[2] for blocks in halves.values()]
-    total = sum(lengths) + 2 * gap
+    blocks = [("vss", 1), ("inp", 20), ("inn", 20), ("ibias", 4), ("inn", 20), ("inp", 20), ("vss", 1)]
+    gate_nets = [net for net, count in blocks for _ in range(count)]
+    _, _, total = row_geometry(0.0, len(gate_nets), INPUT_GATE)
     x0 = -total / 2
     x1 = x0 + total
     y0 = 0.0
     tracks = {"source_p": (0.15, 1.25), "source_n": (1.65, 2.75), "vss": (3.15, 4.85)}
+    gate_left, strips, _ = transistor_row(x0, y0, width, INPUT_GATE, gate_nets,
+                                          row_strips(gate_nets, drains), tracks)
 
     bars = {}
-    segment_x = x0
-    for name, blocks in halves.items():
-        gate_nets = [net for net, count in blocks for _ in range(count)]
-        bottom, height = (y0 + width - replica_width, replica_width) if name == "replica" else (y0, width)
-        gate_left, strips, length = transistor_row(segment_x, bottom, height, gate_nets,
-                                                   row_strips(gate_nets, drains), tracks)
-        segment_x += length + gap
-        first = 0
-        for net, count in blocks:
-            last = first + count - 1
-            if net in ("inp", "inn"):
-                bars.setdefault(net, []).append(gate_bar(gate_left, first, last, bottom, "bottom"))
-                endcaps(gate_left, range(first, last + 1), bottom + height, "top")
-            elif net == "ibias":
-                replica = gate_bar(gate_left, first, last, bottom + height, "top")
-                endcaps(gate_left, range(first, last + 1), bottom, "bottom")
-                for index in range(first + 1, last + 1, 2):
-                    edge = bottom + height
-                    box("li", strips[index] - 0.085, edge, strips[index] + 0.085, edge + 0.93)
-            else:
-                # Dummy gate on vss through its outer strip, on li alone
-                centre = gate_left[first] + GATE / 2
-                outer = strips[0] if first == 0 else strips[-1]
-                pad_bottom, pad_top = y0 + width + 0.6, y0 + width + 0.93
-                box("poly", gate_left[first], y0 + width, gate_left[first] + GATE, pad_top)
-                box("poly", centre - 0.165, pad_bottom, centre + 0.165, pad_top)
-                box("licon", centre - 0.085, pad_bottom + 0.08, centre + 0.085, pad_top - 0.08)
-                box("npc", centre - 0.185, pad_bottom - 0.02, centre + 0.185, pad_top + 0.02)
-                box("li", min(centre, outer) - 0.085, pad_bottom, max(centre, outer) + 0.085, pad_top)
-                box("li", outer - 0.085, y0 + width, outer + 0.085, pad_top)
-                endcaps(gate_left, [first], y0, "bottom")
-            first = last + 1
-
-    # One implant over the whole row, because separate boxes leave a notch under the shorter replica
-    box("nsdm", x0 - 0.125, y0 - 0.125, x1 + 0.125, y0 + width + 0.125)
+    first = 0
+    for net, count in blocks:
+        last = first + count - 1
+        if net in ("inp", "inn"):
+            bars.setdefault(net, []).append(gate_bar(gate_left, INPUT_GATE, first, last, y0, "bottom"))
+            endcaps(gate_left, INPUT_GATE, range(first, last + 1), y0 + width, "top")
+        elif net == "ibias":
+            replica = gate_bar(gate_left, INPUT_GATE, first, last, y0 + width, "top")
+            endcaps(gate_left, INPUT_GATE, range(first, last + 1), y0, "bottom")
+            for index in range(first + 1, last + 1, 2):
+                box("li", strips[index] - 0.085, y0 + width, strips[index] + 0.085, y0 + width + 0.93)
+        else:
+            # Dummy gate on vss through its outer strip, on li alone
+            centre = gate_left[first] + INPUT_GATE / 2
+            outer = strips[0] if first == 0 else strips[-1]
+            pad_bottom, pad_top = y0 + width + 0.6, y0 + width + 0.93
+            box("poly", gate_left[first], y0 + width, gate_left[first] + INPUT_GATE, pad_top)
+            box("poly", centre - 0.165, pad_bottom, centre + 0.165, pad_top)
+            box("licon", centre - 0.085, pad_bottom + 0.08, centre + 0.085, pad_top - 0.08)
+            box("npc", centre - 0.185, pad_bottom - 0.02, centre + 0.185, pad_top + 0.02)
+            box("li", min(centre, outer) - 0.085, pad_bottom, max(centre, outer) + 0.085, pad_top)
+            box("li", outer - 0.085, y0 + width, outer + 0.085, pad_top)
+            endcaps(gate_left, INPUT_GATE, [first], y0, "bottom")
+        first = last + 1
 
     # Gate buses: inn on met1 joined under the replica, inp on met2 below it
     inn_bars = bars["inn"]
@@ -332,7 +320,7 @@ def draw():
     straps = {"source": (cascode_y, cascode_y + 2.25),
               "drain": (cascode_y + 2.75, cascode_tracks["drain"][1])}
     gates = 28
-    _, _, cascode_length = row_geometry(0.0, gates)
+    _, _, cascode_length = row_geometry(0.0, gates, CASCODE_GATE)
     cascode_strips = ["source" if index % 2 == 0 else "drain" for index in range(gates + 1)]
     source_x = x1 + 2.2
     gate_bus = None
@@ -340,10 +328,11 @@ def draw():
     for side, centre in (("p", -(1.0 + hole_width / 2)), ("n", 1.0 + hole_width / 2)):
         left = centre - cascode_length / 2
         right = left + cascode_length
-        gate_left, strips, _ = transistor_row(left, cascode_y, width, ["gate_cascode"] * gates,
-                                              cascode_strips, cascode_tracks, contacts, straps)
-        bar = gate_bar(gate_left, 0, gates - 1, cascode_y, "bottom")
-        endcaps(gate_left, range(gates), cascode_y + width, "top")
+        gate_left, strips, _ = transistor_row(left, cascode_y, width, CASCODE_GATE,
+                                              ["gate_cascode"] * gates, cascode_strips, cascode_tracks,
+                                              contacts, straps)
+        bar = gate_bar(gate_left, CASCODE_GATE, 0, gates - 1, cascode_y, "bottom")
+        endcaps(gate_left, CASCODE_GATE, range(gates), cascode_y + width, "top")
         # Body taps on the cascode's own source at both ends
         for tap_x in (left - 0.9, right + 0.5):
             tap_strip(tap_x, cascode_y, tap_x + 0.4, cascode_y + width, "p")

@@ -9,13 +9,21 @@ One hq_unit with its own mirror is drawn by layout/hq_unit.py (gdstk) into build
 The cell is 196.4 um by 89.2 um (17,519 um2 as LVS reports it), the same outline as the first drawing, because the caps and the divider set it. From left to right:
 
 - C1 (31 x 31 um) above the mirror cap (15 x 15 um), both with their top plates on met4 and their met3 bottom plates tied to vss beside the MIM, so that no via2 lies under a MIM.
-- The core in the middle. The input row is 43.2 um long and holds 86 fingers in three diffusions: a dummy, inp (20), inn (20), then the replica diode (4 fingers of 4.5 um) in a diffusion of its own, then inn (20), inp (20) and a dummy. The two halves of each input device thus sit in common centroid around the replica. The replica needs its own diffusion because its fingers are narrower than the 5 um of the input fingers. The dummies are tied to vss and dropped by LVS.
+- The core in the middle. The input row is 44.2 um long and holds 86 fingers of 5 um at L = 0.18 um in one diffusion: a dummy, inp (20), inn (20), the replica diode (4), inn (20), inp (20) and a dummy. The two halves of each input device thus sit in common centroid around the replica. The dummies are tied to vss and dropped by LVS.
 - Above the input row, one deep n-well (44 x 13 um) with an n-well ring and a middle bar holds the two cascodes (28 fingers each) in two p-well islands. Each island has a p-tap at both ends of its row, wired to its own cascode's source track. The ring's top arm carries an n-tap strip on vdd.
 - The input gates leave downward (inp on met2, inn on met1) past the two horizontal gate feeds. The drains dp and dn leave upward on met2, so gates and drains sit on opposite sides.
 - The divider to the right of the core: the top leg (31.3 um) and the bottom leg as six series bars of 30.5 um, which LVS merges into 183 um. All resistors are straight bars with rpm, the resistor id layer, poly, psdm and npc overlapping, and the id layer stops at the contact slots.
 - The 200 fF cap below the divider, the 10 pF cap at the right, and the twelve de-Q bars (0.52 um) under the 10 pF cap's bottom plate.
 
 Substrate taps around the input row are the unit's only substrate contacts and sit on vss.
+
+### Input row
+
+The input pair and the replica run at L = 0.18 um, and the dummies take the same length. The inner diffusion strips stay 0.33 um wide, so the finger pitch grows from 0.48 um to 0.51 um and the row from 43.2 um to 44.2 um. The cascodes keep L = 0.15 um and their 0.48 um pitch.
+
+The replica's fingers are now 5 um like the input fingers, so it shares the input row's diffusion instead of sitting in a diffusion of its own between the two halves. Every finger of the pair and of the replica then has a gate on each side and the same diffusion height, and only the dummies sit at the diffusion's ends. Each device has an even number of fingers and starts and ends on a vss strip, so the replica's outer strips are shared with the inn halves beside it. One nsdm box covers the row, as before.
+
+The tracks over the row (source_p, source_n and vss on met2), the gate buses below it and the replica's gate and drain exit above it are unchanged. The cascode source risers sit 0.5 um further out, because they follow the row's ends.
 
 ### Cascode drains and sources
 
@@ -36,45 +44,56 @@ The li of the two nets is staggered as well. The source strips are contacted ove
 
 ## Extraction and checks
 
-`signoff run signoff/hq_unit.toml -j 2` gives the figures below (extracted layout, capacitance only).
+`signoff run signoff/hq_unit.toml -j 2` on the drawing above gives the figures below (extracted layout, capacitance only).
 
 | Figure | Value |
 |---|---|
-| CELL.wiring_fF | 1006.5 fF |
-| LVS | matched |
+| CELL.wiring_fF | 1006.3 fF |
+| LVS | matched, 14 devices and 7 ports |
 | DRC, KLayout deck | clean |
 | DRC, Magic full rules | clean |
 | Planted fault (island tap open) | caught by LVS |
 
-Most of the wiring capacitance is on nets held at RF ground: 424 fF from the 10 pF cap's bottom plate (decouple) to vdd, 118 fF from decouple to vss, 93 fF on the cascode gate and 107 fF from vdd to vss. On the signal nets we see the following.
+Most of the wiring capacitance is on nets held at RF ground: 424 fF from the 10 pF cap's bottom plate (decouple) to vdd, 118 fF from decouple to vss, 93 fF from the cascode gate to vss and 108 fF from vdd to vss. On the signal nets we see the following.
 
 | Net | To vss | To the other nets | Total |
 |---|---|---|---|
-| inp | 14.3 fF | 4.8 fF to source_p, 1.4 fF to inn, 0.3 fF to ibias, 0.3 fF to source_n | 21.1 fF |
-| inn | 11.9 fF | 3.4 fF to source_n, 1.4 fF to inp, 0.6 fF to source_p, 0.3 fF to ibias | 17.6 fF |
+| inp | 15.3 fF | 5.4 fF to source_p, 1.4 fF to inn, 0.4 fF to ibias, 0.3 fF to source_n | 22.7 fF |
+| inn | 12.6 fF | 3.9 fF to source_n, 1.4 fF to inp, 0.6 fF to source_p, 0.4 fF to ibias | 19.0 fF |
 | dp | 0.3 fF | 6.6 fF to source_p, 1.8 fF to gate_cascode, 1.0 fF to vdd | 9.8 fF |
 | dn | 0.3 fF | 6.6 fF to source_n, 1.8 fF to gate_cascode, 1.0 fF to vdd | 9.8 fF |
-| source_p | 41.8 fF | 24.8 fF to vdd, 7.4 fF to source_n, 6.8 fF to gate_cascode, 6.6 fF to dp, 6.1 fF to the gates and ibias | 93.5 fF |
-| source_n | 45.0 fF | 24.8 fF to vdd, 7.4 fF to source_p, 6.7 fF to gate_cascode, 6.6 fF to dn, 4.5 fF to the gates and ibias | 95.0 fF |
+| source_p | 39.9 fF | 24.8 fF to vdd, 7.7 fF to source_n, 6.8 fF to gate_cascode, 6.6 fF to dp, 6.8 fF to the gates and ibias | 92.6 fF |
+| source_n | 43.1 fF | 24.8 fF to vdd, 7.7 fF to source_p, 6.8 fF to gate_cascode, 6.6 fF to dn, 5.0 fF to the gates and ibias | 93.9 fF |
+| ibias | 38.2 fF | 0.9 fF to gate_cascode, 1.6 fF to source_p and source_n, 0.8 fF to the gates, 0.2 fF to vdd | 41.8 fF |
 
-The drain to cascode source term fell from 30.3 fF a side in the first drawing to 6.6 fF, and it is equal on both sides. Of the 6.6 fF, about 5 fF is the fringe from each strip's li and met1 onto the other net's diffusion, which stays as long as the strips are contacted at all. The inp bus is longer than the inn bus and runs under the whole input row, which gives inp 3.5 fF more. The source tracks now cross the ring to their risers, which adds 6.7 fF from each source to vdd over the first drawing.
+The drain to cascode source term stays at 6.61 fF a side, as in the drawing for L = 0.15 um, and it is equal on both sides. The cascode rows did not change, and their source risers moved only 0.5 um outward. Against that drawing, inp gains 1.6 fF and inn 1.4 fF, because each gate finger is 0.03 um wider and the gate bars and buses are 1 um longer. The inp bus is longer than the inn bus and runs under the whole input row, which gives inp 2.6 fF more to vss. The input pair's own drain-to-gate wiring term is 5.4 fF on inp and 3.9 fF on inn. It was 4.8 fF and 3.4 fF before, so the difference of 1.5 fF is not new. Moving the inp bus 1 um further down removed only 0.3 fF of it (`signoff extract signoff/hq_unit.toml` on a trial drawing), so we left the bus where it was. The total wiring capacitance moves by 0.2 fF.
 
-A full run of `signoff run signoff/hq_unit.toml -j 2` took 2 min 46 s of wall time and 4 min 21 s of CPU on this machine, most of it in the unit bench. report.json records 13 s for DRC in both decks, 7 s for LVS and 6 s for extraction.
+We timed DRC, LVS and extraction each on its own (`signoff run signoff/hq_unit.toml --only drc -j 2`, then `--only lvs` and `--only pex`), as user and system CPU time of the whole command.
+
+| Step | CPU | Wall |
+|---|---|---|
+| DRC, both decks | 16.9 s | 12.6 s |
+| LVS | 6.8 s | 6.1 s |
+| Extraction | 6.1 s | 5.3 s |
+
+The full run took 2 min 12 s of wall time and 4 min 9 s of CPU on this machine, most of it in the unit bench.
 
 ## Unit row
 
-The unit bench (benches/unit.py) drives the extracted unit through an hq_interstage (l=15n, length=4.8, couple=31, tune=1, fed from vdd) from a 50 ohm differential source behind a DC block. Its load is one unit's share of the combiner in even mode: 14 nH feed coils from vdd, the series caps, half of a sum node's shunt cap and twice its section coil, into 100 ohm a side. vdd comes through the package model, and ibias is the unit copy of hq_bias on a 50 uA reference with 1 Mohm beside it. It searches the drive for 3.0 mW out within 0.05 dB, with the drive bench's search and 120-cycle runs.
+The unit bench (benches/unit.py) drives the extracted unit through an hq_interstage (l=15n, length=4.8, couple=31, tune=1, fed from vdd) from a 50 ohm differential source behind a DC block. Its load is one unit's share of the combiner in even mode: 14 nH feed coils from vdd, the series caps, half of a sum node's shunt cap and twice its section coil, into 100 ohm a side. vdd comes through the package model, and ibias is the unit copy of hq_bias on a 50 uA reference with 1 Mohm beside it. It searches the drive for 3.0 mW out within 0.05 dB, with the drive bench's search and 120-cycle runs. The row's figure is the absolute difference between the small-signal gain and the gain at 3.0 mW.
 
-| Corner | Small-signal gain | Compression at 3.0 mW | DC power | Status |
-|---|---|---|---|---|
-| tt | 7.40 dB | 0.118 dB | 15.0 mW | met |
-| ss_hot | 6.65 dB | 0.243 dB | 13.9 mW | met |
-| ss_cold | 8.23 dB | 0.034 dB | 13.6 mW | met |
-| ff_cold | 10.08 dB | 0.815 dB | 16.5 mW | missed |
+| Corner | Small-signal gain | Gain at 3.0 mW | Row figure | DC power | Status |
+|---|---|---|---|---|---|
+| tt | 6.27 dB | 6.54 dB | 0.271 dB | 14.3 mW | met |
+| ss_hot | 5.12 dB | 5.41 dB | 0.290 dB | 13.3 mW | met |
+| ss_cold | 6.83 dB | 7.04 dB | 0.213 dB | 13.1 mW | met |
+| ff_cold | 7.76 dB | 7.97 dB | 0.206 dB | 15.3 mW | met |
 
-These come from `signoff run signoff/hq_unit.toml -j 2` on the extracted layout. The limit is the plan's unit budget of at most 0.6 dB. The schematic (`signoff sim signoff/hq_unit.toml unit --corner ff_cold,ss_cold --schematic -j 2 --out build/sim_schematic`) gives 0.821 dB at ff_cold and 0.076 dB at ss_cold, so the miss belongs to the circuit and not to the drawn wiring (doc/failures/unit_compression_ff_cold.md). We did not run the unit at the project's crossings or at the other supply end.
+These come from `signoff run signoff/hq_unit.toml -j 2` on the extracted layout, against the plan's unit budget of at most 0.6 dB. At all four corners the gain at 3.0 mW is above the small-signal gain, so the unit expands by 0.21 to 0.29 dB.
+
+The schematic (`signoff sim signoff/hq_unit.toml unit --corner tt,ss_hot,ss_cold,ff_cold --schematic -j 2 --out build/sim_schematic`) also expands at all four corners, by 0.223 dB at tt, 0.202 dB at ss_hot, 0.144 dB at ss_cold and 0.178 dB at ff_cold. The drawn wiring lowers the small-signal gain by 0.04 to 0.18 dB and adds 0.03 to 0.09 dB of expansion. We did not run the unit at the project's crossings or at the other supply end.
 
 ## Open items
 
-- The unit row misses at ff_cold, on the schematic as on the layout.
 - The series resistance of the partly contacted cascode strips is estimated by hand, since the extraction holds capacitance only.
+- The input pair's own drain-to-gate wiring term is 1.5 fF larger on inp than on inn.
