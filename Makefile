@@ -4,12 +4,12 @@ CONFIGS := $(wildcard signoff/*.toml)
 CORNER ?= tt
 JOBS ?= $(shell nproc)
 
-.PHONY: install test pytest layout layout-plot sim gmid crossings mismatch clean
+.PHONY: install test pytest layout extract layout-plot sim gmid crossings mismatch clean
 
 install:
 	$(PYTHON) -m pip install --quiet --no-cache-dir -r requirements.txt
 
-test: pytest layout
+test: pytest extract
 	@for config in $(filter-out %.limits.toml,$(CONFIGS)); do \
 		signoff run $$config || exit 1; \
 	done
@@ -19,13 +19,18 @@ test: pytest layout
 pytest: install
 	$(PYTHON) -m pytest -q tests
 
-sim: install
+sim: install extract
 	@for bench in sparams drive startup; do \
 		signoff sim signoff/horizon_quad.toml $$bench --corner $(CORNER) || exit 1; \
 	done
 
-layout:
+layout: install
 	$(PYTHON) layout/hq_unit.py
+
+# Magic's extraction of the unit, then the same netlist with its parallel fingers merged
+extract: layout
+	signoff extract signoff/hq_unit.toml
+	$(PYTHON) layout/merge_fingers.py build/extracted/hq_unit.spice build/extracted/hq_unit_merged.spice
 
 layout-plot: layout
 	$(PYTHON_EXE) doc/plots/hq_unit_layout.py
@@ -35,11 +40,11 @@ gmid: install
 
 # LONG SWEEPS
 # Each writes its record into doc/records, failures too, with the command that made it.
-crossings: install
+crossings: install extract
 	sweeps/record.sh doc/records/crossings.md "Crossings" \
 		signoff sim sweeps/crossings.toml sparams drive --at vdd=1.71,1.89 --samples 0 -j $(JOBS) --out build/crossings
 
-mismatch: install
+mismatch: install extract
 	sweeps/record.sh doc/records/mismatch.md "Quiescent spread over mismatch" \
 		signoff sim sweeps/mismatch.toml quiescent --corner tt --samples 30 -j $(JOBS) --out build/mismatch
 

@@ -32,7 +32,8 @@ xcombine drain_1p drain_1n drain_2p drain_2n drain_3p drain_3n drain_4p drain_4n
 
 * WIRE LOADS
 * Estimates of routing to the substrate: 15 fF for a short net between neighbours, 30 fF for a
-* unit drain, which runs to the combiner's sum.
+* unit drain, which runs to the combiner's sum. A unit gate gets 5 fF for the stub from its coupling
+* cap, since the extracted unit carries its own gate bus (about 15 fF to vss).
 cwire_g1p gate_1p vss 15f
 cwire_g1n gate_1n vss 15f
 cwire_s1ap split_1ap vss 15f
@@ -51,14 +52,14 @@ cwire_s2b3p split_2b3p vss 15f
 cwire_s2b3n split_2b3n vss 15f
 cwire_s2b4p split_2b4p vss 15f
 cwire_s2b4n split_2b4n vss 15f
-cwire_gu1p gate_u1p vss 15f
-cwire_gu1n gate_u1n vss 15f
-cwire_gu2p gate_u2p vss 15f
-cwire_gu2n gate_u2n vss 15f
-cwire_gu3p gate_u3p vss 15f
-cwire_gu3n gate_u3n vss 15f
-cwire_gu4p gate_u4p vss 15f
-cwire_gu4n gate_u4n vss 15f
+cwire_gu1p gate_u1p vss 5f
+cwire_gu1n gate_u1n vss 5f
+cwire_gu2p gate_u2p vss 5f
+cwire_gu2n gate_u2n vss 5f
+cwire_gu3p gate_u3p vss 5f
+cwire_gu3n gate_u3n vss 5f
+cwire_gu4p gate_u4p vss 5f
+cwire_gu4n gate_u4n vss 5f
 cwire_d1p drain_1p vss 30f
 cwire_d1n drain_1n vss 30f
 cwire_d2p drain_2p vss 30f
