@@ -16,47 +16,59 @@ SP is an active splitter (hq_splitter), IS an interstage (hq_interstage) and U a
 
 ## Results
 
-Every figure below comes from `signoff run signoff/horizon_quad.toml` on the schematic netlists (junction areas and estimated wire loads, no layout yet), at the four locked corners (tt, ss_hot, ss_cold, ff_cold). The large-signal rows run each corner at 1.71 V and 1.89 V. The worst value over the corners is shown.
+Every figure below comes from `signoff run signoff/horizon_quad.toml` with the drawn unit extracted (Magic, capacitance only, parallel fingers merged) in all four places and the other blocks as schematics with junction areas and estimated wire loads between blocks. The run covers the four locked corners (tt, ss_hot, ss_cold, ff_cold) and eight crossings of the specification's ranges where a row failed on the first circuit (ff_hot_low, fs_hot_low, sf_hot_low, ss_cold_low, ff_cold_high, tt_hot_low, ss_hot_low, ff_hot_high). The large-signal rows run each corner at 1.71 V and 1.89 V. The worst value over all of them is shown.
 
 | Row | Limit | Figure | Where | Run | Source | Status |
 |---|---|---|---|---|---|---|
-| gain_ss | at least 12 dB | 18.90 dB | ss_hot | sparams | schematic | met |
-| gain_flatness | at most 3 dB | 1.68 dB | ss_hot | sparams | schematic | met |
-| k_dm | at least 1 | 1.5e6 | ff_cold | sparams | schematic | met |
-| k_cm | at least 1 | 1.025 | ff_cold | sparams | schematic | met |
-| s11 (stretch) | at most -10 dB | -15.72 dB | ff_cold | sparams | schematic | met |
-| op1db_typical | at most 1 dB | 0.74 dB | tt | drive | schematic | met |
-| compression | at most 1 dB | 1.36 dB | ff_cold, 1.71 V | drive | schematic | missed, pending |
-| compression_mismatch | at most 1 dB | 0.83 dB | tt, sample 5 | drive | schematic | met |
-| pae | at least 10 % | 11.02 % | ff_cold, 1.89 V | drive | schematic | met |
-| stress | at most 2.0 V | 1.54 V | ss_cold, 1.89 V | drive | schematic | met |
-| dc_power | at most 120 mW | 83.1 mW | tt | drive | schematic | met |
-| startup | at most -50 dBm | -106.6 dBm | ss_cold | startup | schematic | met |
+| gain_ss | at least 12 dB | 14.51 dB | ff_hot_low | sparams | extracted unit | met |
+| gain_flatness | at most 3 dB | 2.15 dB | ff_hot_high | sparams | extracted unit | met |
+| k_dm | at least 1 | 2.1e5 | ff_cold_high | sparams | extracted unit | met |
+| k_cm | at least 1 | 1.021 | ss_cold_low | sparams | extracted unit | met |
+| s11 (stretch) | at most -10 dB | -15.60 dB | ss_cold_low | sparams | extracted unit | met |
+| op1db_typical | at most 1 dB | 0.18 dB | tt | drive | extracted unit | met |
+| compression | at most 1 dB | 0.33 dB | ff_hot_high, 1.89 V | drive | extracted unit | met |
+| compression_mismatch | at most 1 dB | 0.18 dB | tt, sample 3 | drive | extracted unit | met |
+| pae | at least 10 % | 10.77 % | ff_hot_low, 1.89 V | drive | extracted unit | met |
+| stress | at most 2.0 V | 1.56 V | ss_cold_low, 1.89 V | drive | extracted unit | met |
+| dc_power | at most 120 mW | 84.9 mW | tt | drive | extracted unit | met |
+| startup | at most -50 dBm | -111.5 dBm | ss_hot_low | startup | extracted unit | met |
+| startup_growth (project's row) | at most 0.01 dB | -3.53 dB | ss_hot | startup | extracted unit | met |
 | model_gain | at most 1 dB | not measured | | model | | not built, pending |
 
-The compression row also misses at ff_cold and 1.89 V (1.21 dB) and at ss_hot and 1.71 V (1.001 dB). signoff/pending lists every row not met and every part of the specification not built yet: the Python model, the drawn unit and its configuration, and the planted faults.
+The compression row holds the absolute difference from the small-signal gain. At most corners the gain at 10 dBm sits slightly above the small-signal gain, because the units' class AB bias is set near the input pair's third-order null. The planted start-up fault (a crossed capacitor pair on all four units) is caught by the startup row at all twelve corners.
+
+`signoff run signoff/hq_unit.toml` ends SIGNOFF PASS on the drawn unit alone: zero DRC errors in KLayout's and Magic's decks, LVS matched, 17,519 um2, the planted layout fault caught by LVS, and the unit row met at the four locked corners (worst 0.30 dB at ss_hot against the plan's 0.6 dB, on Magic's extraction).
+
+signoff/pending lists what is not built yet: the Python model, its model_gain row and the planted fault that must move a model figure. doc/datasheet.md gives the figures by corner, and doc/cpu_time.md the CPU time of each bench.
 
 ## Commands
 
 | Command | What it does |
 |---|---|
-| `make test` | installs the Python packages, runs the tests of the measurement code, runs `signoff run` on each configuration in signoff/, and prints signoff/pending |
+| `make test` | installs the Python packages, runs the tests of the measurement code, draws and extracts the unit, runs `signoff run` on each configuration in signoff/, and prints signoff/pending |
+| `make layout` | draws the unit into build/gds/hq_unit.gds |
+| `make extract` | extracts the unit with Magic through `signoff extract` and merges its parallel fingers into build/extracted/hq_unit_merged.spice |
+| `make layout-plot` | draws doc/plots/hq_unit_layout.png with KLayout |
 | `make sim` | runs the sparams, drive and startup benches at tt through `signoff sim` and prints their figures (`CORNER=ss_hot make sim` for another corner) |
+| `make crossings` | runs the sparams and drive benches at every crossing of the specification's ranges at both supply ends, and writes doc/records/crossings.md |
+| `make mismatch` | runs 30 mismatch samples at tt of the bias copy and unit quiescent currents, and writes doc/records/mismatch.md |
 | `make gmid` | remakes the gm/ID tables in design/ |
 
 CI runs `.ci/run`, which checks the tools and calls `make test`.
 
 ## Sign-off
 
-The project needs `signoff`, the machine's sign-off command, together with ngspice and the SKY130 kit under `$PDK_ROOT`. The last line of `signoff run` is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in signoff/pending.
+The project needs `signoff`, the machine's sign-off command, together with ngspice, Magic, netgen, KLayout and the SKY130 kit under `$PDK_ROOT`. The last line of `signoff run` is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in signoff/pending.
 
 ## Layout of the repository
 
 | Folder | Contents |
 |---|---|
 | spice/ | one block a file (hq_inductor, hq_input_match, hq_splitter, hq_interstage, hq_unit, hq_combiner, hq_bias) and the top level horizon_quad |
-| benches/ | the bench fixture, the sparams and startup decks, the drive command bench, the post scripts and the measurement package hqmeasure |
-| design/ | the gm/ID table script and its tables, and the junction-area script |
-| signoff/ | the configuration, the copied locked limits and the pending list |
-| tests/ | pytest tests of the measurement code and of the operating point |
-| doc/ | the datasheet, the design review, the failure notes and the plots |
+| layout/ | the gdstk script that draws hq_unit, and the script that merges the extraction's parallel fingers |
+| benches/ | the bench fixture, the sparams, startup and quiescent decks, the drive and unit command benches, the post scripts and the measurement package hqmeasure |
+| design/ | the gm/ID table script and its tables, the junction-area script and the per-stage compression split |
+| signoff/ | the two configurations, the copied locked limits and the pending list |
+| sweeps/ | the configurations of the crossing and mismatch sweeps and the script that records them |
+| tests/ | pytest tests of the measurement code, the layout scripts and the operating point, with their inputs in tests/cases and the planted faults in tests/faults |
+| doc/ | the datasheet, the design review, the compression attempts, the layout note, the failure notes, the records of the long sweeps and the plots |

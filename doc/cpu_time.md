@@ -1,14 +1,27 @@
 # CPU time of the benches
 
-We read these times from the logs of one `signoff run signoff/horizon_quad.toml` on this machine (8 cores), schematic netlists. ngspice runs on one thread in every bench.
+We read these times from the logs of one `signoff run signoff/horizon_quad.toml` and one `signoff run signoff/hq_unit.toml` on this machine (8 cores), with the drawn unit extracted and its parallel fingers merged (layout/merge_fingers.py). ngspice runs on one thread in every bench.
 
 | Bench | What one corner runs | CPU at one corner | Planned |
 |---|---|---|---|
-| sparams | .op and two .sp sweeps | about 2 s, mostly loading the kit (the .sp analysis itself takes 0.04 s) | under 1 min |
-| drive | .ac, then two or three runs of 120 cycles | 0.2 s for the .ac and 3.3 s a run, about 10 s in all | under 3 min |
-| startup | one transient of 250 ns at 5 ps | 13 s of analysis | under 4 min |
+| sparams | .op and two .sp sweeps | about 3 s, mostly loading the kit (the analyses take 0.2 s) | under 1 min |
+| drive | .ac, then two or three runs of 120 cycles | 8.5 s a run on average over 82 runs, 25 to 27 s at one corner and supply | 10 s at one corner and supply |
+| startup | one transient of 250 ns at 5 ps | 48 to 50 s of analysis | under 4 min |
+| unit (signoff/hq_unit.toml) | .ac, then two or three runs of 120 cycles on Magic's own extraction | about 60 s | not planned |
+| DRC, LVS and extraction of the unit | both DRC decks, Magic and netgen | 10 s, 5 s and 5 s of wall time | a few minutes |
 | model | not built yet | | under 5 min |
 
 The drive bench prints its own CPU time for each ngspice run in its log. The decks print ngspice's `rusage time` at the end of their control block.
 
-The whole run (4 sparams, 14 drive, 4 startup) took between 45 and 75 s of wall time. That leaves the CI aim of 30 minutes far away, so the drive search runs the full 120 cycles at every step rather than short probes (see the failure note on the drive search).
+## Whole runs
+
+| Run | Wall time | CPU |
+|---|---|---|
+| `signoff run signoff/horizon_quad.toml` (12 corners, 24 drive points, 5 mismatch samples, the start-up fault at every corner) | 6 min 26 s | 40 min |
+| `signoff run signoff/hq_unit.toml` (DRC, LVS, extraction, the unit row at 4 corners, the layout fault) | 1 min 8 s | 3.6 min |
+
+The fault entry reruns the startup row at all twelve corners and took 159 s of wall time. Both runs together stay far inside the 30 minute aim on 8 cores, so the crossings stay in signoff/horizon_quad.toml rather than in a configuration of their own.
+
+## Magic's netlist against the merged one
+
+Magic extracts each finger as a device of its own, 162 MOSFETs a unit. With that netlist one drive run at tt took 192 to 201 s of CPU, against 12 to 14 s with the fingers merged, so the twelve corners with their start-up runs and the fault would have needed several CPU hours. The merged netlist keeps every one of Magic's capacitors and each device's total width, area and perimeter. On the unit bench at tt and ff_cold the two netlists agree within 0.03 dB of compression (`signoff sim` on signoff/hq_unit.toml and on a copy naming the merged netlist). In the whole circuit at tt and 1.8 V they differ more: the units expand 0.57 dB with Magic's netlist and 0.41 dB with the merged one, so the compression row read 0.37 and 0.18 dB (`signoff sim signoff/horizon_quad.toml drive --corner tt`, stage split by design/stage_split.py). We have not found the cause of that difference.

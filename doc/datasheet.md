@@ -1,6 +1,8 @@
 # horizon-quad datasheet
 
-horizon-quad amplifies a 2.45 GHz differential signal from a 50 ohm source to 10 dBm into a 50 ohm differential load, from one 1.71 to 1.89 V supply. An input match and three active splitters feed four differential cascode units, whose currents a lumped zero-degree combiner sums in phase. All figures here come from the schematic (junction areas and estimated wire loads, no layout yet), from the benches named beside them, run by `signoff run signoff/horizon_quad.toml` at the four locked corners.
+horizon-quad amplifies a 2.45 GHz differential signal from a 50 ohm source to 10 dBm into a 50 ohm differential load, from one 1.71 to 1.89 V supply. An input match and three active splitters feed four differential cascode units, whose currents a lumped zero-degree combiner sums in phase.
+
+Unless a table says otherwise, every figure here comes from one `signoff run signoff/horizon_quad.toml`, with the drawn unit extracted by Magic (capacitance only, parallel fingers merged) in all four places and the other blocks as schematics with junction areas and estimated wire loads between blocks. The run covers the four locked corners and the eight crossings of the specification's ranges where a row failed on the first circuit. The corner names give the process, the temperature (cold is -40 C, hot 85 C) and the passive corner where it is not the process's own.
 
 ## Ports
 
@@ -16,22 +18,32 @@ horizon-quad amplifies a 2.45 GHz differential signal from a 50 ohm source to 10
 
 | Stage | Current | Set by |
 |---|---|---|
-| hq_bias | 1.15 mA | PMOS master diode on iref, ten copies at L = 1 um |
-| SP1 | 3.0 mA tail | 1:60 mirror of a 50 uA copy |
-| SP2a, SP2b | 5.0 mA tail each | 1:100 mirror of a 50 uA copy |
-| U1 to U4 | about 5 mA each, quiescent | 1:14 replica on a 200 uA copy |
-| whole circuit | 35 mA quiescent, 46 mA at 10 dBm out | |
+| hq_bias | 1.05 mA | PMOS master diode on iref, six 50 uA splitter copies and four 175 uA unit copies, all at L = 1 um |
+| SP1 | 4.0 mA tail | 1:80 mirror of a 50 uA copy |
+| SP2a, SP2b | 6.5 mA tail each | 1:130 mirror of a 50 uA copy |
+| U1 to U4 | about 3.5 mA each, quiescent | 1:10 replica on a 175 uA copy |
+| whole circuit | 31.5 to 34.2 mA quiescent over 30 mismatch samples, 47.2 mA at 10 dBm out | |
+
+The quiescent figures come from `make mismatch` (doc/records/mismatch.md), the current at 10 dBm out from the drive bench's DC power at tt (84.9 mW).
 
 ## Small signal (sparams bench)
 
-| Figure | tt | ss_hot | ss_cold | ff_cold |
-|---|---|---|---|---|
-| gain at 2.45 GHz (dB) | 19.6 | 18.9 | 22.5 | 21.2 |
-| flatness, 2.2 to 2.7 GHz (dB) | 1.0 | 1.7 | 1.6 | 0.6 |
-| S11, 2.2 to 2.7 GHz (dB) | -22.6 | -28.5 | -30.9 | -15.7 |
-| least k, common mode | 1.029 | 1.034 | 1.033 | 1.025 |
+| Corner | Gain at 2.45 GHz (dB) | Flatness, 2.2 to 2.7 GHz (dB) | S11, 2.2 to 2.7 GHz (dB) | Least k, differential | Least k, common mode |
+|---|---|---|---|---|---|
+| tt | 21.67 | 1.37 | -22.5 | 5.9e5 | 1.027 |
+| ss_hot | 20.10 | 1.96 | -28.1 | 5.4e5 | 1.031 |
+| ss_cold | 24.27 | 1.90 | -30.1 | 5.8e5 | 1.031 |
+| ff_cold | 22.73 | 0.77 | -15.7 | 4.2e5 | 1.022 |
+| ff_hot_low | 14.51 | 0.88 | -16.3 | 6.0e5 | 1.023 |
+| fs_hot_low | 15.92 | 0.78 | -16.3 | 6.6e5 | 1.022 |
+| sf_hot_low | 16.68 | 0.77 | -16.3 | 1.4e6 | 1.022 |
+| ss_cold_low | 19.40 | 0.76 | -15.6 | 1.1e6 | 1.021 |
+| ff_cold_high | 25.41 | 1.99 | -29.8 | 2.1e5 | 1.032 |
+| tt_hot_low | 16.35 | 0.77 | -16.3 | 9.7e5 | 1.022 |
+| ss_hot_low | 15.66 | 0.85 | -16.2 | 5.0e5 | 1.021 |
+| ff_hot_high | 19.05 | 2.15 | -27.7 | 2.4e5 | 1.033 |
 
-The least common-mode k lies near 13 GHz, where the common mode couples through the chain passively in both directions (both transmissions near -7 dB). The differential k is above 10^6 everywhere, since the reverse isolation is high.
+The small-signal rows run each corner at its own supply (1.89 V at ff_cold, 1.8 V at tt, 1.71 V elsewhere). The least common-mode k lies near 13 to 14 GHz, where the common mode couples through the chain passively in both directions. The differential k is far above 1 everywhere, since the reverse isolation is high.
 
 ![Small-signal gain and input match](plots/gain.png)
 
@@ -39,26 +51,60 @@ The least common-mode k lies near 13 GHz, where the common mode couples through 
 
 ## Large signal at 10 dBm out (drive bench)
 
-| Corner | vdd | Compression (dB) | PAE (%) | Stress (V) |
-|---|---|---|---|---|
-| tt | 1.71 | 0.80 | 12.7 | 1.45 |
-| tt | 1.80 | 0.74 | 11.9 | 1.46 |
-| tt | 1.89 | 0.68 | 11.2 | 1.47 |
-| ss_hot | 1.71 | 1.00 | 12.6 | 1.47 |
-| ss_hot | 1.89 | 0.72 | 11.2 | 1.48 |
-| ss_cold | 1.71 | 0.81 | 13.0 | 1.51 |
-| ss_cold | 1.89 | 0.71 | 11.5 | 1.54 |
-| ff_cold | 1.71 | 1.36 | 12.6 | 1.42 |
-| ff_cold | 1.89 | 1.21 | 11.0 | 1.45 |
+| Corner | Compression, 1.71 V (dB) | Compression, 1.89 V (dB) | PAE, 1.71 V (%) | PAE, 1.89 V (%) | Stress, 1.89 V (V) |
+|---|---|---|---|---|---|
+| tt | 0.18 | 0.17 | 12.36 | 11.07 | 1.47 |
+| ss_hot | 0.01 | 0.15 | 12.38 | 11.06 | 1.47 |
+| ss_cold | 0.21 | 0.16 | 12.58 | 11.25 | 1.53 |
+| ff_cold | 0.09 | 0.04 | 12.36 | 11.14 | 1.46 |
+| ff_hot_low | 0.04 | 0.05 | 11.84 | 10.77 | 1.41 |
+| fs_hot_low | 0.13 | 0.02 | 12.04 | 10.89 | 1.50 |
+| sf_hot_low | 0.09 | 0.03 | 12.15 | 10.86 | 1.43 |
+| ss_cold_low | 0.02 | 0.04 | 12.49 | 11.06 | 1.56 |
+| ff_cold_high | 0.23 | 0.14 | 12.47 | 11.15 | 1.43 |
+| tt_hot_low | 0.11 | 0.00 | 12.10 | 10.89 | 1.46 |
+| ss_hot_low | 0.25 | 0.17 | 12.05 | 10.87 | 1.51 |
+| ff_hot_high | 0.29 | 0.33 | 12.20 | 10.93 | 1.38 |
 
-The compression at ff_cold and at ss_hot with 1.71 V misses the specification's 1 dB, and the row is pending. The DC power at tt is 83 mW. The largest stress is always a unit cascode, drain to source.
+At tt and 1.8 V the compression is 0.18 dB, with 84.9 mW of DC power. Over five mismatch samples at tt it lies between 0.08 and 0.18 dB. The compression figure is the absolute difference from the small-signal gain, and at most corners the gain at 10 dBm is the higher of the two. The stress at 1.71 V is lower than at 1.89 V at every corner, and the largest is always a unit cascode, drain to source.
 
-At tt and 1.8 V the 0.74 dB splits over the stages as 0.16 dB in SP1, 0.24 dB in SP2 and 0.34 dB in the units, read from the drive bench's landing run against its .ac run at the same nodes.
+The drive bench also prints the settling left in its 100-cycle window (the fundamental's change from the first 20 cycles to the last 20), which is 0.1 to 0.3 dB. Added to the compression it stays below 0.65 dB at every point.
+
+At tt and 1.8 V the stages split as follows, read from the drive bench's landing run against its .ac run at the same nodes (`python3 design/stage_split.py build/signoff/horizon_quad/spec/drive/tt`):
+
+| Stage | SP1 | SP2 | Interstage | Units | Combiner | Total |
+|---|---|---|---|---|---|---|
+| Compression (dB) | 0.11 | 0.15 | -0.04 | -0.41 | 0.00 | -0.18 |
+
+The units expand slightly and offset the splitters' compression. doc/compression_attempts.md records how the split was reached.
 
 ## Start-up (startup bench)
 
-The supply and iref ramp in 50 ns, then the input and one gate of U1 get a 1 mV kick for 50 ps at 100 ns. The largest residual of fourteen modes (differential and common-mode output, and the drain differences of every pair of units) over 230 to 250 ns is -106.6 dBm at ss_cold, and no mode above the floor grows.
+The supply and iref ramp in 50 ns, then the input and one gate of U1 get a 1 mV kick for 50 ps at 100 ns. The largest residual of fourteen modes (differential and common-mode output, and the drain differences of every pair of units) over 230 to 250 ns is -111.5 dBm at ss_hot_low, against -50 dBm. At most corners no mode rises 10 dB above the solver floor (-130 dBm). Where one does, it decays by 3.5 dB or more between 180 to 200 ns and 230 to 250 ns. That mode is the common-mode output at ss_hot, ss_cold, ff_cold_high and ff_hot_high, and the drain difference of U1 and U3 (and of U1 and U4) at ss_hot_low.
+
+## Drawn unit
+
+![hq_unit layout](plots/hq_unit_layout.png)
+
+One unit with its mirror is drawn by layout/hq_unit.py (196.4 by 89.2 um, 17,519 um2). `signoff run signoff/hq_unit.toml` ends SIGNOFF PASS: zero DRC errors in KLayout's and Magic's decks, LVS matched, and the planted layout fault caught by LVS. doc/layout.md describes the floorplan and the extracted capacitance.
+
+The unit bench drives one extracted unit (Magic's own netlist) through an interstage from a 50 ohm source into its share of the combiner in even mode, and lands 3.0 mW out:
+
+| Corner | Small-signal gain (dB) | Difference at 3.0 mW (dB) | DC power (mW) |
+|---|---|---|---|
+| tt | 6.25 | 0.28 | 14.2 |
+| ss_hot | 5.11 | 0.30 | 13.4 |
+| ss_cold | 6.81 | 0.21 | 13.1 |
+| ff_cold | 7.75 | 0.18 | 15.2 |
+
+The limit is the plan's unit budget of 0.6 dB. At every corner the unit's gain at 3.0 mW is above its small-signal gain.
+
+## Crossings and mismatch
+
+`make crossings` runs the sparams and drive benches at the twelve corners above and at the nine other crossings of process, temperature and passives, each at 1.71 and 1.89 V (doc/records/crossings.md, extracted unit). Every row is met at all of them. The worst points are those of the tables above. On the first circuit, rows failed at the eight crossings that are now corners (doc/records/crossings_first_circuit.md).
+
+`make mismatch` runs 30 fixed-seed samples at tt (doc/records/mismatch.md). The bias copies spread by at most 1.7 % (1 sigma over the mean) and the units' quiescent currents by at most 3.9 %, against the plan's 2 % and 8 %.
 
 ## Not yet shown
 
-The model of compression, AM-PM and output noise, the drawn and extracted unit, and the planted faults are not built yet. Noise is not simulated here.
+The model of compression, AM-PM and output noise is not built, so the whole compression curve, AM-PM, two-tone spectra and the noise estimate are not given here. The model_gain row is pending.
