@@ -80,18 +80,18 @@ The full run took 2 min 12 s of wall time and 4 min 9 s of CPU on this machine, 
 
 ## Unit row
 
-The unit bench (benches/unit.py) drives the extracted unit through an hq_interstage (l=15n, length=4.8, couple=31, tune=1, fed from vdd) from a 50 ohm differential source behind a DC block. Its load is one unit's share of the combiner in even mode: 14 nH feed coils from vdd, the series caps, half of a sum node's shunt cap and twice its section coil, into 100 ohm a side. vdd comes through the package model, and ibias is the unit copy of hq_bias on a 50 uA reference with 1 Mohm beside it. It searches the drive for 3.0 mW out within 0.05 dB, with the drive bench's search and 120-cycle runs. The row's figure is the absolute difference between the small-signal gain and the gain at 3.0 mW.
+The unit bench (benches/unit.py) drives the extracted unit through an hq_interstage (l=11n, length=4.8, couple=31, tune=1, fed from vdd, as the top level's unit interstages) from a 50 ohm differential source behind a DC block. Its load is one unit's share of the combiner in even mode: 14 nH feed coils from vdd, the series caps, half of a sum node's shunt cap and twice its section coil, into 100 ohm a side. vdd comes through the package model, and ibias is the unit copy of hq_bias on a 50 uA reference with 1 Mohm beside it. It searches the drive for 3.0 mW out within 0.05 dB, with the drive bench's search and 120-cycle runs. The row's figure is the absolute difference between the small-signal gain and the gain at 3.0 mW.
 
-| Corner | Small-signal gain | Gain at 3.0 mW | Row figure | DC power | Status |
-|---|---|---|---|---|---|
-| tt | 6.27 dB | 6.54 dB | 0.271 dB | 14.3 mW | met |
-| ss_hot | 5.12 dB | 5.41 dB | 0.290 dB | 13.3 mW | met |
-| ss_cold | 6.83 dB | 7.04 dB | 0.213 dB | 13.1 mW | met |
-| ff_cold | 7.76 dB | 7.97 dB | 0.206 dB | 15.3 mW | met |
+| Corner | Small-signal gain | Row figure | DC power | Status |
+|---|---|---|---|---|
+| tt | 6.25 dB | 0.276 dB | 14.2 mW | met |
+| ss_hot | 5.11 dB | 0.304 dB | 13.4 mW | met |
+| ss_cold | 6.81 dB | 0.210 dB | 13.1 mW | met |
+| ff_cold | 7.75 dB | 0.177 dB | 15.2 mW | met |
 
-These come from `signoff run signoff/hq_unit.toml -j 2` on the extracted layout, against the plan's unit budget of at most 0.6 dB. At all four corners the gain at 3.0 mW is above the small-signal gain, so the unit expands by 0.21 to 0.29 dB.
+These come from `signoff run signoff/hq_unit.toml` on the extracted layout (Magic's own netlist), against the plan's unit budget of at most 0.6 dB. At all four corners the gain at 3.0 mW is above the small-signal gain, so the unit expands by 0.18 to 0.30 dB.
 
-The schematic (`signoff sim signoff/hq_unit.toml unit --corner tt,ss_hot,ss_cold,ff_cold --schematic -j 2 --out build/sim_schematic`) also expands at all four corners, by 0.223 dB at tt, 0.202 dB at ss_hot, 0.144 dB at ss_cold and 0.178 dB at ff_cold. The drawn wiring lowers the small-signal gain by 0.04 to 0.18 dB and adds 0.03 to 0.09 dB of expansion. We did not run the unit at the project's crossings or at the other supply end.
+With the unit interstage at 15 nH, before the top level moved to 11 nH, the same run gave 0.21 to 0.29 dB, and the schematic (`signoff sim signoff/hq_unit.toml unit --corner tt,ss_hot,ss_cold,ff_cold --schematic -j 2 --out build/sim_schematic`) 0.14 to 0.22 dB, all expansion. The drawn wiring lowered the small-signal gain by 0.04 to 0.18 dB and added 0.03 to 0.09 dB of expansion. We did not run the unit at the project's crossings or at the other supply end.
 
 ## Open items
 

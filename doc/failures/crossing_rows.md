@@ -16,4 +16,4 @@ The drive bench's settling in the same runs was +0.05 to +0.11 dB, so the compre
 The crossing corners were added after the last circuit change, and the circuit has not been changed for them yet. The plan's budgets give the causes at ff_hot_low (mobility and the low res_high_po corner in the interstage damping).
 
 ## Fix
-Open. The rows stand as measured until the circuit is changed for the crossings.
+The splitter tails went to 4 and 6.5 mA (attempt 7 of doc/compression_attempts.md), and the unit input pair to 200 um at L = 0.18 um on 1.75 mA a side with its interstage at 11 nH (attempts 9 and 10). With the unit extracted, `signoff run signoff/horizon_quad.toml` then met every row at every corner: gain at least 14.51 dB (ff_hot_low) and compression at most 0.33 dB (ff_hot_high, 1.89 V). `make crossings` met every row at the nine other crossings too (doc/records/crossings.md).
