@@ -24,7 +24,7 @@ sim: install extract
 		signoff sim signoff/horizon_quad.toml $$bench --corner $(CORNER) || exit 1; \
 	done
 
-layout: install
+layout:
 	$(PYTHON) layout/hq_unit.py
 
 # Magic's extraction of the unit, then the same netlist with its parallel fingers merged
