@@ -97,7 +97,9 @@ The first circuit was run at the crossings of the specification's ranges (proces
 and fs, -40 and 85 C, low and high passives, 1.71 and 1.89 V), and the revised plan was reviewed
 from the specification, the plan and those runs alone. The changes that followed are sizes within
 the plan's blocks (the unit's input pair and replica, the unit bias copies, the splitter tails and
-their supply filters) and new benches, so the topology of the plan stands.
+their supply filters), new benches, and the netlist through which the drawn unit enters the
+benches, so the topology of the plan stands. Row 18 was found while the unit was drawn, after
+the review.
 
 .. list-table::
    :header-rows: 1
@@ -185,6 +187,19 @@ their supply filters) and new benches, so the topology of the plan stands.
        project's row startup_growth (at most 0.01 dB among the modes above the floor).
      - The rows startup and startup_growth at every corner, and the crossed_unit_feedback
        fault entry.
+   * - 18
+     - Magic extracts each finger of the unit as a device of its own (162 MOSFETs a unit), and
+       one drive run at tt took about 200 s of CPU with that netlist against 13 s for the
+       schematic. The twelve corners with their start-up runs and the fault would take several
+       CPU hours.
+     - medium
+     - The models configuration simulates Magic's netlist with each device's parallel fingers
+       merged (layout/merge_fingers.py), which keeps every extracted capacitor and each device's
+       total width, area and perimeter. On the unit bench the two netlists agree within 0.03 dB.
+       In the whole circuit at tt the units expand 0.17 dB less with the merged netlist, and the
+       cause is not found.
+     - tests/test_merge_fingers.py, the unit row of signoff/hq_unit.toml on Magic's own netlist,
+       and the comparison in doc/cpu_time.md.
 
 Checked and found sound in the second review: the deep n-well islands against the n-well rules,
 that signoff's KLayout deck sets no largest MIM and no rule against a MIM over devices, netgen
