@@ -19,6 +19,7 @@ The drive bench prints its own CPU time for each ngspice run in its log. The dec
 |---|---|---|
 | `signoff run signoff/horizon_quad.toml` (12 corners, 24 drive points, 5 mismatch samples, the start-up fault at every corner) | 6 min 26 s | 40 min |
 | `signoff run signoff/hq_unit.toml` (DRC, LVS, extraction, the unit row at 4 corners, the layout fault) | 1 min 8 s | 3.6 min |
+| `.ci/run` on a fresh clone with an empty HOME (package check, 605 tests, drawing and extraction, both configurations) | 8 min 14 s | 44 min |
 
 The fault entry reruns the startup row at all twelve corners and took 159 s of wall time. Both runs together stay far inside the 30 minute aim on 8 cores, so the crossings stay in signoff/horizon_quad.toml rather than in a configuration of their own.
 
