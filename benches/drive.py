@@ -80,6 +80,33 @@ def next_drive(points, target_dbm, largest_step_db=LARGEST_STEP_DB):
     return drive + step
 
 
+
+def search_drive(measure, prefix, pin_dbm, target_dbm):
+    """Drive runs from pin_dbm until one lands within the tolerance of target_dbm.
+
+    measure(name, pin_dbm) runs one transient and returns its table, the start
+    of its window, the output in dBm and any text to add to the run's line.
+    """
+    points = []
+    for count in range(1, RUNS + 1):
+        name = f"{prefix}{count}"
+        table, start, pout_dbm, details = measure(name, pin_dbm)
+        print(f"{name}: {pin_dbm:.3f} dBm in gives {pout_dbm:.3f} dBm out{details}")
+        points.append((pin_dbm, pout_dbm))
+        if abs(pout_dbm - target_dbm) <= LANDING_TOLERANCE_DB or count == RUNS:
+            return name, pin_dbm, pout_dbm, table, start
+        pin_dbm = next_drive(points, target_dbm)
+
+
+def landed(name, pout_dbm, target_dbm):
+    landing = pout_dbm - target_dbm
+    if abs(landing) <= LANDING_TOLERANCE_DB:
+        return True
+    print(f"{name}: output lands {landing:+.3f} dB from {target_dbm:.3f} dBm after {RUNS} runs, "
+          f"outside {LANDING_TOLERANCE_DB:g} dB")
+    return False
+
+
 # LEVELS
 
 def source_amplitude(pin_dbm):
@@ -362,22 +389,16 @@ def run():
     gain_ss_db = small_signal_gain(settings, fixture)
     print(f"ac: small-signal gain {gain_ss_db:.3f} dB")
 
-    # Search the drive
-    points = []
-    pin_dbm = TARGET_DBM - gain_ss_db
-    for count in range(1, RUNS + 1):
-        name = f"drive{count}"
+    def measure(name, pin_dbm):
         table = transient(settings, fixture, name, pin_dbm, CYCLES, stress.nodes(devices))
         start = window_start(table, name, CYCLES, WINDOW)
         pout_dbm = output_dbm(table, start, WINDOW)
-        landing_db = pout_dbm - TARGET_DBM
         settling_db = output_settling_db(table, start, WINDOW)
-        print(f"{name}: {pin_dbm:.3f} dBm in gives {pout_dbm:.3f} dBm out, landing {landing_db:+.3f} dB, "
-              f"settling {settling_db:+.3f} dB")
-        points.append((pin_dbm, pout_dbm))
-        if abs(landing_db) <= LANDING_TOLERANCE_DB or count == RUNS:
-            break
-        pin_dbm = next_drive(points, TARGET_DBM)
+        return table, start, pout_dbm, f", landing {pout_dbm - TARGET_DBM:+.3f} dB, settling {settling_db:+.3f} dB"
+
+    name, pin_dbm, pout_dbm, table, start = search_drive(measure, "drive", TARGET_DBM - gain_ss_db, TARGET_DBM)
+    landing_db = pout_dbm - TARGET_DBM
+    settling_db = output_settling_db(table, start, WINDOW)
 
     gain_db = pout_dbm - pin_dbm
     compression_db = abs(gain_ss_db - gain_db)
@@ -409,11 +430,7 @@ def run():
         print(f"{figure} = {value:.4f}")
     print(f"{name}: worst stress {stress_v:.3f} V on {device}, terminals {pair}")
 
-    if abs(landing_db) > LANDING_TOLERANCE_DB:
-        print(f"{name}: output lands {landing_db:+.3f} dB from {TARGET_DBM:g} dBm after {RUNS} runs, "
-              f"outside {LANDING_TOLERANCE_DB:g} dB")
-        return 1
-    return 0
+    return 0 if landed(name, pout_dbm, TARGET_DBM) else 1
 
 
 def main():

@@ -55,7 +55,7 @@ def write_deck(settings, name, sources, analysis, saved):
         "lvss vss 0 0.2n",
         "",
         "* BIAS",
-        "* 50 uA reference with 1 Mohm beside it, and the unit's 200 uA copy from the bias block",
+        "* 50 uA reference with 1 Mohm beside it, and the unit's copy from the bias block",
         "iiref iref 0 dc 50u",
         "riref iref 0 1meg",
         "ciref iref 0 0.5p",
@@ -130,20 +130,13 @@ def run():
     gain_ss_db = small_signal(settings)
     print(f"unit_ac: small-signal gain {gain_ss_db:.3f} dB")
 
-    # Search the drive for 3.0 mW out
-    points = []
-    pin_dbm = TARGET_DBM - gain_ss_db
-    for count in range(1, drive.RUNS + 1):
-        name = f"unit_drive{count}"
+    def measure(name, pin_dbm):
         table = transient(settings, name, pin_dbm)
         start = drive.window_start(table, name, drive.CYCLES, drive.WINDOW)
-        pout_dbm = output_dbm(table, start)
-        print(f"{name}: {pin_dbm:.3f} dBm in gives {pout_dbm:.3f} dBm out")
-        points.append((pin_dbm, pout_dbm))
-        if abs(pout_dbm - TARGET_DBM) <= drive.LANDING_TOLERANCE_DB or count == drive.RUNS:
-            break
-        pin_dbm = drive.next_drive(points, TARGET_DBM)
+        return table, start, output_dbm(table, start), ""
 
+    name, pin_dbm, pout_dbm, table, start = drive.search_drive(measure, "unit_drive", TARGET_DBM - gain_ss_db,
+                                                               TARGET_DBM)
     pdc_mw = drive.supply_milliwatts(settings, table, start, drive.WINDOW)
     figures = {
         "gain_db": gain_ss_db,
@@ -158,12 +151,7 @@ def run():
     for figure, value in figures.items():
         print(f"{figure} = {value:.4f}")
 
-    landing = pout_dbm - TARGET_DBM
-    if abs(landing) > drive.LANDING_TOLERANCE_DB:
-        print(f"{name}: output lands {landing:+.3f} dB from {TARGET_DBM:.3f} dBm after {drive.RUNS} runs, "
-              f"outside {drive.LANDING_TOLERANCE_DB:g} dB")
-        return 1
-    return 0
+    return 0 if drive.landed(name, pout_dbm, TARGET_DBM) else 1
 
 
 def main():

@@ -62,6 +62,58 @@ def test_nan_target_raises():
         drive.next_drive([(0.0, 9.0)], float("nan"))
 
 
+
+# SEARCH
+
+def amplifier(gain_db, saturation_dbm):
+    # A stage that follows its drive until it clips, and records every drive it was given.
+    drives = []
+
+    def measure(name, pin_dbm):
+        drives.append(pin_dbm)
+        return None, 0.0, min(pin_dbm + gain_db, saturation_dbm), ""
+    return measure, drives
+
+
+def test_search_lands_on_the_first_run_of_a_linear_stage():
+    measure, drives = amplifier(20.0, 30.0)
+    name, pin_dbm, pout_dbm, _, _ = drive.search_drive(measure, "run", -10.0, 10.0)
+    assert (name, drives) == ("run1", [-10.0])
+    assert pout_dbm == pytest.approx(10.0)
+
+
+def test_search_corrects_a_wrong_first_guess():
+    measure, drives = amplifier(17.0, 30.0)
+    name, pin_dbm, pout_dbm, _, _ = drive.search_drive(measure, "run", -10.0, 10.0)
+    assert name == "run2" and drives == pytest.approx([-10.0, -7.0])
+    assert pout_dbm == pytest.approx(10.0)
+
+
+def test_search_stops_after_the_last_run_and_does_not_land():
+    drives = []
+
+    def measure(name, pin_dbm):
+        # 0.1 dB/dB from 5 dBm, so the 6 dB step limit keeps 10 dBm out of reach
+        drives.append(pin_dbm)
+        return None, 0.0, 5.0 + 0.1 * (pin_dbm + 10.0), ""
+
+    name, _, pout_dbm, _, _ = drive.search_drive(measure, "run", -10.0, 10.0)
+    assert name == f"run{drive.RUNS}" and len(drives) == drive.RUNS
+    assert not drive.landed(name, pout_dbm, 10.0)
+
+
+def test_search_through_a_clipped_stage_raises():
+    measure, _ = amplifier(20.0, 8.0)
+    with pytest.raises(ValueError, match="falls or stays flat"):
+        drive.search_drive(measure, "run", -10.0, 10.0)
+
+
+def test_landing_tolerance_holds_both_ways():
+    assert drive.landed("run1", 10.0 + 0.9 * drive.LANDING_TOLERANCE_DB, 10.0)
+    assert drive.landed("run1", 10.0 - 0.9 * drive.LANDING_TOLERANCE_DB, 10.0)
+    assert not drive.landed("run1", 10.0 + 1.1 * drive.LANDING_TOLERANCE_DB, 10.0)
+    assert not drive.landed("run1", 10.0 - 1.1 * drive.LANDING_TOLERANCE_DB, 10.0)
+
 # LEVELS
 
 def test_source_amplitude_for_one_milliwatt():
