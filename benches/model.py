@@ -1,0 +1,93 @@
+import cmath
+import math
+import os
+import sys
+from pathlib import Path
+
+# The model package is imported before drive, whose import puts benches/ first on the path,
+# where this file would stand in for the package.
+ROOT = Path(os.path.abspath(__file__)).parent.parent
+sys.path.insert(0, str(ROOT))
+
+from model import chain  # noqa: E402
+
+import drive  # noqa: E402
+
+NODES = {
+    "gate_1": ("xdut.gate_1p", "xdut.gate_1n"),
+    "gate_2": ("xdut.gate_2ap", "xdut.gate_2an"),
+    "gate_unit": ("xdut.gate_u1p", "xdut.gate_u1n"),
+    "output": ("outp", "outn"),
+}
+
+
+# TRANSISTORS
+
+def chain_ac(settings, fixture):
+    sources = ["vp sp 0 dc 0 ac 0.5", "vn sn 0 dc 0 ac -0.5"]
+    saved = [f"v({node})" for pair in NODES.values() for node in pair]
+    analysis = f".ac lin 1 {chain.FREQUENCY:g} {chain.FREQUENCY:g}"
+    deck = drive.write_deck(settings, fixture, "chain_ac", sources, analysis, saved)
+    table = drive.simulate(settings, deck, "frequency", saved)
+    return {name: complex(table[f"v({p})"][0] - table[f"v({n})"][0]) for name, (p, n) in NODES.items()}
+
+
+def stage_ratios(gains):
+    order = list(NODES)
+    ratios = {order[0]: gains[order[0]]}
+    for previous, node in zip(order, order[1:]):
+        if not abs(gains[previous]) > 0:
+            raise ValueError(f"no signal at {previous}")
+        ratios[node] = gains[node] / gains[previous]
+    return ratios
+
+
+def gain_error_db(model_db, transistors_db):
+    for name, value in (("model", model_db), ("transistors", transistors_db)):
+        if not math.isfinite(value):
+            raise ValueError(f"{name} gain {value!r} dB is not finite")
+    return abs(model_db - transistors_db)
+
+
+def describe(ratio):
+    return f"{20 * math.log10(abs(ratio)):+7.2f} dB {math.degrees(cmath.phase(ratio)):+7.1f} deg"
+
+
+# MAIN
+
+def run():
+    settings = drive.read_environment()
+    fixture, _ = drive.read_fixture()
+    print(f"corner {settings['SIGNOFF_CORNER']} at {settings['SIGNOFF_TEMP']} C and {settings['vdd']:g} V")
+
+    model = chain.build(settings)
+    transistors = chain_ac(settings, fixture)
+    transistors_db = drive.transducer_gain_db(transistors["output"])
+
+    print("stage ratios at 2.45 GHz, model against the transistors' chain .ac")
+    model_ratios = stage_ratios(model.node_gains)
+    transistor_ratios = stage_ratios(transistors)
+    for node in NODES:
+        print(f"  {node:10s} model {describe(model_ratios[node])}   transistors {describe(transistor_ratios[node])}")
+
+    figures = {
+        "gain_db": model.gain_db,
+        "transistors_gain_db": transistors_db,
+        "gain_error_db": gain_error_db(model.gain_db, transistors_db),
+    }
+    print("gain_db is the model's small-signal gain, transistors_gain_db the chain .ac on the transistors")
+    for name, value in figures.items():
+        print(f"{name} = {value:.4f}")
+    return 0
+
+
+def main():
+    try:
+        return run()
+    except (drive.BenchError, ValueError, OSError) as error:
+        print(f"model: {error}", file=sys.stderr)
+        return 1
+
+
+if __name__ == "__main__":
+    sys.exit(main())

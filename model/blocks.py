@@ -1,0 +1,210 @@
+from dataclasses import dataclass
+from pathlib import Path
+
+import drive
+
+from . import netlist, network
+
+ROOT = Path(__file__).resolve().parent.parent
+TOP_LEVEL = ROOT / "spice" / "horizon_quad.spice"
+
+BAND = (51, 2.2e9, 2.7e9)
+REFERENCE_AMPS = 50e-6
+
+# ngspice 45 hung in the .sp of the 10-port combiner, and took 14 s of CPU for 8 of its ports
+# against 0.6 s for 6. A block of more than three port pairs is therefore run in groups of three
+# pairs, with the pairs left out closed in the ports' own 25 ohm, which leaves each S-parameter
+# of a group that of the whole.
+GROUP_PAIRS = 3
+
+# Ideal bias tees of the block runs: 1 uF and 1 mH are a few milliohm and megohm at 2.45 GHz.
+BLOCKING = "1u"
+FEED = "1m"
+
+
+@dataclass
+class Block:
+    """One block run: a top-level instance, its ports as (p, n) node pairs, and its extras."""
+    name: str
+    instance: str
+    ports: list
+    grounded: tuple = ()
+    biased: bool = False
+    feeds: dict = None
+    wired: tuple = ()
+
+
+# BLOCK RUNS
+# Each block keeps its top-level node names. Supply and bias pins that carry no differential
+# signal are grounded in a passive block's run, since the differential mode holds them at a
+# virtual ground. An active block gets the bias block, the supply and ideal bias tees at its
+# ports, so that its operating point is its own. A net's wire load goes with the block whose
+# input it is.
+
+def blocks(top):
+    match = top.instance("xmatch")
+    split_1 = top.instance("xsplit_1")
+    stage_1a = top.instance("xstage_1a")
+    split_2a = top.instance("xsplit_2a")
+    stage_1 = top.instance("xstage_1")
+    unit = top.instance("xu1")
+    combine = top.instance("xcombine")
+
+    def pair(instance, first):
+        return (instance.nodes[first], instance.nodes[first + 1])
+
+    return {
+        "match": Block("match", "xmatch", [pair(match, 0), pair(match, 2)], grounded=(match.nodes[4],)),
+        "splitter_1": Block("splitter_1", "xsplit_1", [pair(split_1, 0), pair(split_1, 2), pair(split_1, 4)],
+                            biased=True, feeds={node: split_1.nodes[8] for node in split_1.nodes[2:6]},
+                            wired=split_1.nodes[0:2]),
+        "stage_1a": Block("stage_1a", "xstage_1a", [pair(stage_1a, 0), pair(stage_1a, 2)],
+                          grounded=(stage_1a.nodes[4],), wired=stage_1a.nodes[0:2]),
+        "splitter_2a": Block("splitter_2a", "xsplit_2a", [pair(split_2a, 0), pair(split_2a, 2), pair(split_2a, 4)],
+                             biased=True, feeds={node: split_2a.nodes[8] for node in split_2a.nodes[2:6]},
+                             wired=split_2a.nodes[0:2]),
+        "stage_1": Block("stage_1", "xstage_1", [pair(stage_1, 0), pair(stage_1, 2)],
+                         grounded=(stage_1.nodes[4],), wired=stage_1.nodes[0:2]),
+        "unit_1": Block("unit_1", "xu1", [pair(unit, 0), pair(unit, 2)],
+                        biased=True, feeds={node: unit.nodes[5] for node in unit.nodes[2:4]},
+                        wired=unit.nodes[0:2]),
+        "combiner": Block("combiner", "xcombine", [pair(combine, index) for index in range(0, 10, 2)],
+                          grounded=(combine.nodes[10],), wired=combine.nodes[0:10]),
+    }
+
+
+def check_symmetry(top):
+    # The cascade follows one path and takes every branch beside it to be equal.
+    for first, others in (("xsplit_2a", ["xsplit_2b"]),
+                          ("xstage_1a", ["xstage_1b"]),
+                          ("xstage_1", ["xstage_2", "xstage_3", "xstage_4"]),
+                          ("xu1", ["xu2", "xu3", "xu4"])):
+        reference = top.instance(first)
+        for other in others:
+            instance = top.instance(other)
+            if instance.cell != reference.cell or instance.parameters != reference.parameters:
+                raise ValueError(f"{other} differs from {first}, so the branches are not equal")
+
+
+# DECKS
+
+def instance_line(instance, rename):
+    nodes = [rename.get(node, node) for node in instance.nodes]
+    parameters = [f"{key}={value}" for key, value in instance.parameters.items()]
+    return " ".join([instance.name, *nodes, instance.cell, *parameters])
+
+
+def bias_lines(top, block, instance):
+    # The bias block's outputs that feed other blocks go to ground, which leaves the copies
+    # that this block uses unchanged.
+    bias = top.instance("xbias")
+    used = set(instance.nodes)
+    rename = {"vss": "0"}
+    for node in bias.nodes[3:]:
+        if node not in used:
+            rename[node] = "0"
+    return [
+        "* SUPPLY AND BIAS",
+        "vsupply vdd 0 dc {vdd}",
+        f"iiref iref 0 dc {REFERENCE_AMPS:g}",
+        "riref iref 0 1meg",
+        "ciref iref 0 0.5p",
+        instance_line(bias, rename),
+    ]
+
+
+def port_lines(block, group):
+    lines = ["* PORTS"]
+    feeds = block.feeds or {}
+    number = 0
+    for index, pair in enumerate(block.ports):
+        for side, node in enumerate(pair):
+            outside = f"port_{index + 1}{'pn'[side]}" if block.biased else node
+            if index in group:
+                number += 1
+                lines.append(f"vport{number} {outside} 0 dc 0 ac 1 portnum {number} z0 {network.SINGLE_Z0:g}")
+            else:
+                lines.append(f"rclose_{index + 1}{'pn'[side]} {outside} 0 {network.SINGLE_Z0:g}")
+            if block.biased:
+                lines.append(f"cblock_{index + 1}{'pn'[side]} {outside} {node} {BLOCKING}")
+                if node in feeds:
+                    lines.append(f"lfeed_{index + 1}{'pn'[side]} {feeds[node]} {node} {FEED}")
+    return lines, number
+
+
+def groups(pairs):
+    """Groups of at most GROUP_PAIRS port pairs that hold every two pairs together at least once."""
+    if pairs <= GROUP_PAIRS:
+        return [tuple(range(pairs))]
+    chosen = []
+    for left in range(pairs):
+        for right in range(left, pairs):
+            if any(left in group and right in group for group in chosen):
+                continue
+            group = [left] if left == right else [left, right]
+            for candidate in range(pairs):
+                if len(group) == GROUP_PAIRS:
+                    break
+                if candidate not in group:
+                    group.append(candidate)
+            chosen.append(tuple(sorted(group)))
+    return chosen
+
+
+def write_deck(settings, top, block, group, label):
+    instance = top.instance(block.instance)
+    rename = {"vss": "0"}
+    for node in block.grounded:
+        rename[node] = "0"
+
+    lines = [
+        f"* horizon_quad model, block run {label}",
+        f'.include "{settings["SIGNOFF_HEADER"]}"',
+        f'.include "{settings["SIGNOFF_NETLIST"]}"',
+        "",
+    ]
+    if block.biased:
+        lines += bias_lines(top, block, instance) + [""]
+    lines += ["* BLOCK", instance_line(instance, rename), ""]
+
+    loads = [(node, top.wire_load(node)) for node in block.wired if top.wire_load(node) > 0]
+    if loads:
+        lines += ["* WIRE LOADS"]
+        lines += [f"cwire_{node} {node} 0 {farads:.6g}" for node, farads in loads]
+        lines += [""]
+
+    ports, count = port_lines(block, group)
+    vectors = [f"s_{i}_{j}" for i in range(1, count + 1) for j in range(1, count + 1)]
+    points, start, stop = BAND
+    lines += ports + [
+        "",
+        ".control",
+        "set num_threads=1",
+        f"sp lin {points} {start:g} {stop:g}",
+        "set wr_singlescale",
+        "set wr_vecnames",
+        "set numdgt=15",
+        f"wrdata block_{label}.txt " + " ".join(vectors),
+        ".endc",
+        ".end",
+    ]
+    return drive.save_deck(settings, f"block_{label}", lines), vectors, count
+
+
+# RUNS
+
+def run(settings, top, block):
+    pairs = len(block.ports)
+    parts = []
+    for number, group in enumerate(groups(pairs), start=1):
+        label = block.name if pairs <= GROUP_PAIRS else f"{block.name}_{number}"
+        deck, vectors, count = write_deck(settings, top, block, group, label)
+        table = drive.simulate(settings, deck, "frequency", vectors)
+        parts.append((group, network.differential(network.single_ended(table, count, deck.with_suffix(".txt")))))
+    return network.assemble(parts, pairs)
+
+
+def run_all(settings, top_level=TOP_LEVEL):
+    top = netlist.read_top_level(top_level)
+    check_symmetry(top)
+    return {name: run(settings, top, block) for name, block in blocks(top).items()}
