@@ -1,0 +1,124 @@
+import math
+import os
+import sys
+from pathlib import Path
+
+BENCHES = Path(os.path.abspath(__file__)).parent
+sys.path.insert(0, str(BENCHES))
+
+import drive  # noqa: E402
+from hqmeasure import fourier  # noqa: E402
+
+# Every product sits on a multiple of the tone spacing, and the carrier is the 100th.
+SPACING = 24.5e6
+MULTIPLES = {
+    "im3_lower_dbm": 97,
+    "pout_lower_dbm": 99,
+    "pout_upper_dbm": 101,
+    "im3_upper_dbm": 103,
+}
+WINDOW = round(drive.FREQUENCY / SPACING)
+
+# The AC-coupled gate bias moves when the tones start and settles with about 12 ns, a third of a
+# window, so we run two windows and measure the second alone.
+WINDOWS = 2
+
+DEFAULT_TONE_DBM = -10.0
+SAVED = ["v(outp)", "v(outn)"]
+
+
+# LEVEL
+
+def tone_level():
+    text = os.environ.get("HQ_TONE_DBM", "").strip()
+    if not text:
+        return DEFAULT_TONE_DBM
+    try:
+        level = float(text)
+    except ValueError:
+        raise drive.BenchError(f"HQ_TONE_DBM is {text!r}, not a number of dBm") from None
+    if not math.isfinite(level):
+        raise drive.BenchError(f"HQ_TONE_DBM is {text!r}, not a finite level")
+    return level
+
+
+# MEASUREMENT
+
+def spectrum(table, start):
+    """Output power in dBm of each tone and IM3 product over one window from start."""
+    missing = [column for column in ["time"] + SAVED if column not in table]
+    if missing:
+        raise drive.BenchError(f"trace lacks {', '.join(missing)}")
+    difference = table["v(outp)"] - table["v(outn)"]
+    powers = {}
+    for name, multiple in MULTIPLES.items():
+        peak = fourier.fundamental(table["time"], difference, multiple * SPACING, start, multiple)
+        powers[name] = float(fourier.power_dbm(peak, drive.LOAD_OHMS))
+    return powers
+
+
+def last_window(table, name):
+    return drive.window_start(table, name, WINDOWS * WINDOW, WINDOW)
+
+
+def figures(tone_dbm, powers):
+    weaker = min(powers["pout_lower_dbm"], powers["pout_upper_dbm"])
+    worse = max(powers["im3_lower_dbm"], powers["im3_upper_dbm"])
+    result = {"tone_dbm": tone_dbm, **powers, "im3_dbc": worse - weaker}
+    for figure, value in result.items():
+        if not math.isfinite(value):
+            raise drive.BenchError(f"{figure} is not finite ({value!r})")
+    return result
+
+
+# RUN
+
+def transient(settings, fixture, name, tone_dbm):
+    amplitude = drive.source_amplitude(tone_dbm)
+    lower = MULTIPLES["pout_lower_dbm"] * SPACING
+    upper = MULTIPLES["pout_upper_dbm"] * SPACING
+    sources = [
+        f".param amplitude={amplitude:.9g}",
+        f"vp_lower sp tone_p dc 0 sin(0 {{amplitude}} {lower:.9g})",
+        f"vp_upper tone_p 0 dc 0 sin(0 {{amplitude}} {upper:.9g})",
+        f"vn_lower sn tone_n dc 0 sin(0 {{-amplitude}} {lower:.9g})",
+        f"vn_upper tone_n 0 dc 0 sin(0 {{-amplitude}} {upper:.9g})",
+    ]
+    step = drive.PERIOD / drive.STEPS_PER_CYCLE
+    analysis = f".tran {step:.12e} {WINDOWS * WINDOW * drive.PERIOD:.12e} 0 {step:.12e}"
+    deck = drive.write_deck(settings, fixture, name, sources, analysis, SAVED)
+    return drive.simulate(settings, deck, "time", SAVED)
+
+
+def run():
+    settings = drive.read_environment()
+    tone_dbm = tone_level()
+    fixture, _ = drive.read_fixture()
+    print(f"corner {settings['SIGNOFF_CORNER']} at {settings['SIGNOFF_TEMP']} C and {settings['vdd']:g} V, "
+          f"two tones of {tone_dbm:g} dBm available each at {MULTIPLES['pout_lower_dbm'] * SPACING / 1e9:.4f} "
+          f"and {MULTIPLES['pout_upper_dbm'] * SPACING / 1e9:.4f} GHz")
+
+    name = "twotone"
+    table = transient(settings, fixture, name, tone_dbm)
+    start = last_window(table, name)
+    powers = spectrum(table, start)
+
+    first = spectrum(table, start - WINDOW * drive.PERIOD)
+    for tone in ("pout_lower_dbm", "pout_upper_dbm"):
+        print(f"{name}: {tone} moves {powers[tone] - first[tone]:+.3f} dB from the window before")
+
+    for figure, value in figures(tone_dbm, powers).items():
+        print(f"{figure} = {value:.4f}")
+    return 0
+
+
+def main():
+    try:
+        return run()
+    except (drive.BenchError, ValueError, OSError) as error:
+        print(f"twotone: {error}", file=sys.stderr)
+        return 1
+
+
+if __name__ == "__main__":
+    sys.exit(main())
