@@ -9,7 +9,8 @@ from pathlib import Path
 import numpy
 
 BENCHES = Path(os.path.abspath(__file__)).parent
-sys.path.insert(0, str(BENCHES))
+if str(BENCHES) not in sys.path:
+    sys.path.append(str(BENCHES))
 
 from hqmeasure import fourier, settling, stress, waveform  # noqa: E402
 

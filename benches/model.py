@@ -4,14 +4,12 @@ import os
 import sys
 from pathlib import Path
 
-# The model package is imported before drive, whose import puts benches/ first on the path,
-# where this file would stand in for the package.
+# The project root goes ahead of benches/, where this file would stand in for the model package.
 ROOT = Path(os.path.abspath(__file__)).parent.parent
 sys.path.insert(0, str(ROOT))
 
-from model import chain  # noqa: E402
-
 import drive  # noqa: E402
+from model import chain  # noqa: E402
 
 NODES = {
     "gate_1": ("xdut.gate_1p", "xdut.gate_1n"),

@@ -4,7 +4,8 @@ import sys
 from pathlib import Path
 
 BENCHES = Path(os.path.abspath(__file__)).parent
-sys.path.insert(0, str(BENCHES))
+if str(BENCHES) not in sys.path:
+    sys.path.append(str(BENCHES))
 
 import drive  # noqa: E402
 from hqmeasure import fourier  # noqa: E402

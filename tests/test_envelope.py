@@ -1,17 +1,11 @@
 import math
-import pathlib
-import sys
 
 import numpy
 import pytest
 
-ROOT = pathlib.Path(__file__).resolve().parent.parent
-if str(ROOT) not in sys.path:
-    sys.path.insert(0, str(ROOT))
-
-from model import envelope, laws  # noqa: E402
-from model.envelope import Cascade  # noqa: E402
-from model.laws import Law  # noqa: E402
+from model import envelope, laws
+from model.envelope import Cascade
+from model.laws import Law
 
 
 def dbm(peak_volts, ohms=50.0):

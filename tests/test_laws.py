@@ -1,16 +1,10 @@
 import math
-import pathlib
-import sys
 
 import numpy
 import pytest
 
-ROOT = pathlib.Path(__file__).resolve().parent.parent
-if str(ROOT) not in sys.path:
-    sys.path.insert(0, str(ROOT))
-
-from model import laws  # noqa: E402
-from model.laws import Law  # noqa: E402
+from model import laws
+from model.laws import Law
 
 
 # AM-AM
