@@ -39,7 +39,25 @@ def centre_index(frequency):
 # One path from the source to one unit, with each splitter's other output closed by the same
 # branch and the combiner seen as one unit's share when all four drive in phase.
 
+BLOCKS = ("match", "splitter_1", "stage_1a", "splitter_2a", "stage_1", "unit_1", "combiner")
+PORTS = {"match": 2, "splitter_1": 3, "stage_1a": 2, "splitter_2a": 3, "stage_1": 2, "unit_1": 2, "combiner": UNITS + 1}
+
+
+def check_networks(networks):
+    for name in BLOCKS:
+        if name not in networks:
+            raise ValueError(f"no block run for {name}")
+        if networks[name].nports != PORTS[name]:
+            raise ValueError(f"block run {name} has {networks[name].nports} differential ports, "
+                             f"{PORTS[name]} are needed")
+    frequency = networks[BLOCKS[0]].frequency
+    for name in BLOCKS[1:]:
+        if networks[name].frequency != frequency:
+            raise ValueError(f"block run {name} differs in frequency from {BLOCKS[0]}")
+
+
 def cascade(networks):
+    check_networks(networks)
     share = network.even_share(networks["combiner"], UNITS)
     unit_branch = networks["stage_1"] ** networks["unit_1"] ** share
     splitter_2 = network.terminate(networks["splitter_2a"], 2, network.input_reflection(unit_branch))
