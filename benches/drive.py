@@ -21,9 +21,9 @@ LOAD_OHMS = 50.0
 SOURCE_OHMS = 50.0
 
 TARGET_DBM = 10.0
-# The bias of the AC-coupled gates settles with a time constant near 25 ns once the drive starts,
-# so a short probe reads 0.1 dB low against the 100-cycle window. Every run is therefore the full
-# 120-cycle run, and the first one that lands is the one measured.
+# The bias of the AC-coupled gates and of the unit cascode gate settles with time constants of
+# 11 to 16 ns once the drive starts, so a short probe reads low against the 100-cycle window.
+# Every run is therefore the full 120-cycle run, and the first one that lands is the one measured.
 CYCLES = 120
 WINDOW = 100
 LANDING_TOLERANCE_DB = 0.05
@@ -232,7 +232,7 @@ def read_devices(settings, fixture, included):
 
 def write_deck(settings, fixture, name, sources, analysis, saved):
     lines = [
-        f"* horizon_quad drive, {name}",
+        f"* horizon_quad, {name}",
         f'.include "{settings["SIGNOFF_HEADER"]}"',
         f'.include "{settings["SIGNOFF_NETLIST"]}"',
         "",
