@@ -151,7 +151,8 @@ def groups(pairs):
     return chosen
 
 
-def write_deck(settings, top, block, group, label):
+def circuit_lines(settings, top, block, label):
+    """Title, includes, supply and bias, the block and its wire loads, without ports or analysis."""
     instance = top.instance(block.instance)
     rename = {"vss": "0"}
     for node in block.grounded:
@@ -172,7 +173,11 @@ def write_deck(settings, top, block, group, label):
         lines += ["* WIRE LOADS"]
         lines += [f"cwire_{node} {node} 0 {farads:.6g}" for node, farads in loads]
         lines += [""]
+    return lines
 
+
+def write_deck(settings, top, block, group, label):
+    lines = circuit_lines(settings, top, block, label)
     ports, count = port_lines(block, group)
     vectors = [f"s_{i}_{j}" for i in range(1, count + 1) for j in range(1, count + 1)]
     points, start, stop = BAND
