@@ -4,7 +4,7 @@ CONFIGS := $(wildcard signoff/*.toml)
 CORNER ?= tt
 JOBS ?= $(shell nproc)
 
-.PHONY: install test pytest layout extract layout-plot sim gmid crossings mismatch clean
+.PHONY: install test pytest layout extract layout-plot sim gmid crossings mismatch noise clean
 
 install:
 	$(PYTHON) -m pip install --quiet --no-cache-dir -r requirements.txt
@@ -47,6 +47,10 @@ crossings: install extract
 mismatch: install extract
 	sweeps/record.sh doc/records/mismatch.md "Quiescent spread over mismatch" \
 		signoff sim sweeps/mismatch.toml quiescent --corner tt --samples 30 -j $(JOBS) --out build/mismatch
+
+noise: install extract
+	sweeps/record.sh doc/records/noise.md "Output noise estimate" \
+		signoff sim sweeps/model.toml noise --corner tt,ss_hot,ss_cold,ff_cold -j $(JOBS) --out build/noise
 
 clean:
 	rm -rf build
