@@ -23,8 +23,10 @@ done
     echo
     echo "Written by sweeps/record.sh, which ran \`$*\` (exit status $status)."
     echo
-    if [ -n "$out" ] && [ -f "$out/spec/table.md" ]; then
+    if [ -n "$out" ] && [ -f "$out/spec/table.md" ] && [ "$(grep -c '^|' "$out/spec/table.md")" -gt 2 ]; then
         cat "$out/spec/table.md"
+    elif [ -n "$out" ] && [ -f "$out/spec/table.md" ]; then
+        echo "No row of the configuration judges these figures. Each run's figures are in the log below."
     else
         echo "No table was written."
     fi
