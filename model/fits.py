@@ -1,0 +1,514 @@
+import concurrent.futures
+import csv
+import math
+import multiprocessing
+import os
+import re
+import sys
+from dataclasses import dataclass, field
+from pathlib import Path
+
+import numpy
+
+ROOT = Path(__file__).resolve().parent.parent
+BENCHES = ROOT / "benches"
+if str(BENCHES) not in sys.path:
+    sys.path.insert(0, str(BENCHES))
+
+import drive  # noqa: E402
+from hqmeasure import fourier  # noqa: E402
+
+TOP_LEVEL = ROOT / "spice" / "horizon_quad.spice"
+TOP_CELL = "horizon_quad"
+STAGES = ("splitter_1", "splitter_2", "unit")
+TABLE_NAME = "fits.csv"
+COLUMNS = ("stage", "amplitude_v", "gain_real", "gain_imag")
+
+# LEVELS
+# One small-signal run, then the rest evenly in dB of available input. At tt the whole chain reaches
+# 1 dB of compression at -5.5 dBm and 3 dB at -2 dBm, so 0 dBm drives every stage well past it.
+LEVELS = 14
+SMALL_SIGNAL_DBM = -30.0
+LOWEST_DBM = -20.0
+HIGHEST_DBM = 0.0
+
+PARALLEL_VARIABLE = "HQ_PARALLEL_RUNS"
+PARALLEL_DEFAULT = 2
+
+# RUNS
+# Instances of the top level that each run holds, and the nodes that it renames
+SPLITTER_1_RUN = ("xbias", "xmatch", "xsplit_1", "xstage_1a", "xstage_1b", "xsplit_2a", "xsplit_2b",
+                  "xstage_1", "xstage_2", "xstage_3", "xstage_4", "xu1", "xu2", "xu3", "xu4")
+BRANCH_RUN = ("xbias", "xstage_1a", "xstage_1b", "xsplit_2a", "xsplit_2b",
+              "xstage_1", "xstage_2", "xstage_3", "xstage_4", "xu1", "xu2", "xu3", "xu4", "xcombine")
+DRAINS = ("drain_1p", "drain_1n", "drain_2p", "drain_2n", "drain_3p", "drain_3n", "drain_4p", "drain_4n")
+SPLITTER_1_RENAMED = {drain: "vdd" for drain in DRAINS}
+BRANCH_RENAMED = {"supply_1": "vdd", "tail_1": "vdd", "bias_1": "vdd"}
+SPLITTER_1_OUTPUTS = (("split_1ap", "split_1an"), ("split_1bp", "split_1bn"))
+
+NODE_PAIRS = {
+    "gate_1": ("gate_1p", "gate_1n"),
+    "gate_2": ("gate_2ap", "gate_2an"),
+    "gate_unit": ("gate_u1p", "gate_u1n"),
+    "output": ("outp", "outn"),
+}
+SPLITTER_1_NODES = ("gate_1", "gate_2")
+BRANCH_NODES = ("gate_2", "gate_unit", "output")
+
+SUFFIXES = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12,
+            "f": 1e-15}
+NUMBER = re.compile(r"([+-]?(?:\d+\.?\d*|\.\d+)(?:e[+-]?\d+)?)(meg|[tgkmunpf])?", re.IGNORECASE)
+
+
+class FitError(Exception):
+    pass
+
+
+# TOP LEVEL
+
+@dataclass
+class Instance:
+    name: str
+    nodes: list
+    cell: str
+    parameters: dict
+
+    def line(self, renamed=None):
+        renamed = renamed or {}
+        nodes = [renamed.get(node, node) for node in self.nodes]
+        parameters = [f"{key}={value}" for key, value in self.parameters.items()]
+        return " ".join([self.name, *nodes, self.cell, *parameters])
+
+
+@dataclass
+class WireLoad:
+    name: str
+    node: str
+    ground: str
+    value: str
+
+    def line(self):
+        return f"{self.name} {self.node} {self.ground} {self.value}"
+
+
+@dataclass
+class TopLevel:
+    path: Path
+    instances: dict = field(default_factory=dict)
+    wire_loads: list = field(default_factory=list)
+
+    def instance(self, name):
+        if name not in self.instances:
+            raise FitError(f"{self.path}: the top level has no instance {name}")
+        return self.instances[name]
+
+
+def spice_number(text, where):
+    match = NUMBER.fullmatch(text.strip())
+    if not match:
+        raise FitError(f"{where}: {text!r} is not a number")
+    value = float(match.group(1)) * SUFFIXES.get((match.group(2) or "").lower(), 1.0)
+    if not math.isfinite(value):
+        raise FitError(f"{where}: {text!r} is not finite")
+    return value
+
+
+def logical_lines(path):
+    lines = []
+    for count, raw in enumerate(path.read_text().splitlines(), start=1):
+        text = raw.split("$")[0].strip()
+        if not text or text.startswith("*"):
+            continue
+        if text.startswith("+"):
+            if not lines:
+                raise FitError(f"{path}:{count}: continuation with no line before it")
+            lines[-1] = (lines[-1][0], f"{lines[-1][1]} {text[1:].strip()}")
+        else:
+            lines.append((count, text))
+    return lines
+
+
+def read_top_level(path=TOP_LEVEL, cell=TOP_CELL):
+    """Instance lines and wire loads of one subcircuit, as its netlist writes them."""
+    path = Path(path)
+    if not path.is_file():
+        raise FitError(f"{path} is not a file")
+    top = None
+    for count, text in logical_lines(path):
+        where = f"{path}:{count}"
+        words = text.split()
+        card = words[0].lower()
+        if card == ".subckt":
+            if len(words) > 1 and words[1].lower() == cell:
+                top = TopLevel(path)
+            continue
+        if top is None:
+            continue
+        if card.startswith(".ends"):
+            if not top.instances:
+                raise FitError(f"{path}: subcircuit {cell} holds no instance")
+            return top
+        if card.startswith("x"):
+            top.instances[card] = parse_instance(words, where)
+        elif card.startswith("cwire_"):
+            top.wire_loads.append(parse_wire_load(words, where))
+    if top is None:
+        raise FitError(f"{path}: no subcircuit {cell}")
+    raise FitError(f"{path}: subcircuit {cell} has no .ends")
+
+
+def parse_instance(words, where):
+    positional = []
+    parameters = {}
+    for word in words[1:]:
+        if "=" in word:
+            key, _, value = word.partition("=")
+            if not key or not value:
+                raise FitError(f"{where}: instance {words[0]} has a garbled parameter {word!r}")
+            spice_number(value, f"{where}: parameter {key} of {words[0]}")
+            parameters[key.lower()] = value
+        elif parameters:
+            raise FitError(f"{where}: instance {words[0]} has node {word!r} after its parameters")
+        else:
+            positional.append(word.lower())
+    if len(positional) < 2:
+        raise FitError(f"{where}: instance {words[0]} has no nodes and cell")
+    return Instance(words[0].lower(), positional[:-1], positional[-1], parameters)
+
+
+def parse_wire_load(words, where):
+    if len(words) != 4:
+        raise FitError(f"{where}: wire load {words[0]} needs two nodes and a value")
+    spice_number(words[3], f"{where}: wire load {words[0]}")
+    return WireLoad(words[0].lower(), words[1].lower(), words[2].lower(), words[3])
+
+
+def circuit_lines(top, names, renamed):
+    instances = [top.instance(name) for name in names]
+    held = set()
+    for instance in instances:
+        held.update(renamed.get(node, node) for node in instance.nodes)
+    held -= {"vdd", "vss"}
+    lines = [instance.line(renamed) for instance in instances]
+    loads = [load.line() for load in top.wire_loads if load.node in held]
+    return lines, loads
+
+
+# LEVELS
+
+def drive_levels(count=LEVELS, small_signal_dbm=SMALL_SIGNAL_DBM, lowest_dbm=LOWEST_DBM,
+                 highest_dbm=HIGHEST_DBM):
+    """Available input powers in dBm: one small-signal level, then count - 1 evenly in dB."""
+    if int(count) != count or count < 3:
+        raise ValueError(f"{count!r} levels: at least 3 are needed")
+    if not small_signal_dbm < lowest_dbm < highest_dbm:
+        raise ValueError(f"levels {small_signal_dbm}, {lowest_dbm} and {highest_dbm} dBm are not ascending")
+    return numpy.concatenate([[small_signal_dbm], numpy.linspace(lowest_dbm, highest_dbm, int(count) - 1)])
+
+
+def normalised_gains(levels, ratios):
+    """Node ratios divided by the ratio at the smallest drive level."""
+    levels = numpy.asarray(levels, dtype=float)
+    ratios = numpy.asarray(ratios, dtype=complex)
+    if levels.ndim != 1 or levels.shape != ratios.shape:
+        raise ValueError(f"{levels.size} levels and {ratios.size} ratios do not pair up")
+    if levels.size < 2:
+        raise ValueError(f"{levels.size} levels: at least 2 are needed")
+    if not numpy.all(numpy.isfinite(levels)) or not numpy.all(numpy.isfinite(ratios)):
+        raise ValueError("levels or ratios hold NaN or infinite values")
+    smallest = int(numpy.argmin(levels))
+    if numpy.count_nonzero(levels == levels[smallest]) > 1:
+        raise ValueError(f"the smallest level {levels[smallest]:g} appears more than once")
+    if not abs(ratios[smallest]) > 0:
+        raise ValueError("the ratio at the smallest level is zero")
+    gains = ratios / ratios[smallest]
+    gains[smallest] = 1.0
+    return gains
+
+
+def branch_currents(levels_dbm, gate_2_per_source, gate_2_per_current):
+    """Peak current a side that gives SP2's gate the amplitude of the SP1 run's .ac at each level."""
+    for name, value in (("gate_2 per source volt", gate_2_per_source),
+                        ("gate_2 per source ampere", gate_2_per_current)):
+        if not abs(value) > 0 or not math.isfinite(abs(value)):
+            raise ValueError(f"{name} is {value!r}, not a finite nonzero value")
+    electromotive = numpy.array([2.0 * drive.source_amplitude(level) for level in levels_dbm])
+    return electromotive * abs(gate_2_per_source) / abs(gate_2_per_current)
+
+
+# PARALLEL RUNS
+
+def parallel_runs():
+    text = os.environ.get(PARALLEL_VARIABLE, "").strip()
+    if not text:
+        return PARALLEL_DEFAULT
+    try:
+        count = int(text)
+    except ValueError:
+        raise ValueError(f"{PARALLEL_VARIABLE} is {text!r}, not a whole number") from None
+    if count < 1:
+        raise ValueError(f"{PARALLEL_VARIABLE} is {count}, at least 1 is needed")
+    return count
+
+
+def line_buffered():
+    sys.stdout.reconfigure(line_buffering=True)
+
+
+def run_parallel(function, tasks, jobs=None):
+    """function(*task) for each task, at most jobs at a time, results in the order of the tasks."""
+    tasks = list(tasks)
+    jobs = jobs or parallel_runs()
+    if jobs == 1 or len(tasks) < 2:
+        return [function(*task) for task in tasks]
+
+    # Each worker runs its ngspice runs one after another, so drive.simulate's CPU figure, which
+    # it takes from the worker's own children, stays that of one run.
+    sys.stdout.flush()
+    context = multiprocessing.get_context("spawn")
+    with concurrent.futures.ProcessPoolExecutor(min(jobs, len(tasks)), mp_context=context,
+                                                initializer=line_buffered) as pool:
+        futures = [pool.submit(function, *task) for task in tasks]
+        try:
+            return [future.result() for future in futures]
+        except BaseException:
+            for future in futures:
+                future.cancel()
+            raise
+
+
+# DECKS
+
+def deck_lines(settings, title, circuit, loads, sources, load_lines, name, analysis, saved):
+    return [
+        f"* horizon_quad fit run, {title}",
+        f'.include "{settings["SIGNOFF_HEADER"]}"',
+        f'.include "{settings["SIGNOFF_NETLIST"]}"',
+        "",
+        "* PACKAGE AND SUPPLY",
+        "vsupply supply 0 dc {vdd}",
+        "lvdd supply vdd_package 1n",
+        "rvdd vdd_package vdd 0.2",
+        "lvss vss 0 0.2n",
+        "",
+        "* REFERENCE",
+        "iiref iref 0 dc 50u",
+        "riref iref 0 1meg",
+        "ciref iref 0 0.5p",
+        "",
+        "* CIRCUIT",
+        *circuit,
+        "",
+        "* WIRE LOADS",
+        *loads,
+        "",
+        "* SOURCE",
+        *sources,
+        "",
+        *load_lines,
+        *drive.analysis_lines(name, analysis, saved),
+    ]
+
+
+def saved_vectors(nodes):
+    return [f"v({node})" for pair in nodes for node in NODE_PAIRS[pair]]
+
+
+def tran_analysis():
+    step = drive.PERIOD / drive.STEPS_PER_CYCLE
+    return f".tran {step:.12e} {drive.CYCLES * drive.PERIOD:.12e} 0 {step:.12e}"
+
+
+def ac_analysis():
+    return f".ac lin 1 {drive.FREQUENCY:g} {drive.FREQUENCY:g}"
+
+
+def splitter_1_deck(settings, top, name, analysis, sources):
+    circuit, loads = circuit_lines(top, SPLITTER_1_RUN, SPLITTER_1_RENAMED)
+    circuit = ["* The units' drains sit on vdd.", *circuit]
+    sources = [*sources, "rp sp inp 25", "rn sn inn 25"]
+    saved = saved_vectors(SPLITTER_1_NODES)
+    lines = deck_lines(settings, f"SP1 into both SP2 and the units with drains on vdd, {name}",
+                       circuit, loads, sources, [], name, analysis, saved)
+    return drive.save_deck(settings, name, lines), saved
+
+
+def branch_deck(settings, top, name, analysis, sources):
+    circuit, loads = circuit_lines(top, BRANCH_RUN, BRANCH_RENAMED)
+    circuit = ["* SP1's filtered supply and its two bias copies are not in the run, so its output",
+               "* coils and copies sit on vdd.", *circuit]
+    load = ["* LOAD", "rlp outp 0 25", "rln outn 0 25", ""]
+    saved = saved_vectors(BRANCH_NODES)
+    lines = deck_lines(settings, f"SP2 branch in even mode, {name}", circuit, loads, sources, load,
+                       name, analysis, saved)
+    return drive.save_deck(settings, name, lines), saved
+
+
+def splitter_1_sources(amplitude=None):
+    if amplitude is None:
+        return ["vp sp 0 dc 0 ac 0.5", "vn sn 0 dc 0 ac -0.5"]
+    return [
+        f".param amplitude={amplitude:.9g}",
+        f"vp sp 0 dc 0 sin(0 {{amplitude}} {drive.FREQUENCY:g})",
+        f"vn sn 0 dc 0 sin(0 {{-amplitude}} {drive.FREQUENCY:g})",
+    ]
+
+
+def branch_sources(current=None):
+    # Each current source sinks from an SP1 output node to vss, as SP1's cascode drain does, and
+    # both SP1 outputs drive in phase.
+    lines = [] if current is None else [f".param current={current:.9g}"]
+    for count, (positive, negative) in enumerate(SPLITTER_1_OUTPUTS):
+        side = "ab"[count]
+        if current is None:
+            lines += [f"i{side}p {positive} vss dc 0 ac 1", f"i{side}n {negative} vss dc 0 ac -1"]
+        else:
+            lines += [f"i{side}p {positive} vss dc 0 sin(0 {{current}} {drive.FREQUENCY:g})",
+                      f"i{side}n {negative} vss dc 0 sin(0 {{-current}} {drive.FREQUENCY:g})"]
+    return lines
+
+
+# MEASUREMENT
+
+def phasors(table, nodes, name, transient):
+    values = {}
+    for pair in nodes:
+        positive, negative = (table[f"v({node})"] for node in NODE_PAIRS[pair])
+        if transient:
+            start = drive.window_start(table, name, drive.CYCLES, drive.WINDOW)
+            value = fourier.fundamental(table["time"], positive - negative, drive.FREQUENCY, start, drive.WINDOW)
+        else:
+            value = complex(positive[0] - negative[0])
+        if not abs(value) > 0 or not math.isfinite(abs(value)):
+            raise FitError(f"{name}: {pair} reads {value!r}, not a finite nonzero phasor")
+        values[pair] = value
+    return values
+
+
+def run_splitter_1(settings, top, name, pin_dbm=None):
+    transient = pin_dbm is not None
+    amplitude = drive.source_amplitude(pin_dbm) if transient else None
+    analysis = tran_analysis() if transient else ac_analysis()
+    deck, saved = splitter_1_deck(settings, top, name, analysis, splitter_1_sources(amplitude))
+    table = drive.simulate(settings, deck, "time" if transient else "frequency", saved)
+    return phasors(table, SPLITTER_1_NODES, name, transient)
+
+
+def run_branch(settings, top, name, current=None):
+    transient = current is not None
+    analysis = tran_analysis() if transient else ac_analysis()
+    deck, saved = branch_deck(settings, top, name, analysis, branch_sources(current))
+    table = drive.simulate(settings, deck, "time" if transient else "frequency", saved)
+    return phasors(table, BRANCH_NODES, name, transient)
+
+
+def run_task(kind, settings, top, name, level):
+    if kind == "splitter_1":
+        return run_splitter_1(settings, top, name, level)
+    if kind == "branch":
+        return run_branch(settings, top, name, level)
+    raise ValueError(f"unknown fit run {kind!r}")
+
+
+# SWEEP
+
+def sweep(settings, count=LEVELS, jobs=None, top_level=TOP_LEVEL):
+    """Input amplitudes and normalised gains of each stage from the fit runs at this corner."""
+    top = read_top_level(top_level)
+    levels = drive_levels(count)
+
+    small = run_parallel(run_task, [("splitter_1", settings, top, "fit_sp1_ac", None),
+                                    ("branch", settings, top, "fit_branch_ac", None)], jobs)
+    currents = branch_currents(levels, small[0]["gate_2"], small[1]["gate_2"])
+    print(f"fit runs: {count} levels from {levels[0]:.2f} to {levels[-1]:.2f} dBm available input, "
+          f"branch currents from {1e3 * currents[0]:.4g} to {1e3 * currents[-1]:.4g} mA a side")
+
+    tasks = [("splitter_1", settings, top, f"fit_sp1_{index:02d}", level)
+             for index, level in enumerate(levels, start=1)]
+    tasks += [("branch", settings, top, f"fit_branch_{index:02d}", current)
+              for index, current in enumerate(currents, start=1)]
+    results = run_parallel(run_task, tasks, jobs)
+    first = results[:len(levels)]
+    branch = results[len(levels):]
+
+    stages = {
+        "splitter_1": (first, "gate_1", "gate_2"),
+        "splitter_2": (branch, "gate_2", "gate_unit"),
+        "unit": (branch, "gate_unit", "output"),
+    }
+    fits = {}
+    for stage, (runs, node_in, node_out) in stages.items():
+        amplitudes = numpy.array([abs(run[node_in]) for run in runs])
+        ratios = numpy.array([run[node_out] / run[node_in] for run in runs])
+        fits[stage] = (amplitudes, normalised_gains(levels, ratios))
+    return fits
+
+
+# TABLE
+
+def check_fits(fits):
+    missing = [stage for stage in STAGES if stage not in fits]
+    if missing:
+        raise ValueError(f"no fit data for {', '.join(missing)}")
+    unknown = [str(stage) for stage in fits if stage not in STAGES]
+    if unknown:
+        raise ValueError(f"unknown stages {', '.join(unknown)}")
+    for stage in STAGES:
+        amplitudes, gains = (numpy.asarray(values) for values in fits[stage])
+        if amplitudes.ndim != 1 or amplitudes.shape != gains.shape or amplitudes.size < 2:
+            raise ValueError(f"{stage}: {amplitudes.size} amplitudes and {gains.size} gains, "
+                             "where two or more of each, paired, are needed")
+        if not numpy.all(numpy.isfinite(amplitudes)) or not numpy.all(numpy.isfinite(gains)):
+            raise ValueError(f"{stage}: amplitudes or gains hold NaN or infinite values")
+        if not numpy.all(amplitudes > 0):
+            raise ValueError(f"{stage}: an amplitude is not positive")
+
+
+def write_table(fits, folder):
+    check_fits(fits)
+    path = Path(folder) / TABLE_NAME
+    with open(path, "w", newline="") as handle:
+        writer = csv.writer(handle)
+        writer.writerow(COLUMNS)
+        for stage in STAGES:
+            amplitudes, gains = fits[stage]
+            for amplitude, gain in zip(amplitudes, numpy.asarray(gains, dtype=complex)):
+                writer.writerow([stage, f"{amplitude:.12g}", f"{gain.real:.12g}", f"{gain.imag:.12g}"])
+    return path
+
+
+def read_table(path):
+    path = Path(path)
+    try:
+        with open(path, newline="") as handle:
+            rows = list(csv.reader(handle))
+    except OSError as error:
+        raise ValueError(f"{path}: cannot read the fit table ({error.strerror})") from None
+    if not rows:
+        raise ValueError(f"{path}: empty fit table")
+    if tuple(rows[0]) != COLUMNS:
+        raise ValueError(f"{path}:1: header {','.join(rows[0])!r}, expected {','.join(COLUMNS)!r}")
+
+    values = {stage: ([], []) for stage in STAGES}
+    for count, row in enumerate(rows[1:], start=2):
+        if not row:
+            continue
+        if len(row) != len(COLUMNS):
+            raise ValueError(f"{path}:{count}: {len(row)} fields where the header has {len(COLUMNS)}")
+        stage = row[0]
+        if stage not in values:
+            raise ValueError(f"{path}:{count}: unknown stage {stage!r}")
+        try:
+            amplitude, real, imaginary = (float(text) for text in row[1:])
+        except ValueError:
+            raise ValueError(f"{path}:{count}: {row[1:]!r} are not all numbers") from None
+        values[stage][0].append(amplitude)
+        values[stage][1].append(complex(real, imaginary))
+
+    fits = {stage: (numpy.array(amplitudes), numpy.array(gains, dtype=complex))
+            for stage, (amplitudes, gains) in values.items() if amplitudes}
+    try:
+        check_fits(fits)
+    except ValueError as error:
+        raise ValueError(f"{path}: {error}") from None
+    return fits

@@ -1,0 +1,275 @@
+import math
+import pathlib
+import sys
+from types import SimpleNamespace
+
+import numpy
+import pytest
+
+ROOT = pathlib.Path(__file__).resolve().parent.parent
+if str(ROOT) not in sys.path:
+    sys.path.insert(0, str(ROOT))
+
+import curve  # noqa: E402
+from model import fits  # noqa: E402
+
+CASES = pathlib.Path(__file__).resolve().parent / "cases"
+
+
+# INSTANCE LINES
+
+def test_instances_and_parameters_come_from_the_top_level():
+    top = fits.read_top_level(CASES / "fits_top_level.spice")
+
+    splitter = top.instance("xsplit_1")
+    assert splitter.cell == "hq_splitter"
+    assert splitter.nodes[:2] == ["gate_1p", "gate_1n"]
+    assert splitter.parameters == {"size": "8", "filter": "4", "reservoir": "103"}
+    assert top.instance("xstage_1a").parameters == {"l": "15n", "length": "5.5", "couple": "22.2", "tune": "8.2"}
+    assert splitter.line() == ("xsplit_1 gate_1p gate_1n split_1ap split_1an split_1bp split_1bn tail_1 bias_1 "
+                               "supply_1 vdd vss hq_splitter size=8 filter=4 reservoir=103")
+
+
+def test_instances_of_other_subcircuits_are_left_out():
+    top = fits.read_top_level(CASES / "fits_top_level.spice")
+    assert "xinner" not in top.instances
+
+
+def test_a_missing_instance_fails():
+    top = fits.read_top_level(CASES / "fits_top_level.spice")
+    with pytest.raises(fits.FitError, match="no instance xsplit_2a"):
+        top.instance("xsplit_2a")
+    with pytest.raises(fits.FitError, match="no instance xsplit_2a"):
+        fits.circuit_lines(top, ("xsplit_1", "xsplit_2a"), {})
+
+
+def test_a_garbled_parameter_fails():
+    with pytest.raises(fits.FitError, match="'eight' is not a number"):
+        fits.read_top_level(CASES / "fits_garbled_parameter.spice")
+
+
+@pytest.mark.parametrize("word", ["size=", "=8", "size=8x"])
+def test_an_empty_or_unreadable_parameter_fails(tmp_path, word):
+    path = tmp_path / "top.spice"
+    path.write_text(f".subckt horizon_quad a b\nxsplit_1 a b hq_splitter {word}\n.ends horizon_quad\n")
+    with pytest.raises(fits.FitError, match="xsplit_1"):
+        fits.read_top_level(path)
+
+
+def test_a_missing_file_or_subcircuit_fails(tmp_path):
+    with pytest.raises(fits.FitError, match="is not a file"):
+        fits.read_top_level(tmp_path / "absent.spice")
+    path = tmp_path / "other.spice"
+    path.write_text(".subckt other a b\nxinner a b vss hq_inductor l=1n\n.ends other\n")
+    with pytest.raises(fits.FitError, match="no subcircuit horizon_quad"):
+        fits.read_top_level(path)
+
+
+def test_wire_loads_follow_the_nodes_that_a_run_holds():
+    top = fits.read_top_level(CASES / "fits_top_level.spice")
+
+    _, loads = fits.circuit_lines(top, ("xsplit_1", "xu1"), {})
+    assert loads == ["cwire_g1p gate_1p vss 15f", "cwire_d1p drain_1p vss 30f"]
+
+    lines, loads = fits.circuit_lines(top, ("xsplit_1", "xu1"), {"drain_1p": "vdd", "drain_1n": "vdd"})
+    assert loads == ["cwire_g1p gate_1p vss 15f"]
+    assert lines[1] == "xu1 gate_u1p gate_u1n vdd vdd unit_1 vdd vss hq_unit"
+
+
+def test_both_runs_repeat_the_top_level_lines():
+    top = fits.read_top_level()
+    written = {}
+    for _, text in fits.logical_lines(fits.TOP_LEVEL):
+        written[text.split()[0].lower()] = " ".join(text.lower().split())
+    for names in (fits.SPLITTER_1_RUN, fits.BRANCH_RUN):
+        lines, loads = fits.circuit_lines(top, names, {})
+        for line in lines + loads:
+            assert line == written[line.split()[0]]
+
+
+# NORMALISATION
+
+def test_known_ratios_give_known_gains():
+    gains = fits.normalised_gains([-30.0, -10.0, 0.0], [2.0 + 0j, 1.8 + 0.2j, 1j])
+    assert gains == pytest.approx([1.0, 0.9 + 0.1j, 0.5j], abs=1e-12)
+
+
+def test_the_smallest_level_gives_exactly_one_in_any_order():
+    gains = fits.normalised_gains([0.0, -30.0, -10.0], [1j, 0.3 - 0.7j, 1.8 + 0.2j])
+    assert gains[1] == 1.0
+    assert gains[0] == pytest.approx(1j / (0.3 - 0.7j), abs=1e-12)
+    assert gains[2] == pytest.approx((1.8 + 0.2j) / (0.3 - 0.7j), abs=1e-12)
+
+
+@pytest.mark.parametrize("levels, ratios, message", [
+    ([-30.0, -10.0], [1.0], "do not pair up"),
+    ([-30.0], [1.0], "at least 2"),
+    ([-30.0, -10.0], [1.0, float("nan")], "NaN"),
+    ([-30.0, -10.0], [0.0, 1.0], "zero"),
+    ([-30.0, -30.0, 0.0], [1.0, 1.0, 0.9], "more than once"),
+])
+def test_unusable_ratios_fail(levels, ratios, message):
+    with pytest.raises(ValueError, match=message):
+        fits.normalised_gains(levels, ratios)
+
+
+def test_levels_start_at_small_signal_and_rise():
+    levels = fits.drive_levels(14)
+    assert len(levels) == 14
+    assert levels[0] == fits.SMALL_SIGNAL_DBM
+    assert levels[1] == fits.LOWEST_DBM
+    assert levels[-1] == fits.HIGHEST_DBM
+    assert numpy.all(numpy.diff(levels) > 0)
+    with pytest.raises(ValueError, match="at least 3"):
+        fits.drive_levels(2)
+
+
+def test_branch_current_gives_the_gate_amplitude_of_the_source():
+    # 0 dBm available is 0.632 V of EMF; 2 V a volt of EMF at the gate over 1000 ohm gives 1.265 mA
+    currents = fits.branch_currents([0.0, 10.0], 2.0 + 0j, -1000j)
+    assert currents[0] == pytest.approx(2.0 * math.sqrt(0.4) / 1000.0, rel=1e-12)
+    assert currents[1] == pytest.approx(currents[0] * math.sqrt(10.0), rel=1e-12)
+    with pytest.raises(ValueError, match="not a finite nonzero"):
+        fits.branch_currents([0.0], 2.0, 0.0)
+
+
+def test_parallel_runs_come_from_the_environment(monkeypatch):
+    monkeypatch.delenv(fits.PARALLEL_VARIABLE, raising=False)
+    assert fits.parallel_runs() == 2
+    monkeypatch.setenv(fits.PARALLEL_VARIABLE, "3")
+    assert fits.parallel_runs() == 3
+    for text, message in (("0", "at least 1"), ("two", "not a whole number")):
+        monkeypatch.setenv(fits.PARALLEL_VARIABLE, text)
+        with pytest.raises(ValueError, match=message):
+            fits.parallel_runs()
+
+
+# OP1DB
+
+def known_curve(step):
+    # 12 dB of gain, compression rising 0.3 dB per dB from -5 dBm in, so 1 dB at -5 + 10 / 3 dBm
+    pin = numpy.arange(-20.0, 6.0 + step / 2, step)
+    compression = numpy.where(pin > -5.0, 0.3 * (pin + 5.0), 0.0)
+    return pin, pin + 12.0 - compression
+
+
+@pytest.mark.parametrize("step", [1.0, 0.25])
+def test_op1db_of_a_known_curve(step):
+    pin, pout = known_curve(step)
+    pin_1db, pout_1db = curve.op1db(pin, pout, 12.0)
+    assert pin_1db == pytest.approx(-5.0 + 1.0 / 0.3, abs=1e-9)
+    assert pout_1db == pytest.approx(-5.0 + 1.0 / 0.3 + 11.0, abs=1e-9)
+
+
+def test_op1db_counts_from_the_small_signal_gain():
+    # The same curve against a small-signal gain 0.5 dB lower reaches 1 dB where it has fallen 1.5 dB
+    pin, pout = known_curve(1.0)
+    pin_1db, pout_1db = curve.op1db(pin, pout, 11.5)
+    assert pin_1db == pytest.approx(-5.0 + 1.5 / 0.3, abs=1e-9)
+    assert pout_1db == pytest.approx(pin_1db + 10.5, abs=1e-9)
+
+
+def test_op1db_takes_the_first_crossing_past_an_expansion():
+    pin = numpy.array([-10.0, -5.0, 0.0, 5.0, 10.0])
+    pout = pin + 12.0 - numpy.array([-0.5, 0.0, 0.5, 1.5, 2.5])
+    assert curve.op1db(pin, pout, 12.0)[0] == pytest.approx(2.5, abs=1e-9)
+
+
+def test_op1db_fails_without_a_crossing():
+    pin, pout = known_curve(1.0)
+    with pytest.raises(ValueError, match="never reaches 1 dB"):
+        curve.op1db(pin, pin + 12.0, 12.0)
+    with pytest.raises(ValueError, match="already"):
+        curve.op1db(pin, pout, 14.0)
+    with pytest.raises(ValueError, match="ascending"):
+        curve.op1db(pin[::-1], pout[::-1], 12.0)
+
+
+def test_phase_is_against_the_smallest_level():
+    assert curve.phases_deg([2.0, 2j, -1.0j]) == pytest.approx([0.0, 90.0, -90.0], abs=1e-12)
+
+
+def test_largest_difference_stops_at_the_limit():
+    pin = numpy.array([-10.0, -5.0, 0.0, 5.0])
+    reference = numpy.array([1.0, 2.0, 3.0, 4.0])
+    other = numpy.array([1.1, 1.7, 3.2, 9.0])
+    assert curve.largest_difference(pin, reference, other, 0.0) == pytest.approx((-0.3, -5.0), abs=1e-12)
+    assert curve.largest_difference(pin, other, reference, 0.0) == pytest.approx((0.3, -5.0), abs=1e-12)
+    assert curve.largest_difference(pin, reference, other, 5.0) == pytest.approx((5.0, 5.0), abs=1e-12)
+    with pytest.raises(ValueError, match="no input level"):
+        curve.largest_difference(pin, reference, other, -20.0)
+
+
+def test_the_model_cascades_the_node_ratios_of_the_chain():
+    node_gains = {"gate_1": 0.5 + 0.1j, "gate_2": -0.9 + 0.2j, "gate_unit": 1.2 - 0.6j, "output": -2.0 + 3.0j}
+    given = {}
+
+    def cascade(transfers, laws):
+        given["transfers"], given["laws"] = transfers, laws
+        return "cascade"
+
+    chain = SimpleNamespace(build=lambda settings: SimpleNamespace(gain_db=21.0, node_gains=node_gains))
+    envelope = SimpleNamespace(Cascade=cascade, curve=lambda cascade, pin: (pin + 21.0, pin * 0 + 21.0, pin * 0),
+                               op1db=lambda cascade: (-5.0, 15.0))
+    laws = {stage: (f"law of {stage}", 0.5) for stage in fits.STAGES}
+
+    result = curve.model_curve({}, chain, envelope, laws, numpy.array([-20.0, -10.0]))
+
+    first, second, third, last = given["transfers"]
+    assert first == node_gains["gate_1"]
+    assert first * second == pytest.approx(node_gains["gate_2"], abs=1e-12)
+    assert first * second * third == pytest.approx(node_gains["gate_unit"], abs=1e-12)
+    assert first * second * third * last == pytest.approx(node_gains["output"], abs=1e-12)
+    assert given["laws"] == ["law of splitter_1", "law of splitter_2", "law of unit"]
+    assert result[0] == 21.0
+    assert result[1] == pytest.approx([1.0, 11.0])
+    assert result[4:] == (-5.0, 15.0)
+
+
+# TABLE
+
+def known_fits():
+    return {
+        "splitter_1": (numpy.array([0.01, 0.1, 0.5]), numpy.array([1.0, 0.99 + 0.01j, 0.7 + 0.05j])),
+        "splitter_2": (numpy.array([0.02, 0.2]), numpy.array([1.0, 0.95 - 0.02j])),
+        "unit": (numpy.array([0.05, 0.5, 1.0]), numpy.array([1.0, 1.02 + 0.01j, 0.85 + 0.04j])),
+    }
+
+
+def test_table_reads_back_what_was_written(tmp_path):
+    path = fits.write_table(known_fits(), tmp_path)
+    assert path == tmp_path / fits.TABLE_NAME
+    read = fits.read_table(path)
+    for stage, (amplitudes, gains) in known_fits().items():
+        assert read[stage][0] == pytest.approx(amplitudes, rel=1e-11)
+        assert read[stage][1] == pytest.approx(gains, rel=1e-11)
+
+
+def test_a_missing_table_fails(tmp_path):
+    with pytest.raises(ValueError, match="cannot read the fit table"):
+        fits.read_table(tmp_path / "fits.csv")
+
+
+@pytest.mark.parametrize("case, message", [
+    ("fits_garbled.csv", r":5: .* not all numbers"),
+    ("fits_short_row.csv", ":3: 3 fields"),
+])
+def test_a_garbled_table_fails(case, message):
+    with pytest.raises(ValueError, match=message):
+        fits.read_table(CASES / case)
+
+
+@pytest.mark.parametrize("text, message", [
+    ("", "empty fit table"),
+    ("stage,amplitude,gain_real,gain_imag\n", "header"),
+    ("stage,amplitude_v,gain_real,gain_imag\nsplitter_1,0.01,1,0\nsplitter_1,0.1,1,0\n", "no fit data"),
+    ("stage,amplitude_v,gain_real,gain_imag\nsplitter_3,0.01,1,0\n", "unknown stage"),
+    ("stage,amplitude_v,gain_real,gain_imag\nsplitter_1,nan,1,0\nsplitter_1,0.1,1,0\n"
+     "splitter_2,0.01,1,0\nsplitter_2,0.1,1,0\nunit,0.01,1,0\nunit,0.1,1,0\n", "NaN"),
+])
+def test_an_incomplete_table_fails(tmp_path, text, message):
+    path = tmp_path / "fits.csv"
+    path.write_text(text)
+    with pytest.raises(ValueError, match=message):
+        fits.read_table(path)
+
