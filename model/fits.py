@@ -25,8 +25,9 @@ TABLE_NAME = "fits.csv"
 COLUMNS = ("stage", "amplitude_v", "gain_real", "gain_imag")
 
 # LEVELS
-# One small-signal run, then the rest evenly in dB of available input. At tt the whole chain reaches
-# 1 dB of compression at -5.5 dBm and 3 dB at -2 dBm, so 0 dBm drives every stage well past it.
+# One small-signal run, then the rest evenly in dB of available input. The whole chain reaches 1 dB
+# of compression at -5.5 dBm at tt and at -3.6 dBm at ff_hot_high and 1.89 V, so 0 dBm drives every
+# stage past it.
 LEVELS = 14
 SMALL_SIGNAL_DBM = -30.0
 LOWEST_DBM = -20.0
