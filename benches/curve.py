@@ -9,11 +9,9 @@ from pathlib import Path
 
 import numpy
 
-BENCHES = Path(os.path.abspath(__file__)).parent
-ROOT = BENCHES.parent
-for folder in (BENCHES, ROOT):
-    if str(folder) not in sys.path:
-        sys.path.insert(0, str(folder))
+# The project root goes ahead of benches/, where benches/model.py would stand in for the model package.
+ROOT = Path(os.path.abspath(__file__)).parent.parent
+sys.path.insert(0, str(ROOT))
 
 import drive  # noqa: E402
 from hqmeasure import fourier  # noqa: E402
@@ -281,7 +279,7 @@ def run():
 def main():
     try:
         return run()
-    except (drive.BenchError, fits.FitError, ValueError, OSError) as error:
+    except (drive.BenchError, ValueError, OSError) as error:
         print(f"curve: {error}", file=sys.stderr)
         return 1
 

@@ -3,23 +3,18 @@ import csv
 import math
 import multiprocessing
 import os
-import re
 import sys
-from dataclasses import dataclass, field
 from pathlib import Path
 
 import numpy
 
+import drive
+from hqmeasure import fourier
+
+from . import netlist
+
 ROOT = Path(__file__).resolve().parent.parent
-BENCHES = ROOT / "benches"
-if str(BENCHES) not in sys.path:
-    sys.path.insert(0, str(BENCHES))
-
-import drive  # noqa: E402
-from hqmeasure import fourier  # noqa: E402
-
 TOP_LEVEL = ROOT / "spice" / "horizon_quad.spice"
-TOP_CELL = "horizon_quad"
 STAGES = ("splitter_1", "splitter_2", "unit")
 TABLE_NAME = "fits.csv"
 COLUMNS = ("stage", "amplitude_v", "gain_real", "gain_imag")
@@ -56,142 +51,25 @@ NODE_PAIRS = {
 SPLITTER_1_NODES = ("gate_1", "gate_2")
 BRANCH_NODES = ("gate_2", "gate_unit", "output")
 
-SUFFIXES = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12,
-            "f": 1e-15}
-NUMBER = re.compile(r"([+-]?(?:\d+\.?\d*|\.\d+)(?:e[+-]?\d+)?)(meg|[tgkmunpf])?", re.IGNORECASE)
-
-
-class FitError(Exception):
-    pass
-
-
 # TOP LEVEL
 
-@dataclass
-class Instance:
-    name: str
-    nodes: list
-    cell: str
-    parameters: dict
-
-    def line(self, renamed=None):
-        renamed = renamed or {}
-        nodes = [renamed.get(node, node) for node in self.nodes]
-        parameters = [f"{key}={value}" for key, value in self.parameters.items()]
-        return " ".join([self.name, *nodes, self.cell, *parameters])
-
-
-@dataclass
-class WireLoad:
-    name: str
-    node: str
-    ground: str
-    value: str
-
-    def line(self):
-        return f"{self.name} {self.node} {self.ground} {self.value}"
-
-
-@dataclass
-class TopLevel:
-    path: Path
-    instances: dict = field(default_factory=dict)
-    wire_loads: list = field(default_factory=list)
-
-    def instance(self, name):
-        if name not in self.instances:
-            raise FitError(f"{self.path}: the top level has no instance {name}")
-        return self.instances[name]
-
-
-def spice_number(text, where):
-    match = NUMBER.fullmatch(text.strip())
-    if not match:
-        raise FitError(f"{where}: {text!r} is not a number")
-    value = float(match.group(1)) * SUFFIXES.get((match.group(2) or "").lower(), 1.0)
-    if not math.isfinite(value):
-        raise FitError(f"{where}: {text!r} is not finite")
-    return value
-
-
-def logical_lines(path):
-    lines = []
-    for count, raw in enumerate(path.read_text().splitlines(), start=1):
-        text = raw.split("$")[0].strip()
-        if not text or text.startswith("*"):
-            continue
-        if text.startswith("+"):
-            if not lines:
-                raise FitError(f"{path}:{count}: continuation with no line before it")
-            lines[-1] = (lines[-1][0], f"{lines[-1][1]} {text[1:].strip()}")
-        else:
-            lines.append((count, text))
-    return lines
-
-
-def read_top_level(path=TOP_LEVEL, cell=TOP_CELL):
-    """Instance lines and wire loads of one subcircuit, as its netlist writes them."""
-    path = Path(path)
-    if not path.is_file():
-        raise FitError(f"{path} is not a file")
-    top = None
-    for count, text in logical_lines(path):
-        where = f"{path}:{count}"
-        words = text.split()
-        card = words[0].lower()
-        if card == ".subckt":
-            if len(words) > 1 and words[1].lower() == cell:
-                top = TopLevel(path)
-            continue
-        if top is None:
-            continue
-        if card.startswith(".ends"):
-            if not top.instances:
-                raise FitError(f"{path}: subcircuit {cell} holds no instance")
-            return top
-        if card.startswith("x"):
-            top.instances[card] = parse_instance(words, where)
-        elif card.startswith("cwire_"):
-            top.wire_loads.append(parse_wire_load(words, where))
-    if top is None:
-        raise FitError(f"{path}: no subcircuit {cell}")
-    raise FitError(f"{path}: subcircuit {cell} has no .ends")
-
-
-def parse_instance(words, where):
-    positional = []
-    parameters = {}
-    for word in words[1:]:
-        if "=" in word:
-            key, _, value = word.partition("=")
-            if not key or not value:
-                raise FitError(f"{where}: instance {words[0]} has a garbled parameter {word!r}")
-            spice_number(value, f"{where}: parameter {key} of {words[0]}")
-            parameters[key.lower()] = value
-        elif parameters:
-            raise FitError(f"{where}: instance {words[0]} has node {word!r} after its parameters")
-        else:
-            positional.append(word.lower())
-    if len(positional) < 2:
-        raise FitError(f"{where}: instance {words[0]} has no nodes and cell")
-    return Instance(words[0].lower(), positional[:-1], positional[-1], parameters)
-
-
-def parse_wire_load(words, where):
-    if len(words) != 4:
-        raise FitError(f"{where}: wire load {words[0]} needs two nodes and a value")
-    spice_number(words[3], f"{where}: wire load {words[0]}")
-    return WireLoad(words[0].lower(), words[1].lower(), words[2].lower(), words[3])
+def instance_line(instance, renamed):
+    nodes = [renamed.get(node, node) for node in instance.nodes]
+    parameters = [f"{key}={value}" for key, value in instance.parameters.items()]
+    return " ".join([instance.name, *nodes, instance.cell, *parameters])
 
 
 def circuit_lines(top, names, renamed):
+    """Instance lines of a run, and the top level's wire loads on the nodes that it holds."""
     instances = [top.instance(name) for name in names]
-    held = set()
+    held = []
     for instance in instances:
-        held.update(renamed.get(node, node) for node in instance.nodes)
-    held -= {"vdd", "vss"}
-    lines = [instance.line(renamed) for instance in instances]
-    loads = [load.line() for load in top.wire_loads if load.node in held]
+        for node in instance.nodes:
+            node = renamed.get(node, node)
+            if node not in held and node not in ("vdd", "vss"):
+                held.append(node)
+    lines = [instance_line(instance, renamed) for instance in instances]
+    loads = [f"cwire_{node} {node} vss {top.wire_load(node):.6g}" for node in held if top.wire_load(node) > 0]
     return lines, loads
 
 
@@ -381,7 +259,7 @@ def phasors(table, nodes, name, transient):
         else:
             value = complex(positive[0] - negative[0])
         if not abs(value) > 0 or not math.isfinite(abs(value)):
-            raise FitError(f"{name}: {pair} reads {value!r}, not a finite nonzero phasor")
+            raise drive.BenchError(f"{name}: {pair} reads {value!r}, not a finite nonzero phasor")
         values[pair] = value
     return values
 
@@ -415,7 +293,7 @@ def run_task(kind, settings, top, name, level):
 
 def sweep(settings, count=LEVELS, jobs=None, top_level=TOP_LEVEL):
     """Input amplitudes and normalised gains of each stage from the fit runs at this corner."""
-    top = read_top_level(top_level)
+    top = netlist.read_top_level(top_level)
     levels = drive_levels(count)
 
     small = run_parallel(run_task, [("splitter_1", settings, top, "fit_sp1_ac", None),

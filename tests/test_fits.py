@@ -1,90 +1,79 @@
 import math
 import pathlib
-import sys
 from types import SimpleNamespace
 
 import numpy
 import pytest
 
-ROOT = pathlib.Path(__file__).resolve().parent.parent
-if str(ROOT) not in sys.path:
-    sys.path.insert(0, str(ROOT))
-
-import curve  # noqa: E402
-from model import fits  # noqa: E402
+import curve
+from model import fits, netlist
 
 CASES = pathlib.Path(__file__).resolve().parent / "cases"
 
 
 # INSTANCE LINES
 
-def test_instances_and_parameters_come_from_the_top_level():
-    top = fits.read_top_level(CASES / "fits_top_level.spice")
+def case_top_level(name="fits_top_level.spice"):
+    return netlist.read_top_level(CASES / name, "horizon_quad")
 
-    splitter = top.instance("xsplit_1")
-    assert splitter.cell == "hq_splitter"
-    assert splitter.nodes[:2] == ["gate_1p", "gate_1n"]
-    assert splitter.parameters == {"size": "8", "filter": "4", "reservoir": "103"}
-    assert top.instance("xstage_1a").parameters == {"l": "15n", "length": "5.5", "couple": "22.2", "tune": "8.2"}
-    assert splitter.line() == ("xsplit_1 gate_1p gate_1n split_1ap split_1an split_1bp split_1bn tail_1 bias_1 "
-                               "supply_1 vdd vss hq_splitter size=8 filter=4 reservoir=103")
+
+def test_instance_lines_repeat_the_top_level():
+    lines, _ = fits.circuit_lines(case_top_level(), ("xsplit_1", "xstage_1a"), {})
+    assert lines == [
+        "xsplit_1 gate_1p gate_1n split_1ap split_1an split_1bp split_1bn tail_1 bias_1 supply_1 vdd vss "
+        "hq_splitter size=8 filter=4 reservoir=103",
+        "xstage_1a split_1ap split_1an gate_2ap gate_2an supply_1 vss hq_interstage "
+        "l=15n length=5.5 couple=22.2 tune=8.2",
+    ]
 
 
 def test_instances_of_other_subcircuits_are_left_out():
-    top = fits.read_top_level(CASES / "fits_top_level.spice")
-    assert "xinner" not in top.instances
+    with pytest.raises(ValueError, match="no instance xinner"):
+        fits.circuit_lines(case_top_level(), ("xinner",), {})
 
 
 def test_a_missing_instance_fails():
-    top = fits.read_top_level(CASES / "fits_top_level.spice")
-    with pytest.raises(fits.FitError, match="no instance xsplit_2a"):
-        top.instance("xsplit_2a")
-    with pytest.raises(fits.FitError, match="no instance xsplit_2a"):
-        fits.circuit_lines(top, ("xsplit_1", "xsplit_2a"), {})
+    with pytest.raises(ValueError, match="no instance xsplit_2a"):
+        fits.circuit_lines(case_top_level(), ("xsplit_1", "xsplit_2a"), {})
 
 
 def test_a_garbled_parameter_fails():
-    with pytest.raises(fits.FitError, match="'eight' is not a number"):
-        fits.read_top_level(CASES / "fits_garbled_parameter.spice")
+    with pytest.raises(ValueError, match="'eight' is not a SPICE number"):
+        case_top_level("fits_garbled_parameter.spice")
 
 
-@pytest.mark.parametrize("word", ["size=", "=8", "size=8x"])
-def test_an_empty_or_unreadable_parameter_fails(tmp_path, word):
+@pytest.mark.parametrize("word", ["size=", "=8"])
+def test_an_empty_parameter_fails(tmp_path, word):
     path = tmp_path / "top.spice"
     path.write_text(f".subckt horizon_quad a b\nxsplit_1 a b hq_splitter {word}\n.ends horizon_quad\n")
-    with pytest.raises(fits.FitError, match="xsplit_1"):
-        fits.read_top_level(path)
-
-
-def test_a_missing_file_or_subcircuit_fails(tmp_path):
-    with pytest.raises(fits.FitError, match="is not a file"):
-        fits.read_top_level(tmp_path / "absent.spice")
-    path = tmp_path / "other.spice"
-    path.write_text(".subckt other a b\nxinner a b vss hq_inductor l=1n\n.ends other\n")
-    with pytest.raises(fits.FitError, match="no subcircuit horizon_quad"):
-        fits.read_top_level(path)
+    with pytest.raises(ValueError, match="garbled parameter"):
+        netlist.read_top_level(path, "horizon_quad")
 
 
 def test_wire_loads_follow_the_nodes_that_a_run_holds():
-    top = fits.read_top_level(CASES / "fits_top_level.spice")
+    top = case_top_level()
 
     _, loads = fits.circuit_lines(top, ("xsplit_1", "xu1"), {})
-    assert loads == ["cwire_g1p gate_1p vss 15f", "cwire_d1p drain_1p vss 30f"]
+    assert loads == ["cwire_gate_1p gate_1p vss 1.5e-14", "cwire_drain_1p drain_1p vss 3e-14"]
 
     lines, loads = fits.circuit_lines(top, ("xsplit_1", "xu1"), {"drain_1p": "vdd", "drain_1n": "vdd"})
-    assert loads == ["cwire_g1p gate_1p vss 15f"]
+    assert loads == ["cwire_gate_1p gate_1p vss 1.5e-14"]
     assert lines[1] == "xu1 gate_u1p gate_u1n vdd vdd unit_1 vdd vss hq_unit"
 
 
 def test_both_runs_repeat_the_top_level_lines():
-    top = fits.read_top_level()
+    top = netlist.read_top_level(fits.TOP_LEVEL)
     written = {}
-    for _, text in fits.logical_lines(fits.TOP_LEVEL):
+    for _, text in netlist.logical_lines(fits.TOP_LEVEL):
         written[text.split()[0].lower()] = " ".join(text.lower().split())
     for names in (fits.SPLITTER_1_RUN, fits.BRANCH_RUN):
         lines, loads = fits.circuit_lines(top, names, {})
-        for line in lines + loads:
+        for line in lines:
             assert line == written[line.split()[0]]
+        for line in loads:
+            _, node, ground, farads = line.split()
+            assert ground == "vss"
+            assert float(farads) == pytest.approx(top.wire_load(node), rel=1e-6)
 
 
 # NORMALISATION
