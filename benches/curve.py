@@ -247,10 +247,12 @@ def run():
     if not missing:
         model_gain_ss_db, model_pout, model_gain, model_phase, model_pin_1db, model_pout_1db = model_curve(
             settings, modules["chain"], modules["envelope"], fitted, pin)
+        # The model's phase is against its small signal, the transistors' against their smallest level
+        model_phase = model_phase - model_phase[0]
         model = (model_pout, model_gain, model_phase)
         model_compression = model_gain_ss_db - model_gain
         print("model, curve at the same inputs: input dBm, output dBm, gain dB, compression dB, "
-              "phase deg against small signal")
+              f"phase deg against {pin[0]:.2f} dBm in")
         for index in range(pin.size):
             print(f"  {pin[index]:8.3f}  {model_pout[index]:8.3f}  {model_gain[index]:7.3f}  "
                   f"{model_compression[index]:7.3f}  {model_phase[index]:+7.3f}")

@@ -51,6 +51,7 @@ NODE_PAIRS = {
 SPLITTER_1_NODES = ("gate_1", "gate_2")
 BRANCH_NODES = ("gate_2", "gate_unit", "output")
 
+
 # TOP LEVEL
 
 def instance_line(instance, renamed):
