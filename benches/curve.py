@@ -247,7 +247,7 @@ def run():
     if not missing:
         model_gain_ss_db, model_pout, model_gain, model_phase, model_pin_1db, model_pout_1db = model_curve(
             settings, modules["chain"], modules["envelope"], fitted, pin)
-        # The model's phase is against its small signal, the transistors' against their smallest level
+        # The model gives its phase against small signal, so it moves to the transistors' reference.
         model_phase = model_phase - model_phase[0]
         model = (model_pout, model_gain, model_phase)
         model_compression = model_gain_ss_db - model_gain
