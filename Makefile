@@ -4,7 +4,7 @@ CONFIGS := $(wildcard signoff/*.toml)
 CORNER ?= tt
 JOBS ?= $(shell nproc)
 
-.PHONY: install test pytest layout extract layout-plot sim gmid crossings mismatch noise clean
+.PHONY: install test pytest layout extract layout-plot sim gmid crossings mismatch noise curve twotone plots clean
 
 install:
 	$(PYTHON) -m pip install --quiet --no-cache-dir -r requirements.txt
@@ -51,6 +51,26 @@ mismatch: install extract
 noise: install extract
 	sweeps/record.sh doc/records/noise.md "Output noise estimate" \
 		signoff sim sweeps/model.toml noise --corner tt,ss_hot,ss_cold,ff_cold -j $(JOBS) --out build/noise
+
+# The curve runs at tt and at the point of the largest compression row, ff_hot_high at 1.89 V.
+# The second runs even when the first fails, so that both records are written.
+curve: install extract
+	sweeps/record.sh doc/records/curve_tt.md "Compression curve at tt" \
+		env HQ_PARALLEL_RUNS=$(JOBS) signoff sim sweeps/model.toml curve --corner tt --out build/curve_tt; \
+	status=$$?; \
+	sweeps/record.sh doc/records/curve_ff_hot_high.md "Compression curve at ff_hot_high and 1.89 V" \
+		env HQ_PARALLEL_RUNS=$(JOBS) signoff sim sweeps/model.toml curve --corner ff_hot_high --at vdd=1.89 \
+		--out build/curve_ff_hot_high || status=1; \
+	exit $$status
+
+# Each tone at -16 dBm available puts the two-tone peak 4.5 dB below the input 1 dB point at tt.
+twotone: install extract
+	sweeps/record.sh doc/records/twotone.md "Two tones at tt" \
+		env HQ_TONE_DBM=-16 HQ_PARALLEL_RUNS=$(JOBS) signoff sim sweeps/model.toml twotone --corner tt \
+		--out build/twotone
+
+plots:
+	$(PYTHON) doc/plots/make_plots.py
 
 clean:
 	rm -rf build

@@ -1,6 +1,5 @@
 import cmath
 import csv
-import importlib
 import math
 import os
 import resource
@@ -15,7 +14,7 @@ sys.path.insert(0, str(ROOT))
 
 import drive  # noqa: E402
 from hqmeasure import fourier  # noqa: E402
-from model import fits  # noqa: E402
+from model import chain, envelope, fits  # noqa: E402
 
 FIRST_DBM = -25.0
 STEP_DB = 1.0
@@ -114,23 +113,6 @@ def phases_deg(outputs):
 
 # MODEL
 
-def optional_module(name):
-    try:
-        return importlib.import_module(name)
-    except ModuleNotFoundError as error:
-        if error.name != name:
-            raise
-        return None
-
-
-def law_residuals(laws, law, amplitudes, gains):
-    fitted = numpy.asarray(laws.gain(law, amplitudes), dtype=complex)
-    ratio = numpy.asarray(gains, dtype=complex) / fitted
-    magnitude_db = 20.0 * numpy.log10(numpy.abs(ratio))
-    phase_deg = numpy.degrees(numpy.angle(ratio))
-    return float(numpy.sqrt(numpy.mean(magnitude_db ** 2))), float(numpy.sqrt(numpy.mean(phase_deg ** 2)))
-
-
 def largest_difference(pin_dbm, reference, other, pin_limit_dbm):
     """Signed difference other - reference with the largest size, over inputs up to pin_limit_dbm."""
     pin_dbm = numpy.asarray(pin_dbm, dtype=float)
@@ -146,31 +128,12 @@ def largest_difference(pin_dbm, reference, other, pin_limit_dbm):
     return float(difference[index]), float(pin_dbm[index])
 
 
-def fit_laws(laws, table):
-    fitted = {}
-    for stage in fits.STAGES:
-        amplitudes, gains = table[stage]
-        law = laws.fit(amplitudes, gains)
-        magnitude_db, phase_deg = law_residuals(laws, law, amplitudes, gains)
-        input_1db = laws.input_1db(law)
-        print(f"model law {stage}: saturation {law.saturation:.4g} V, smoothness {law.smoothness:.4g}, "
-              f"expansion {law.expansion:.4g}, phase alpha {law.phase_alpha:.4g} rad, beta {law.phase_beta:.4g} V, "
-              f"order {law.phase_order:.4g}, 1 dB input {input_1db:.4g} V, "
-              f"residual {magnitude_db:.4f} dB and {phase_deg:.3f} deg rms")
-        fitted[stage] = (law, input_1db)
-    return fitted
-
-
-def model_curve(settings, chain, envelope, laws, pin_dbm):
-    built = chain.build(settings)
-    node = built.node_gains
-    transfers = [node["gate_1"], node["gate_2"] / node["gate_1"], node["gate_unit"] / node["gate_2"],
-                 node["output"] / node["gate_unit"]]
-    cascade = envelope.Cascade(transfers, [laws[stage][0] for stage in fits.STAGES])
+def model_curve(built, fitted, pin_dbm):
+    cascade = fits.cascade(built.stage_transfers(), fitted)
     pout_dbm, gain_db, phase_deg = (numpy.asarray(values, dtype=float)
                                     for values in envelope.curve(cascade, numpy.asarray(pin_dbm)))
     pin_1db, pout_1db = envelope.op1db(cascade)
-    return built.gain_db, pout_dbm, gain_db, phase_deg, float(pin_1db), float(pout_1db)
+    return pout_dbm, gain_db, phase_deg, float(pin_1db), float(pout_1db)
 
 
 # TABLES
@@ -190,8 +153,9 @@ def write_laws(path, fitted):
     with open(path, "w", newline="") as handle:
         writer = csv.writer(handle)
         writer.writerow(("stage", *LAW_FIELDS, "input_1db"))
-        for stage, (law, input_1db) in fitted.items():
-            writer.writerow([stage, *(f"{getattr(law, name):.9g}" for name in LAW_FIELDS), f"{input_1db:.9g}"])
+        for stage, result in fitted.items():
+            writer.writerow([stage, *(f"{getattr(result.law, name):.9g}" for name in LAW_FIELDS),
+                             f"{result.input_1db:.9g}"])
 
 
 # MAIN
@@ -238,43 +202,35 @@ def run():
                   f"{math.degrees(cmath.phase(value)):+8.3f}")
 
     # MODEL
-    modules = {name: optional_module(f"model.{name}") for name in ("laws", "chain", "envelope")}
-    missing = [f"model.{name}" for name, module in modules.items() if module is None]
-    model = None
-    if modules["laws"] is not None:
-        fitted = fit_laws(modules["laws"], table)
-        write_laws(work / LAWS_NAME, fitted)
-    if not missing:
-        model_gain_ss_db, model_pout, model_gain, model_phase, model_pin_1db, model_pout_1db = model_curve(
-            settings, modules["chain"], modules["envelope"], fitted, pin)
-        # The model gives its phase against small signal, so it moves to the transistors' reference.
-        model_phase = model_phase - model_phase[0]
-        model = (model_pout, model_gain, model_phase)
-        model_compression = model_gain_ss_db - model_gain
-        print("model, curve at the same inputs: input dBm, output dBm, gain dB, compression dB, "
-              f"phase deg against {pin[0]:.2f} dBm in")
-        for index in range(pin.size):
-            print(f"  {pin[index]:8.3f}  {model_pout[index]:8.3f}  {model_gain[index]:7.3f}  "
-                  f"{model_compression[index]:7.3f}  {model_phase[index]:+7.3f}")
-        output_difference, output_at = largest_difference(pin, pout, model_pout, pin_1db)
-        compression_difference, compression_at = largest_difference(pin, compression, model_compression, pin_1db)
-        print(f"model_gain_ss_db = {model_gain_ss_db:.4f}")
-        print(f"model_ip1db_dbm = {model_pin_1db:.4f}")
-        print(f"model_op1db_dbm = {model_pout_1db:.4f}")
-        print(f"model_output_difference_db = {output_difference:.4f}")
-        print(f"model_compression_difference_db = {compression_difference:.4f}")
-        print(f"model against transistors up to the transistors' 1 dB point: the output differs most at "
-              f"{output_at:.2f} dBm in, the compression at {compression_at:.2f} dBm in")
+    fitted = fits.fit_laws(table)
+    for stage in fits.STAGES:
+        print(fitted[stage].describe(stage))
+    write_laws(work / LAWS_NAME, fitted)
+    built = chain.build(settings)
+    model_pout, model_gain, model_phase, model_pin_1db, model_pout_1db = model_curve(built, fitted, pin)
+    # The model gives its phase against small signal, so it moves to the transistors' reference.
+    model_phase = model_phase - model_phase[0]
+    model = (model_pout, model_gain, model_phase)
+    model_compression = built.gain_db - model_gain
+    print("model, curve at the same inputs: input dBm, output dBm, gain dB, compression dB, "
+          f"phase deg against {pin[0]:.2f} dBm in")
+    for index in range(pin.size):
+        print(f"  {pin[index]:8.3f}  {model_pout[index]:8.3f}  {model_gain[index]:7.3f}  "
+              f"{model_compression[index]:7.3f}  {model_phase[index]:+7.3f}")
+    output_difference, output_at = largest_difference(pin, pout, model_pout, pin_1db)
+    compression_difference, compression_at = largest_difference(pin, compression, model_compression, pin_1db)
+    print(f"model_gain_ss_db = {built.gain_db:.4f}")
+    print(f"model_ip1db_dbm = {model_pin_1db:.4f}")
+    print(f"model_op1db_dbm = {model_pout_1db:.4f}")
+    print(f"model_output_difference_db = {output_difference:.4f}")
+    print(f"model_compression_difference_db = {compression_difference:.4f}")
+    print(f"model against transistors up to the transistors' 1 dB point: the output differs most at "
+          f"{output_at:.2f} dBm in, the compression at {compression_at:.2f} dBm in")
 
-    if model:
-        write_curve(curve_path, runs, transistors, model)
+    write_curve(curve_path, runs, transistors, model)
     print(f"curve: written to {curve_path}")
     used = resource.getrusage(resource.RUSAGE_CHILDREN)
     print(f"curve: child processes used {used.ru_utime + used.ru_stime:.1f} s of CPU")
-
-    if missing:
-        print(f"curve: the model's part did not run, {', '.join(missing)} not in this tree", file=sys.stderr)
-        return 1
     return 0
 
 

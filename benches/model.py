@@ -1,4 +1,5 @@
 import cmath
+import csv
 import math
 import os
 import sys
@@ -17,6 +18,7 @@ NODES = {
     "gate_unit": ("xdut.gate_u1p", "xdut.gate_u1n"),
     "output": ("outp", "outn"),
 }
+BAND_NAME = "model_band.csv"
 
 
 # TRANSISTORS
@@ -51,6 +53,17 @@ def describe(ratio):
     return f"{20 * math.log10(abs(ratio)):+7.2f} dB {math.degrees(cmath.phase(ratio)):+7.1f} deg"
 
 
+def write_band(path, model):
+    s = model.cascade.s
+    with open(path, "w", newline="") as handle:
+        writer = csv.writer(handle)
+        writer.writerow(("frequency_hz", "model_s21_db", "model_s11_db"))
+        for index, frequency in enumerate(model.frequency):
+            writer.writerow((f"{frequency:.6g}", f"{20 * math.log10(abs(s[index, 1, 0])):.4f}",
+                             f"{20 * math.log10(abs(s[index, 0, 0])):.4f}"))
+    return path
+
+
 # MAIN
 
 def run():
@@ -67,6 +80,9 @@ def run():
     transistor_ratios = stage_ratios(transistors)
     for node in NODES:
         print(f"  {node:10s} model {describe(model_ratios[node])}   transistors {describe(transistor_ratios[node])}")
+
+    path = write_band(settings["work"] / BAND_NAME, model)
+    print(f"model: gain and input match across the band written to {path}")
 
     figures = {
         "gain_db": model.gain_db,

@@ -1,3 +1,4 @@
+import csv
 import math
 import os
 import sys
@@ -14,6 +15,7 @@ from model import blocks, chain, noise  # noqa: E402
 
 SOURCE_RESISTORS = ("rp", "rn")
 BAND_ROWS = 6
+TABLE_NAME = "noise.csv"
 
 # Stage names in the figures, for the block runs that stand for them
 STAGES = {
@@ -125,6 +127,17 @@ def band_table(frequency, model, transistors, model_factor, transistors_factor):
               f"{decibels(transistors_factor[index]):12.2f}")
 
 
+def write_table(path, frequency, model, transistors, model_factor, transistors_factor):
+    with open(path, "w", newline="") as handle:
+        writer = csv.writer(handle)
+        writer.writerow(("frequency_hz", "model_dbm_hz", "transistors_dbm_hz", "model_nf_db", "transistors_nf_db"))
+        for index in range(frequency.size):
+            writer.writerow((f"{frequency[index]:.6g}", f"{noise.dbm_per_hz(model[index]):.4f}",
+                             f"{noise.dbm_per_hz(transistors[index]):.4f}", f"{decibels(model_factor[index]):.4f}",
+                             f"{decibels(transistors_factor[index]):.4f}"))
+    return path
+
+
 # MAIN
 
 def run():
@@ -155,6 +168,8 @@ def run():
 
     stage_table(estimate, centre)
     band_table(frequency, model, transistors, model_factor, transistors_factor)
+    path = write_table(settings["work"] / TABLE_NAME, frequency, model, transistors, model_factor, transistors_factor)
+    print(f"noise: band written to {path}")
     print(f"output noise across the 50 ohm load at 2.45 GHz: model {noise.nanovolts(model[centre]):.4f} nV/sqrt(Hz), "
           f"transistors {noise.nanovolts(transistors[centre]):.4f} nV/sqrt(Hz)")
 

@@ -1,14 +1,18 @@
+import csv
 import math
 import os
 import sys
 from pathlib import Path
 
-BENCHES = Path(os.path.abspath(__file__)).parent
-if str(BENCHES) not in sys.path:
-    sys.path.append(str(BENCHES))
+import numpy
+
+# The project root goes ahead of benches/, where benches/model.py would stand in for the model package.
+ROOT = Path(os.path.abspath(__file__)).parent.parent
+sys.path.insert(0, str(ROOT))
 
 import drive  # noqa: E402
 from hqmeasure import fourier  # noqa: E402
+from model import chain, envelope, fits  # noqa: E402
 
 # Every product sits on a multiple of the tone spacing, and the carrier is the 100th.
 SPACING = 24.5e6
@@ -26,6 +30,12 @@ WINDOWS = 2
 
 DEFAULT_TONE_DBM = -10.0
 SAVED = ["v(outp)", "v(outn)"]
+
+# The model's sweep of tone levels, and the odd products of the transistors' spectrum that the
+# table keeps for the plot
+MODEL_TONES_DBM = numpy.arange(-30.0, -3.0, 2.0)
+SPECTRUM_MULTIPLES = range(91, 110, 2)
+TABLE_NAME = "twotone.csv"
 
 
 # LEVEL
@@ -108,9 +118,55 @@ def run():
     for tone in ("pout_lower_dbm", "pout_upper_dbm"):
         print(f"{name}: {tone} moves {powers[tone] - first[tone]:+.3f} dB from the window before")
 
-    for figure, value in figures(tone_dbm, powers).items():
-        print(f"{figure} = {value:.4f}")
+    transistors = figures(tone_dbm, powers)
+    for figure, value in transistors.items():
+        print(f"transistors_{figure} = {value:.4f}")
+    lines = products(table, start)
+
+    # MODEL
+    built = chain.build(settings)
+    fitted = fits.fit_laws(fits.sweep(settings, jobs=fits.parallel_runs()))
+    for stage in fits.STAGES:
+        print(fitted[stage].describe(stage))
+    cascade = fits.cascade(built.stage_transfers(), fitted)
+    model = envelope.two_tone(cascade, tone_dbm)
+    model_figures = {"pout_lower_dbm": model.pout_lower_dbm, "pout_upper_dbm": model.pout_upper_dbm,
+                     "im3_lower_dbm": model.im3_lower_dbm, "im3_upper_dbm": model.im3_upper_dbm,
+                     "im3_dbc": model.im3_dbc}
+    for figure, value in model_figures.items():
+        print(f"model_{figure} = {value:.4f}")
+    print(f"model_im3_difference_db = {model.im3_dbc - transistors['im3_dbc']:.4f}")
+
+    sweep = [envelope.two_tone(cascade, level) for level in MODEL_TONES_DBM]
+    print("model, two tones: tone dBm available, output tone dBm, IM3 dBm, IM3 dBc")
+    for level, result in zip(MODEL_TONES_DBM, sweep):
+        print(f"  {level:7.2f}  {result.pout_lower_dbm:8.3f}  {result.im3_lower_dbm:8.3f}  {result.im3_dbc:8.3f}")
+    path = write_table(settings["work"] / TABLE_NAME, sweep, lines)
+    print(f"twotone: written to {path}")
     return 0
+
+
+def products(table, start):
+    """Output dBm at each odd multiple of the spacing around the carrier, transistors."""
+    difference = table["v(outp)"] - table["v(outn)"]
+    result = {}
+    for multiple in SPECTRUM_MULTIPLES:
+        peak = fourier.fundamental(table["time"], difference, multiple * SPACING, start, multiple)
+        result[multiple] = float(fourier.power_dbm(peak, drive.LOAD_OHMS))
+    return result
+
+
+def write_table(path, sweep, lines):
+    with open(path, "w", newline="") as handle:
+        writer = csv.writer(handle)
+        writer.writerow(("kind", "tone_dbm_or_offset_mhz", "pout_dbm", "im3_dbm", "im3_dbc"))
+        for level, result in zip(MODEL_TONES_DBM, sweep):
+            writer.writerow(("model", f"{level:.2f}", f"{result.pout_lower_dbm:.4f}", f"{result.im3_lower_dbm:.4f}",
+                             f"{result.im3_dbc:.4f}"))
+        for multiple, dbm in lines.items():
+            offset = (multiple * SPACING - drive.FREQUENCY) / 1e6
+            writer.writerow(("transistors", f"{offset:.2f}", f"{dbm:.4f}", "", ""))
+    return path
 
 
 def main():

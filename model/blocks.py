@@ -88,12 +88,6 @@ def check_symmetry(top):
 
 # DECKS
 
-def instance_line(instance, rename):
-    nodes = [rename.get(node, node) for node in instance.nodes]
-    parameters = [f"{key}={value}" for key, value in instance.parameters.items()]
-    return " ".join([instance.name, *nodes, instance.cell, *parameters])
-
-
 def bias_lines(top, block, instance):
     # The bias block's outputs that feed other blocks go to ground, which leaves the copies
     # that this block uses unchanged.
@@ -109,7 +103,7 @@ def bias_lines(top, block, instance):
         f"iiref iref 0 dc {REFERENCE_AMPS:g}",
         "riref iref 0 1meg",
         "ciref iref 0 0.5p",
-        instance_line(bias, rename),
+        bias.line(rename),
     ]
 
 
@@ -166,7 +160,7 @@ def circuit_lines(settings, top, block, label):
     ]
     if block.biased:
         lines += bias_lines(top, block, instance) + [""]
-    lines += ["* BLOCK", instance_line(instance, rename), ""]
+    lines += ["* BLOCK", instance.line(rename), ""]
 
     loads = [(node, top.wire_load(node)) for node in block.wired if top.wire_load(node) > 0]
     if loads:

@@ -27,6 +27,19 @@ class Chain:
     def node_gains(self):
         return {node: complex(values[self.centre]) for node, values in self.node_transfers.items()}
 
+    def stage_transfers(self):
+        """Small-signal transfers into each active stage's gate and from the last to the load."""
+        node = self.node_gains
+        return stage_transfers(node)
+
+
+def stage_transfers(node):
+    for name in ("gate_1", "gate_2", "gate_unit"):
+        if not abs(node[name]) > 0:
+            raise ValueError(f"no signal at {name}")
+    return [node["gate_1"], node["gate_2"] / node["gate_1"], node["gate_unit"] / node["gate_2"],
+            node["output"] / node["gate_unit"]]
+
 
 def centre_index(frequency):
     index = int(numpy.argmin(numpy.abs(frequency - FREQUENCY)))

@@ -4,6 +4,7 @@ import math
 import multiprocessing
 import os
 import sys
+from dataclasses import dataclass
 from pathlib import Path
 
 import numpy
@@ -11,7 +12,7 @@ import numpy
 import drive
 from hqmeasure import fourier
 
-from . import netlist
+from . import envelope, laws, netlist
 
 ROOT = Path(__file__).resolve().parent.parent
 TOP_LEVEL = ROOT / "spice" / "horizon_quad.spice"
@@ -54,12 +55,6 @@ BRANCH_NODES = ("gate_2", "gate_unit", "output")
 
 # TOP LEVEL
 
-def instance_line(instance, renamed):
-    nodes = [renamed.get(node, node) for node in instance.nodes]
-    parameters = [f"{key}={value}" for key, value in instance.parameters.items()]
-    return " ".join([instance.name, *nodes, instance.cell, *parameters])
-
-
 def circuit_lines(top, names, renamed):
     """Instance lines of a run, and the top level's wire loads on the nodes that it holds."""
     instances = [top.instance(name) for name in names]
@@ -69,7 +64,7 @@ def circuit_lines(top, names, renamed):
             node = renamed.get(node, node)
             if node not in held and node not in ("vdd", "vss"):
                 held.append(node)
-    lines = [instance_line(instance, renamed) for instance in instances]
+    lines = [instance.line(renamed) for instance in instances]
     loads = [f"cwire_{node} {node} vss {top.wire_load(node):.6g}" for node in held if top.wire_load(node) > 0]
     return lines, loads
 
@@ -392,3 +387,42 @@ def read_table(path):
     except ValueError as error:
         raise ValueError(f"{path}: {error}") from None
     return fits
+
+
+# LAWS
+
+@dataclass
+class Fitted:
+    law: laws.Law
+    input_1db: float
+    residual_db: float
+    residual_deg: float
+
+    def describe(self, stage):
+        law = self.law
+        return (f"model law {stage}: saturation {law.saturation:.4g} V, smoothness {law.smoothness:.4g}, "
+                f"expansion {law.expansion:.4g}, phase alpha {law.phase_alpha:.4g} rad/V^q, "
+                f"beta {law.phase_beta:.4g} V, order {law.phase_order:.4g}, 1 dB input {self.input_1db:.4g} V, "
+                f"residual {self.residual_db:.4f} dB and {self.residual_deg:.3f} deg rms")
+
+
+def residuals(law, amplitudes, gains):
+    ratio = numpy.asarray(gains, dtype=complex) / numpy.asarray(laws.gain(law, amplitudes), dtype=complex)
+    magnitude_db = 20.0 * numpy.log10(numpy.abs(ratio))
+    phase_deg = numpy.degrees(numpy.angle(ratio))
+    return float(numpy.sqrt(numpy.mean(magnitude_db ** 2))), float(numpy.sqrt(numpy.mean(phase_deg ** 2)))
+
+
+def fit_laws(table):
+    check_fits(table)
+    fitted = {}
+    for stage in STAGES:
+        amplitudes, gains = table[stage]
+        law = laws.fit(amplitudes, gains)
+        fitted[stage] = Fitted(law, float(laws.input_1db(law)), *residuals(law, amplitudes, gains))
+    return fitted
+
+
+def cascade(transfers, fitted):
+    """The model's cascade: the chain's small-signal transfers between the fitted stages."""
+    return envelope.Cascade(transfers, [fitted[stage].law for stage in STAGES])

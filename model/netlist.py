@@ -13,6 +13,11 @@ class Instance:
     cell: str
     parameters: dict
 
+    def line(self, rename):
+        nodes = [rename.get(node, node) for node in self.nodes]
+        parameters = [f"{key}={value}" for key, value in self.parameters.items()]
+        return " ".join([self.name, *nodes, self.cell, *parameters])
+
 
 @dataclass
 class TopLevel:

@@ -1,12 +1,12 @@
 import math
 import pathlib
-from types import SimpleNamespace
 
 import numpy
 import pytest
 
 import curve
-from model import fits, netlist
+from model import fits, laws, netlist
+from model.laws import Law
 
 CASES = pathlib.Path(__file__).resolve().parent / "cases"
 
@@ -189,30 +189,23 @@ def test_largest_difference_stops_at_the_limit():
         curve.largest_difference(pin, reference, other, -20.0)
 
 
-def test_the_model_cascades_the_node_ratios_of_the_chain():
-    node_gains = {"gate_1": 0.5 + 0.1j, "gate_2": -0.9 + 0.2j, "gate_unit": 1.2 - 0.6j, "output": -2.0 + 3.0j}
-    given = {}
+def test_the_model_cascades_the_fitted_laws_in_stage_order():
+    fitted = {stage: fits.Fitted(Law(saturation=0.2 * (index + 1), smoothness=2.0), 0.1, 0.0, 0.0)
+              for index, stage in enumerate(fits.STAGES)}
+    cascade = fits.cascade([0.5, 2.0, 3.0, 4.0], fitted)
+    assert [law.saturation for law in cascade.laws] == pytest.approx([0.2, 0.4, 0.6])
 
-    def cascade(transfers, laws):
-        given["transfers"], given["laws"] = transfers, laws
-        return "cascade"
 
-    chain = SimpleNamespace(build=lambda settings: SimpleNamespace(gain_db=21.0, node_gains=node_gains))
-    envelope = SimpleNamespace(Cascade=cascade, curve=lambda cascade, pin: (pin + 21.0, pin * 0 + 21.0, pin * 0),
-                               op1db=lambda cascade: (-5.0, 15.0))
-    laws = {stage: (f"law of {stage}", 0.5) for stage in fits.STAGES}
-
-    result = curve.model_curve({}, chain, envelope, laws, numpy.array([-20.0, -10.0]))
-
-    first, second, third, last = given["transfers"]
-    assert first == node_gains["gate_1"]
-    assert first * second == pytest.approx(node_gains["gate_2"], abs=1e-12)
-    assert first * second * third == pytest.approx(node_gains["gate_unit"], abs=1e-12)
-    assert first * second * third * last == pytest.approx(node_gains["output"], abs=1e-12)
-    assert given["laws"] == ["law of splitter_1", "law of splitter_2", "law of unit"]
-    assert result[0] == 21.0
-    assert result[1] == pytest.approx([1.0, 11.0])
-    assert result[4:] == (-5.0, 15.0)
+def test_fitted_laws_come_back_from_points_of_known_laws():
+    amplitudes = numpy.geomspace(0.01, 1.0, 12)
+    known = {"splitter_1": Law(saturation=0.5, smoothness=1.5),
+             "splitter_2": Law(saturation=0.4, smoothness=2.0, phase_alpha=1.0, phase_beta=0.3, phase_order=2.0),
+             "unit": Law(saturation=0.7, smoothness=3.0, expansion=0.15)}
+    table = {stage: (amplitudes, numpy.asarray(laws.gain(law, amplitudes))) for stage, law in known.items()}
+    fitted = fits.fit_laws(table)
+    for stage, law in known.items():
+        assert fitted[stage].input_1db == pytest.approx(laws.input_1db(law), rel=0.02)
+        assert fitted[stage].residual_db < 0.01
 
 
 # TABLE

@@ -269,3 +269,14 @@ def test_spice_numbers_keep_their_suffix():
     assert netlist.number("2meg", "here") == pytest.approx(2e6)
     assert netlist.number("1.5M", "here") == pytest.approx(1.5e-3)
     assert cmath.isclose(netlist.number("-4e-3", "here"), -4e-3)
+
+
+def test_stage_transfers_multiply_back_to_each_node():
+    node = {"gate_1": 0.5j, "gate_2": 2.0 + 1.0j, "gate_unit": -3.0 + 0.5j, "output": 4.0 - 2.0j}
+    first, second, third, last = chain.stage_transfers(node)
+    assert first == node["gate_1"]
+    assert first * second == pytest.approx(node["gate_2"])
+    assert first * second * third == pytest.approx(node["gate_unit"])
+    assert first * second * third * last == pytest.approx(node["output"])
+    with pytest.raises(ValueError, match="no signal at gate_2"):
+        chain.stage_transfers({**node, "gate_2": 0.0})
