@@ -63,13 +63,22 @@ curve: install extract
 		--out build/curve_ff_hot_high || status=1; \
 	exit $$status
 
-# Each tone at -16 dBm available puts the two-tone peak 4.5 dB below the input 1 dB point at tt.
+# At -16 dBm available a tone the two-tone peak sits 4.5 dB below the input 1 dB point at tt, and at
+# -10 dBm 1.5 dB above it. The second runs even when the first fails.
 twotone: install extract
-	sweeps/record.sh doc/records/twotone.md "Two tones at tt" \
+	sweeps/record.sh doc/records/twotone_tt_m16dbm.md "Two tones of -16 dBm at tt" \
 		env HQ_TONE_DBM=-16 HQ_PARALLEL_RUNS=$(JOBS) signoff sim sweeps/model.toml twotone --corner tt \
-		--out build/twotone
+		--out build/twotone_m16dbm; \
+	status=$$?; \
+	sweeps/record.sh doc/records/twotone_tt_m10dbm.md "Two tones of -10 dBm at tt" \
+		env HQ_TONE_DBM=-10 HQ_PARALLEL_RUNS=$(JOBS) signoff sim sweeps/model.toml twotone --corner tt \
+		--out build/twotone_m10dbm || status=1; \
+	exit $$status
 
-plots:
+# The plots read the small-signal runs made here and the run folders of noise, curve and twotone.
+plots: install extract
+	signoff sim signoff/horizon_quad.toml sparams model --corner tt,ss_hot,ss_cold,ff_cold -j $(JOBS) \
+		--out build/plots
 	$(PYTHON) doc/plots/make_plots.py
 
 clean:

@@ -22,8 +22,9 @@ that covers it now. A row says plainly when its cover is not built yet.
      - SP2 tails of 5 mA and SP1 of 3 mA. The 1 dB is shared out per stage (units 0.6 dB, each
        SP2 0.2 dB, SP1 0.1 dB).
      - The row op1db_typical at tt (drive bench). The per-stage split is read from the drive
-       bench's own waveforms and is recorded in the datasheet. The model bench's splitter sweep
-       is not built yet.
+       bench's own waveforms and is recorded in the datasheet. The fit runs of `make curve`
+       sweep each splitter into its real load and record its compression against its gate
+       amplitude.
    * - 2
      - The splitter input gates sit between two series capacitors with no DC path, so the
        operating point fails or falls back to a transient one with the tails collapsed.
@@ -57,14 +58,14 @@ that covers it now. A row says plainly when its cover is not built yet.
        k.
      - The row startup at all four corners, and tests/test_startup.py and
        tests/test_startup_post.py on synthetic decaying and growing sines. The planted fault
-       that the startup row must catch is not built yet and is listed as pending.
+       crossed_unit_feedback, which the startup row catches at every corner.
    * - 6
      - Bias copies at L = 0.15 um and a 1:60 unit replica spread the unit currents by about 17 %
        (1 sigma).
      - medium
      - Bias mirrors at L = 1 um and a 1:14 unit replica on a 200 uA copy.
-     - The row compression_mismatch (five samples at tt). The 30-sample make target for the copy
-       spread is not built yet and is listed as pending.
+     - The row compression_mismatch (five samples at tt), and `make mismatch`, which records
+       the copy and unit spread over 30 samples.
    * - 7
      - With identical units, a mode in which two units swing in antiphase cancels at their sum,
        so the load does not damp it, the input kick does not excite it and the output does not
@@ -154,8 +155,11 @@ the review.
      - The unit bench loads one unit with its share of the combiner in even mode (its feed
        coils and series caps, half a sum node's shunt cap, twice its section coil, into 100
        ohm a side).
-     - The unit_compression row of signoff/hq_unit.toml. The model is not built yet and stands
-       in signoff/pending.
+     - The unit_compression row of signoff/hq_unit.toml. The model's unit block run is a
+       two-port that the cascade closes with the combiner's even-mode share, and its fit comes
+       from the branch run in even mode. The model bench prints the stage ratios beside the
+       chain's .ac at every corner, and `make curve` records the model's curve against the
+       transistors' at tt and ff_hot_high.
    * - 14
      - A single capacitor from a unit drain to its opposite gate cannot close a loop, and once
        the unit is drawn a patch to its schematic is not simulated at all.

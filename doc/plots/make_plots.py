@@ -1,3 +1,4 @@
+import csv
 import pathlib
 import sys
 
@@ -8,12 +9,44 @@ matplotlib.use("Agg")
 import matplotlib.pyplot as pyplot
 
 ROOT = pathlib.Path(__file__).resolve().parents[2]
-sys.path.insert(0, str(ROOT / "benches"))
+sys.path.append(str(ROOT / "benches"))
 from hqmeasure import mixedmode  # noqa: E402
 
-RUNS = ROOT / "build/signoff/horizon_quad/spec/sparams"
+BUILD = ROOT / "build"
+SMALL_SIGNAL = BUILD / "plots/spec"
+CURVES = {
+    "tt, 1.8 V": BUILD / "curve_tt/spec/curve/tt/curve.csv",
+    "ff_hot_high, 1.89 V": BUILD / "curve_ff_hot_high/spec/curve/ff_hot_high_vdd_1.89/curve.csv",
+}
+TWO_TONES = {-16.0: BUILD / "twotone_m16dbm/spec/twotone/tt/twotone.csv",
+             -10.0: BUILD / "twotone_m10dbm/spec/twotone/tt/twotone.csv"}
+NOISE = BUILD / "noise/spec/noise"
 CORNERS = ["tt", "ss_hot", "ss_cold", "ff_cold"]
 HERE = pathlib.Path(__file__).resolve().parent
+
+
+# INPUTS
+
+def required(path, how):
+    if not path.is_file():
+        raise SystemExit(f"{path} is missing: run {how} first")
+    return path
+
+
+def table(path, how):
+    with open(required(path, how), newline="") as handle:
+        rows = list(csv.DictReader(handle))
+    if not rows:
+        raise SystemExit(f"{path} holds no rows")
+    return rows
+
+
+def column(rows, name, kind=None):
+    chosen = [row for row in rows if kind is None or row["kind"] == kind]
+    try:
+        return numpy.array([float(row[name]) for row in chosen])
+    except (KeyError, ValueError) as error:
+        raise SystemExit(f"column {name} is missing or garbled: {error}") from None
 
 
 def decibels(values):
@@ -21,29 +54,37 @@ def decibels(values):
 
 
 def networks(corner):
-    folder = RUNS / corner
-    if not (folder / "wide.txt").is_file():
-        raise SystemExit(f"{folder}/wide.txt is missing: run signoff first")
-    return mixedmode.mixed_mode(mixedmode.read_four_port(folder / "wide.txt"))
+    path = required(SMALL_SIGNAL / "sparams" / corner / "wide.txt", "make plots")
+    return mixedmode.mixed_mode(mixedmode.read_four_port(path))
 
+
+def finish(figure, axis, name):
+    axis.grid(True, alpha=0.4)
+    axis.legend(fontsize=7)
+    figure.tight_layout()
+    figure.savefig(HERE / name)
+    pyplot.close(figure)
+
+
+# SMALL SIGNAL
 
 def gain_plot():
     figure, axis = pyplot.subplots(figsize=(6, 4), dpi=100)
     for corner in CORNERS:
         dd, _ = networks(corner)
-        axis.plot(dd.f / 1e9, decibels(dd.s[:, 1, 0]), label=f"Sdd21 {corner}")
+        line, = axis.plot(dd.f / 1e9, decibels(dd.s[:, 1, 0]), label=f"Sdd21 {corner}, transistors")
+        rows = table(SMALL_SIGNAL / "model" / corner / "model_band.csv", "make plots")
+        axis.plot(column(rows, "frequency_hz") / 1e9, column(rows, "model_s21_db"), ":", color=line.get_color(),
+                  linewidth=2.5, label=f"S21 {corner}, model")
     dd, _ = networks("tt")
-    axis.plot(dd.f / 1e9, decibels(dd.s[:, 0, 0]), "k--", label="Sdd11 tt")
+    axis.plot(dd.f / 1e9, decibels(dd.s[:, 0, 0]), "k--", label="Sdd11 tt, transistors")
     axis.axvspan(2.2, 2.7, color="0.9")
     axis.set_xlim(0.5, 6)
-    axis.set_ylim(-30, 25)
+    axis.set_ylim(-30, 28)
     axis.set_xlabel("frequency (GHz)")
     axis.set_ylabel("dB")
-    axis.set_title("Small-signal gain, extracted unit, sparams bench")
-    axis.grid(True, alpha=0.4)
-    axis.legend(fontsize=8)
-    figure.tight_layout()
-    figure.savefig(HERE / "gain.png")
+    axis.set_title("Gain and input match, sparams and model benches, extracted unit", fontsize=9)
+    finish(figure, axis, "gain.png")
 
 
 def stability_plot():
@@ -55,13 +96,98 @@ def stability_plot():
     axis.axhline(1.0, color="k", linewidth=0.8)
     axis.set_yscale("log")
     axis.set_xlabel("frequency (GHz)")
-    axis.set_title("Stability at tt, extracted unit, sparams bench (k clipped to 0.1 to 1000)")
-    axis.grid(True, which="both", alpha=0.3)
-    axis.legend(fontsize=8)
-    figure.tight_layout()
-    figure.savefig(HERE / "stability.png")
+    axis.set_title("Stability at tt, sparams bench, extracted unit (k clipped to 0.1 to 1000)", fontsize=9)
+    finish(figure, axis, "stability.png")
+
+
+# LARGE SIGNAL
+
+def compression_plot():
+    figure, (gain_axis, efficiency_axis) = pyplot.subplots(1, 2, figsize=(9, 4), dpi=100)
+    for label, path in CURVES.items():
+        rows = table(path, "make curve")
+        pin = column(rows, "pin_dbm")
+        line, = gain_axis.plot(pin, column(rows, "transistors_gain_db"), "o-", markersize=3,
+                               label=f"transistors, {label}")
+        gain_axis.plot(pin, column(rows, "model_gain_db"), "--", color=line.get_color(), label=f"model, {label}")
+        efficiency_axis.plot(column(rows, "transistors_pout_dbm"), column(rows, "transistors_pae_pct"), "o-",
+                             markersize=3, color=line.get_color(), label=f"transistors, {label}")
+    gain_axis.set_xlabel("available input (dBm)")
+    gain_axis.set_ylabel("gain (dB)")
+    gain_axis.set_title("Gain against drive, drive sweep and model", fontsize=9)
+    efficiency_axis.axvline(10.0, color="k", linewidth=0.8)
+    efficiency_axis.set_xlabel("output (dBm)")
+    efficiency_axis.set_ylabel("PAE (%)")
+    efficiency_axis.set_title("Power-added efficiency, drive sweep", fontsize=9)
+    efficiency_axis.grid(True, alpha=0.4)
+    efficiency_axis.legend(fontsize=7)
+    finish(figure, gain_axis, "compression.png")
+
+
+def phase_plot():
+    figure, axis = pyplot.subplots(figsize=(6, 4), dpi=100)
+    for label, path in CURVES.items():
+        rows = table(path, "make curve")
+        line, = axis.plot(column(rows, "transistors_pout_dbm"), column(rows, "transistors_phase_deg"), "o-",
+                          markersize=3, label=f"transistors, {label}")
+        axis.plot(column(rows, "model_pout_dbm"), column(rows, "model_phase_deg"), "--", color=line.get_color(),
+                  label=f"model, {label}")
+    axis.set_xlabel("output (dBm)")
+    axis.set_ylabel("output phase against -25 dBm in (degrees)")
+    axis.set_title("AM-PM, drive sweep and model", fontsize=9)
+    finish(figure, axis, "ampm.png")
+
+
+def transistor_im3_dbc(rows):
+    product = dict(zip(column(rows, "tone_dbm_or_offset_mhz", "transistors").round(1),
+                       column(rows, "pout_dbm", "transistors")))
+    return max(product[-73.5], product[73.5]) - min(product[-24.5], product[24.5])
+
+
+def two_tone_plot():
+    figure, (spectrum_axis, level_axis) = pyplot.subplots(1, 2, figsize=(9, 4), dpi=100)
+    for index, (tone_dbm, path) in enumerate(TWO_TONES.items()):
+        rows = table(path, "make twotone")
+        offset = column(rows, "tone_dbm_or_offset_mhz", "transistors")
+        colour = f"C{index}"
+        spectrum_axis.vlines(offset + 3.0 * index - 1.5, -120, column(rows, "pout_dbm", "transistors"), linewidth=3,
+                             color=colour, label=f"{tone_dbm:g} dBm a tone")
+        level_axis.plot([tone_dbm], [transistor_im3_dbc(rows)], "o", color=colour,
+                        label=f"transistors, {tone_dbm:g} dBm a tone")
+    level_axis.plot(column(rows, "tone_dbm_or_offset_mhz", "model"), column(rows, "im3_dbc", "model"), "k",
+                    label="model")
+    spectrum_axis.set_ylim(bottom=-80)
+    spectrum_axis.set_xlabel("offset from 2.45 GHz (MHz)")
+    spectrum_axis.set_ylabel("output (dBm)")
+    spectrum_axis.set_title("Two-tone output spectra at tt, transistors", fontsize=9)
+    spectrum_axis.grid(True, alpha=0.4)
+    spectrum_axis.legend(fontsize=7)
+    level_axis.set_xlabel("available power of each tone (dBm)")
+    level_axis.set_ylabel("worse IM3 against the weaker tone (dBc)")
+    level_axis.set_title("IM3 against tone level at tt", fontsize=9)
+    finish(figure, level_axis, "twotone.png")
+
+
+# NOISE
+
+def noise_plot():
+    figure, axis = pyplot.subplots(figsize=(6, 4), dpi=100)
+    for corner in CORNERS:
+        rows = table(NOISE / corner / "noise.csv", "make noise")
+        frequency = column(rows, "frequency_hz") / 1e9
+        line, = axis.plot(frequency, column(rows, "transistors_dbm_hz"), label=f"{corner}, transistors .noise")
+        axis.plot(frequency, column(rows, "model_dbm_hz"), ":", linewidth=2.5, color=line.get_color(),
+                  label=f"{corner}, model estimate")
+    axis.set_xlabel("frequency (GHz)")
+    axis.set_ylabel("output noise across 50 ohm (dBm/Hz)")
+    axis.set_title("Output noise estimate, noise bench", fontsize=9)
+    finish(figure, axis, "noise.png")
 
 
 if __name__ == "__main__":
     gain_plot()
     stability_plot()
+    compression_plot()
+    phase_plot()
+    two_tone_plot()
+    noise_plot()

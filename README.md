@@ -33,13 +33,16 @@ Every figure below comes from `signoff run signoff/horizon_quad.toml` with the d
 | dc_power | at most 120 mW | 84.9 mW | tt | drive | extracted unit | met |
 | startup | at most -50 dBm | -111.5 dBm | ss_hot_low | startup | extracted unit | met |
 | startup_growth (project's row) | at most 0.01 dB | -3.53 dB | ss_hot | startup | extracted unit | met |
-| model_gain | at most 1 dB | not measured | | model | | not built, pending |
+| model_gain | at most 1 dB | 0.109 dB | ff_cold_high | model | model against extracted unit | met |
+| model_gain_ss (project's row) | at least 12 dB | 14.59 dB | ff_hot_low | model | model | met |
 
-The compression row holds the absolute difference from the small-signal gain. At most corners the gain at 10 dBm sits slightly above the small-signal gain, because the units' class AB bias is set near the input pair's third-order null. The planted start-up fault (a crossed capacitor pair on all four units) is caught by the startup row at all twelve corners.
+The compression row holds the absolute difference from the small-signal gain. At most corners the gain at 10 dBm sits slightly above the small-signal gain, because the units' class AB bias is set near the input pair's third-order null. The planted start-up fault (a crossed capacitor pair on all four units) is caught by the startup row at all twelve corners. The planted model fault (every splitter's tail mirror at half its cells) is caught by gain_ss on the transistors and by the model's own gain row.
+
+The model (model/, doc/model.md) cascades block runs made at each corner. Its small-signal gain lies within 0.11 dB of the transistors' at all twelve corners. The long records made with it are in doc/records: the compression curve against the transistors' at tt and ff_hot_high (`make curve`), two-tone spectra (`make twotone`) and the output noise estimate (`make noise`).
 
 `signoff run signoff/hq_unit.toml` ends SIGNOFF PASS on the drawn unit alone: zero DRC errors in KLayout's and Magic's decks, LVS matched, 17,519 um2, the planted layout fault caught by LVS, and the unit row met at the four locked corners (worst 0.30 dB at ss_hot against the plan's 0.6 dB, on Magic's extraction).
 
-signoff/pending lists what is not built yet: the Python model, its model_gain row and the planted fault that must move a model figure. doc/datasheet.md gives the figures by corner, and doc/cpu_time.md the CPU time of each bench.
+signoff/pending is empty, so `signoff run signoff/horizon_quad.toml` ends SIGNOFF PASS. doc/datasheet.md gives the figures by corner and the model's records, and doc/cpu_time.md the CPU time of each bench.
 
 ## Commands
 
@@ -52,6 +55,10 @@ signoff/pending lists what is not built yet: the Python model, its model_gain ro
 | `make sim` | runs the sparams, drive and startup benches at tt through `signoff sim` and prints their figures (`CORNER=ss_hot make sim` for another corner) |
 | `make crossings` | runs the sparams and drive benches at every crossing of the specification's ranges at both supply ends, and writes doc/records/crossings.md |
 | `make mismatch` | runs 30 mismatch samples at tt of the bias copy and unit quiescent currents, and writes doc/records/mismatch.md |
+| `make curve` | runs the transistors' drive sweep, the model's fit runs and the model's curve at tt and at ff_hot_high with 1.89 V, and writes doc/records/curve_tt.md and curve_ff_hot_high.md |
+| `make twotone` | runs two tones through the transistors at tt at -16 and -10 dBm a tone, and the model's two-tone sweep, and writes doc/records/twotone_tt_m16dbm.md and twotone_tt_m10dbm.md |
+| `make noise` | runs the model's output noise estimate beside .noise of the whole chain at four corners, and writes doc/records/noise.md |
+| `make plots` | reruns the sparams and model benches at the locked corners and draws the datasheet's plots from them and from the curve, twotone and noise runs |
 | `make gmid` | remakes the gm/ID tables in design/ |
 
 CI runs `.ci/run`, which checks the tools and calls `make test`.
@@ -66,9 +73,10 @@ The project needs `signoff`, the machine's sign-off command, together with ngspi
 |---|---|
 | spice/ | one block a file (hq_inductor, hq_input_match, hq_splitter, hq_interstage, hq_unit, hq_combiner, hq_bias) and the top level horizon_quad |
 | layout/ | the gdstk script that draws hq_unit, and the script that merges the extraction's parallel fingers |
-| benches/ | the bench fixture, the sparams, startup and quiescent decks, the drive and unit command benches, the post scripts and the measurement package hqmeasure |
+| benches/ | the bench fixture, the sparams, startup and quiescent decks, the drive, unit, model, curve, twotone and noise command benches, the post scripts and the measurement package hqmeasure |
+| model/ | the model: block runs, their differential cascade, the AM-AM and AM-PM laws and their fit runs, the envelope cascade and the noise estimate |
 | design/ | the gm/ID table script and its tables, the junction-area script and the per-stage compression split |
 | signoff/ | the two configurations, the copied locked limits and the pending list |
-| sweeps/ | the configurations of the crossing and mismatch sweeps and the script that records them |
-| tests/ | pytest tests of the measurement code, the layout scripts and the operating point, with their inputs in tests/cases and the planted faults in tests/faults |
+| sweeps/ | the configurations of the crossing, mismatch and model sweeps and the script that records them |
+| tests/ | pytest tests of the measurement code, the model, the layout scripts and the operating point, with their inputs in tests/cases and the planted faults in tests/faults |
 | doc/ | the datasheet, the design review, the compression attempts, the layout note, the failure notes, the records of the long sweeps and the plots |

@@ -2,7 +2,7 @@
 
 horizon-quad amplifies a 2.45 GHz differential signal from a 50 ohm source to 10 dBm into a 50 ohm differential load, from one 1.71 to 1.89 V supply. An input match and three active splitters feed four differential cascode units, whose currents a lumped zero-degree combiner sums in phase.
 
-Unless a table says otherwise, every figure here comes from one `signoff run signoff/horizon_quad.toml`, with the drawn unit extracted by Magic (capacitance only, parallel fingers merged) in all four places and the other blocks as schematics with junction areas and estimated wire loads between blocks. The run covers the four locked corners and the eight crossings of the specification's ranges where a row failed on the first circuit. The corner names give the process, the temperature (cold is -40 C, hot 85 C) and the passive corner where it is not the process's own.
+Unless a section says otherwise, every figure here comes from one `signoff run signoff/horizon_quad.toml`, with the drawn unit extracted by Magic (capacitance only, parallel fingers merged) in all four places and the other blocks as schematics with junction areas and estimated wire loads between blocks. The run covers the four locked corners and the eight crossings of the specification's ranges where a row failed on the first circuit. The corner names give the process, the temperature (cold is -40 C, hot 85 C) and the passive corner where it is not the process's own.
 
 ## Ports
 
@@ -44,6 +44,8 @@ The quiescent figures come from `make mismatch` (doc/records/mismatch.md), the c
 | ff_hot_high | 19.05 | 2.15 | -27.7 | 2.4e5 | 1.033 |
 
 The small-signal rows run each corner at its own supply (1.89 V at ff_cold, 1.8 V at tt, 1.71 V elsewhere). The least common-mode k lies near 13 to 14 GHz, where the common mode couples through the chain passively in both directions. The differential k is far above 1 everywhere, since the reverse isolation is high.
+
+The plots are drawn by doc/plots/make_plots.py (`make plots`), which reruns the sparams and model benches at the four locked corners with `signoff sim` and reads the run folders of `make curve`, `make twotone` and `make noise`. The gain plot sets the model's gain across the band beside the transistors'.
 
 ![Small-signal gain and input match](plots/gain.png)
 
@@ -105,6 +107,73 @@ The limit is the plan's unit budget of 0.6 dB. At every corner the unit's gain a
 
 `make mismatch` runs 30 fixed-seed samples at tt (doc/records/mismatch.md). The bias copies spread by at most 1.7 % (1 sigma over the mean) and the units' quiescent currents by at most 3.9 %, against the plan's 2 % and 8 %.
 
-## Not yet shown
+## Model
 
-The model of compression, AM-PM and output noise is not built, so the whole compression curve, AM-PM, two-tone spectra and the noise estimate are not given here. The model_gain row is pending.
+The model (doc/model.md) cascades block runs made at the corner. Its small-signal gain at 2.45 GHz against the whole chain's .ac on the transistors, from the model bench in the same `signoff run`:
+
+| Corner | Model (dB) | Transistors (dB) | Difference (dB) |
+|---|---|---|---|
+| tt | 21.72 | 21.67 | 0.053 |
+| ss_hot | 20.21 | 20.10 | 0.105 |
+| ss_cold | 24.35 | 24.27 | 0.083 |
+| ff_cold | 22.84 | 22.73 | 0.106 |
+| ff_hot_low | 14.59 | 14.51 | 0.085 |
+| fs_hot_low | 15.98 | 15.92 | 0.062 |
+| sf_hot_low | 16.73 | 16.68 | 0.049 |
+| ss_cold_low | 19.46 | 19.40 | 0.059 |
+| ff_cold_high | 25.52 | 25.41 | 0.109 |
+| tt_hot_low | 16.40 | 16.35 | 0.054 |
+| ss_hot_low | 15.72 | 15.66 | 0.065 |
+| ff_hot_high | 19.15 | 19.06 | 0.095 |
+
+The locked row model_gain allows 1 dB. The model reads 0.05 to 0.11 dB high at every corner, and its stage ratios lie within 0.02 dB of the chain's at tt. The planted fault that halves every splitter's tail mirror drops the gain at ff_hot_low from 14.5 to 9.8 dB on the transistors and in the model alike, so gain_ss and the model's own gain row both catch it.
+
+## Compression curve and efficiency (make curve)
+
+`make curve` sweeps the available input on the transistors (the drive bench's 120-cycle transient, extracted unit) from -25 dBm in 1 dB steps to 3 dB of compression, and runs the model at the same inputs with laws fitted at the same corner (doc/records/curve_tt.md and curve_ff_hot_high.md).
+
+| Figure | tt, 1.8 V, transistors | tt, model | ff_hot_high, 1.89 V, transistors | ff_hot_high, model |
+|---|---|---|---|---|
+| Small-signal gain (dB) | 21.67 | 21.72 | 20.52 | 20.61 |
+| Input at 1 dB compression (dBm) | -5.53 | -5.56 | -3.59 | -3.89 |
+| Output at 1 dB compression (dBm) | 15.13 | 15.16 | 15.93 | 15.72 |
+| PAE at the 1 dB point (%) | 26.9 | | 25.3 | |
+| Largest output difference up to the 1 dB point (dB) | | 0.10 | | 0.16 |
+
+The gain rises by 0.2 to 0.3 dB before it falls, since the units expand below saturation. Up to the 1 dB point the model's gain stays within 0.1 dB of the transistors' at tt and 0.16 dB at ff_hot_high, and past it both fall at the same rate.
+
+![Gain against drive and PAE against output power](plots/compression.png)
+
+## AM-PM (make curve)
+
+The output phase against the -25 dBm run rises with drive on the transistors, by 4.0 degrees at 10 dBm out at tt and by 3.2 degrees at ff_hot_high, and levels off near 7 degrees past the 1 dB point. The model's memoryless AM-PM follows it within 0.3 degrees up to 10 dBm out and reads up to 1.1 degrees low between 12 and 15 dBm out.
+
+![AM-PM](plots/ampm.png)
+
+## Two tones (make twotone)
+
+Two equal tones 24.5 MHz either side of 2.45 GHz run through the transistors at tt (the twotone bench, extracted unit, two windows of 40.8 ns with the second measured). The model runs the same tones on the complex envelope through its fitted stages (doc/records/twotone_tt_m16dbm.md and twotone_tt_m10dbm.md).
+
+| Tone, available (dBm) | Output tone, transistors (dBm) | IM3 lower / upper, transistors (dBm) | IM3, transistors (dBc) | IM3, model (dBc) |
+|---|---|---|---|---|
+| -16 | 5.80 / 5.70 | -23.6 / -30.8 | -29.3 | -35.5 |
+| -10 | 10.57 / 10.46 | -11.4 / -11.8 | -21.8 | -22.2 |
+
+At -10 dBm a tone, where the two-tone peak lies 1.5 dB past the input 1 dB point, the model's IM3 is 0.4 dB from the transistors'. At -16 dBm the model sits in a shallow dip where the units' expansion cancels the splitters' compression, and reads 6.2 dB lower than the transistors. There the transistors' lower and upper IM3 differ by 7 dB. We read that asymmetry as memory in the AC-coupled gate bias, whose 11 to 16 ns time constants lie near the 24.5 MHz beat, and a memoryless model cannot hold it. No run at a narrower tone spacing has been made to test this.
+
+![Two-tone spectra and IM3](plots/twotone.png)
+
+## Output noise (make noise)
+
+ngspice devices are silent in a transient, so the output noise is an estimate from .noise. The model joins each block's noise wave correlation matrix from its own .noise, and the noise bench sets it beside .noise of the whole chain on the transistors, with a 50 ohm differential source at the circuit's temperature and a noiseless load (doc/records/noise.md).
+
+| Corner | Output noise, model (dBm/Hz) | Output noise, transistors (dBm/Hz) | Noise figure, model (dB) | Noise figure, transistors (dB) |
+|---|---|---|---|---|
+| tt | -137.46 | -137.50 | 14.79 | 14.80 |
+| ss_hot | -137.88 | -137.96 | 15.86 | 15.89 |
+| ss_cold | -136.67 | -136.74 | 13.00 | 13.02 |
+| ff_cold | -137.35 | -137.44 | 13.82 | 13.84 |
+
+SP1 makes about two thirds of the output noise at tt, its 15 nH interstages a fifth and the SP2 pair 6 %. The units add 0.5 %.
+
+![Output noise estimate](plots/noise.png)

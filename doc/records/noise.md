@@ -2,8 +2,7 @@
 
 Written by sweeps/record.sh, which ran `signoff sim sweeps/model.toml noise --corner tt,ss_hot,ss_cold,ff_cold -j 2 --out build/noise` (exit status 0).
 
-| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
-|---|---|---|---|---|---|---|---|
+No row of the configuration judges these figures. Each run's figures are in the log below.
 
 ```
 noise tt: model_noise_dbm_hz=-137.46, transistors_noise_dbm_hz=-137.5, noise_difference_db=0.0433, model_nf_db=14.79, transistors_nf_db=14.8, model_noise_band_dbm_hz=-137.33, transistors_noise_band_dbm_hz=-137.38, noise_difference_band_db=0.0449, model_nf_band_db=14.855, transistors_nf_band_db=14.865, model_source_dbm_hz=-152.11, model_match_dbm_hz=-151.64, model_splitter_1_dbm_hz=-139.27, model_interstages_15nh_dbm_hz=-144.71, model_splitters_2_dbm_hz=-149.48, model_interstages_11nh_dbm_hz=-156.82, model_units_dbm_hz=-160.53, model_combiner_dbm_hz=-182.29
