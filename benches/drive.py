@@ -229,9 +229,24 @@ def read_devices(settings, fixture, included):
 
 
 # DECKS
+# The fixture holds the package and the iref pin, and decks without it take these lines.
+PACKAGE = [
+    "* PACKAGE AND SUPPLY",
+    "vsupply supply 0 dc {vdd}",
+    "lvdd supply vdd_package 1n",
+    "rvdd vdd_package vdd 0.2",
+    "lvss vss 0 0.2n",
+]
+REFERENCE = [
+    "iiref iref 0 dc 50u",
+    "riref iref 0 1meg",
+    "ciref iref 0 0.5p",
+]
 
-def write_deck(settings, fixture, name, sources, analysis, saved):
-    lines = [
+
+def fixture_lines(settings, fixture, name, sources):
+    """Deck lines of the whole circuit in its fixture up to its source, without load or analysis."""
+    return [
         f"* horizon_quad, {name}",
         f'.include "{settings["SIGNOFF_HEADER"]}"',
         f'.include "{settings["SIGNOFF_NETLIST"]}"',
@@ -246,6 +261,12 @@ def write_deck(settings, fixture, name, sources, analysis, saved):
         *sources,
         "rp sp inp 25",
         "rn sn inn 25",
+    ]
+
+
+def write_deck(settings, fixture, name, sources, analysis, saved):
+    lines = [
+        *fixture_lines(settings, fixture, name, sources),
         "",
         "* LOAD",
         "rlp outp 0 25",

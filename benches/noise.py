@@ -36,21 +36,7 @@ def chain_deck(settings, fixture, name):
     points, start, stop = blocks.BAND
     contributions = [f"onoise_{resistor}" for resistor in SOURCE_RESISTORS]
     lines = [
-        f"* horizon_quad noise, {name}",
-        f'.include "{settings["SIGNOFF_HEADER"]}"',
-        f'.include "{settings["SIGNOFF_NETLIST"]}"',
-        "",
-        fixture,
-        "",
-        "* SUPPLY AND BIAS",
-        "vsupply supply 0 dc {vdd}",
-        "iiref iref 0 dc 50u",
-        "",
-        "* SOURCE",
-        "vp sp 0 dc 0 ac 0.5",
-        "vn sn 0 dc 0 ac -0.5",
-        "rp sp inp 25",
-        "rn sn inn 25",
+        *drive.fixture_lines(settings, fixture, name, ["vp sp 0 dc 0 ac 0.5", "vn sn 0 dc 0 ac -0.5"]),
         "",
         "* LOAD",
         "* The load makes no noise, so that the noise across it is that of the chain and the source.",

@@ -9,7 +9,6 @@ ROOT = Path(__file__).resolve().parent.parent
 TOP_LEVEL = ROOT / "spice" / "horizon_quad.spice"
 
 BAND = (51, 2.2e9, 2.7e9)
-REFERENCE_AMPS = 50e-6
 
 # ngspice 45 hung in the .sp of the 10-port combiner, and took 14 s of CPU for 8 of its ports
 # against 0.6 s for 6. A block of more than three port pairs is therefore run in groups of three
@@ -100,9 +99,7 @@ def bias_lines(top, block, instance):
     return [
         "* SUPPLY AND BIAS",
         "vsupply vdd 0 dc {vdd}",
-        f"iiref iref 0 dc {REFERENCE_AMPS:g}",
-        "riref iref 0 1meg",
-        "ciref iref 0 0.5p",
+        *drive.REFERENCE,
         bias.line(rename),
     ]
 
