@@ -204,6 +204,25 @@ the review.
        cause is not found.
      - tests/test_merge_fingers.py, the unit row of signoff/hq_unit.toml on Magic's own netlist,
        and the comparison in doc/cpu_time.md.
+   * - 19
+     - ngspice 45 hung in the .sp analysis of the 10-port combiner (ten minutes of CPU before it
+       was stopped) and took 14 s of CPU for 8 of its ports against 0.6 s for 6, so the
+       combiner's block run could not serve the model bench at every corner.
+     - medium
+     - The combiner's block run is made in groups of three port pairs, with the pairs left out
+       closed in the ports' 25 ohm, and the whole 5-port is assembled from them. An entry that
+       two groups hold must agree within 1e-6.
+     - tests/test_model_network.py (assembly from groups, disagreeing parts, a missing entry,
+       every two pairs in one group), and the model bench at every corner.
+   * - 20
+     - Two tones 24.5 MHz apart at -16 dBm each give the transistors an IM3 of -29.3 dBc at tt,
+       with 7 dB between the lower and upper products, while the memoryless model gives
+       -35.5 dBc. At -10 dBm each the two agree within 0.4 dB.
+     - low
+     - None in the circuit. The datasheet states the model's IM3 as memoryless and gives the
+       transistors' figures where they were run. We read the asymmetry as memory in the
+       AC-coupled gate bias (11 to 16 ns), which no run at a narrower spacing has tested yet.
+     - `make twotone` at -16 and -10 dBm a tone (doc/records).
 
 Checked and found sound in the second review: the deep n-well islands against the n-well rules,
 that signoff's KLayout deck sets no largest MIM and no rule against a MIM over devices, netgen

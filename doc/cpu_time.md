@@ -9,7 +9,15 @@ We read these times from the logs of one `signoff run signoff/horizon_quad.toml`
 | startup | one transient of 250 ns at 5 ps | 48 to 50 s of analysis | under 4 min |
 | unit (signoff/hq_unit.toml) | .ac, then two or three runs of 120 cycles on Magic's own extraction | about 60 s | not planned |
 | DRC, LVS and extraction of the unit | both DRC decks, Magic and netgen | 10 s, 5 s and 5 s of wall time | a few minutes |
-| model | not built yet | | under 5 min |
+| model | twelve block .sp runs (the combiner in six groups) and the chain's .ac | 5.6 to 7.2 s over the twelve corners (`signoff sim signoff/horizon_quad.toml model -j 3`) | under 5 min |
+
+The make targets that hold the model's long records run outside CI. Their ngspice CPU, summed from each run's log:
+
+| Target | What one run holds | CPU |
+|---|---|---|
+| `make curve` | the drive sweep to 3 dB of compression (27 or 28 transients of 120 cycles), 28 fit runs and their .ac runs | 595 s at ff_hot_high and 1.89 V, 658 s at tt |
+| `make twotone` | one two-tone transient of 200 cycles and the 28 fit runs, at each tone level | 226 s at -10 dBm |
+| `make noise` | the noise runs of every block and the whole chain's .noise | 11 s a corner |
 
 The drive bench prints its own CPU time for each ngspice run in its log. The decks print ngspice's `rusage time` at the end of their control block.
 

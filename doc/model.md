@@ -43,3 +43,11 @@ The laws are fitted from transient fit runs at the corner (model/fits.py). SP1's
 ## Noise
 
 ngspice devices are silent in a transient, so the output noise is an estimate from .noise (model/noise.py). Each block's .noise gives its noise wave correlation matrix with every port closed in noiseless 25 ohm a side. Every block instance of the top level is then joined, all four branches and not one path, so the noise of separate branches adds as power. Passive blocks are held to the noise of their loss. The noise bench (benches/noise.py) prints the estimate beside .noise of the whole chain on the transistors.
+
+## Limits
+
+- The block runs feed their active blocks from an ideal supply at the corner's voltage, so they leave out the package's drop of about 10 mV. The model reads 0.05 to 0.11 dB above the chain's .ac at every corner.
+- The laws are memoryless. The transistors' two-tone IM3 at -16 dBm a tone is 6.2 dB above the model's and lopsided by 7 dB between its products, which we read as memory in the gate bias networks (doc/design_review.rst, row 20).
+- SP1's phase stays within 0.25 degrees over its fit run, so its fitted AM-PM parameters are poorly determined (alpha of 2.4e6 with q of 15 at tt). Its share of the chain's AM-PM is small inside the fitted range, and the law should not be used past it.
+- The branch run drives SP2 from ideal sine currents, so SP1's output capacitance and filtered supply are not in it, and the 15 nH coils return to vdd.
+- The cascade and the noise estimate cover the differential mode only.
