@@ -64,7 +64,8 @@ curve: install extract
 	exit $$status
 
 # At -16 dBm available a tone the two-tone peak sits 4.5 dB below the input 1 dB point at tt, and at
-# -10 dBm 1.5 dB above it. The second runs even when the first fails.
+# -10 dBm 1.5 dB above it. The tones sit 24.5 MHz either side of the carrier, and in the third run
+# 2.45 MHz, so that the gate bias can follow the envelope. Each runs even when one before it fails.
 twotone: install extract
 	sweeps/record.sh doc/records/twotone_tt_m16dbm.md "Two tones of -16 dBm at tt" \
 		env HQ_TONE_DBM=-16 HQ_PARALLEL_RUNS=$(JOBS) signoff sim sweeps/model.toml twotone --corner tt \
@@ -73,6 +74,9 @@ twotone: install extract
 	sweeps/record.sh doc/records/twotone_tt_m10dbm.md "Two tones of -10 dBm at tt" \
 		env HQ_TONE_DBM=-10 HQ_PARALLEL_RUNS=$(JOBS) signoff sim sweeps/model.toml twotone --corner tt \
 		--out build/twotone_m10dbm || status=1; \
+	sweeps/record.sh doc/records/twotone_tt_m16dbm_narrow.md "Two tones of -16 dBm, 4.9 MHz apart, at tt" \
+		env HQ_TONE_DBM=-16 HQ_TONE_OFFSET_MHZ=2.45 HQ_PARALLEL_RUNS=$(JOBS) signoff sim sweeps/model.toml \
+		twotone --corner tt --out build/twotone_m16dbm_narrow || status=1; \
 	exit $$status
 
 # The plots read the small-signal runs made here and the run folders of noise, curve and twotone.

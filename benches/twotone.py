@@ -14,18 +14,46 @@ import drive  # noqa: E402
 from hqmeasure import fourier  # noqa: E402
 from model import chain, envelope, fits  # noqa: E402
 
-# Every product sits on a multiple of the tone spacing, and the carrier is the 100th.
-SPACING = 24.5e6
-MULTIPLES = {
-    "im3_lower_dbm": 97,
-    "pout_lower_dbm": 99,
-    "pout_upper_dbm": 101,
-    "im3_upper_dbm": 103,
-}
-WINDOW = round(drive.FREQUENCY / SPACING)
+DEFAULT_OFFSET_MHZ = 24.5
 
-# The AC-coupled gate bias moves when the tones start and settles with about 12 ns, a third of a
-# window, so we run two windows and measure the second alone.
+
+# TONES
+# Each tone sits one offset from 2.45 GHz, so every product sits on a multiple of the offset and
+# the carrier is the CARRIER-th. A window of CARRIER carrier cycles holds whole cycles of them all.
+
+def tone_offset():
+    text = os.environ.get("HQ_TONE_OFFSET_MHZ", "").strip()
+    if not text:
+        return DEFAULT_OFFSET_MHZ * 1e6
+    try:
+        offset = float(text) * 1e6
+    except ValueError:
+        raise drive.BenchError(f"HQ_TONE_OFFSET_MHZ is {text!r}, not a number of MHz") from None
+    carrier_multiple(offset)
+    return offset
+
+
+def carrier_multiple(offset):
+    if not math.isfinite(offset) or not offset > 0:
+        raise drive.BenchError(f"a tone offset of {offset!r} Hz is not a positive frequency")
+    multiple = round(drive.FREQUENCY / offset)
+    if multiple < 10 or abs(multiple * offset - drive.FREQUENCY) > 1.0:
+        raise drive.BenchError(f"2.45 GHz is not a whole multiple of 10 or more of a {offset / 1e6:g} MHz offset")
+    return multiple
+
+
+OFFSET = tone_offset()
+CARRIER = carrier_multiple(OFFSET)
+MULTIPLES = {
+    "im3_lower_dbm": CARRIER - 3,
+    "pout_lower_dbm": CARRIER - 1,
+    "pout_upper_dbm": CARRIER + 1,
+    "im3_upper_dbm": CARRIER + 3,
+}
+WINDOW = CARRIER
+
+# The AC-coupled gate bias moves when the tones start and settles with 11 to 16 ns, less than half of
+# the shortest window, so we run two windows and measure the second alone.
 WINDOWS = 2
 
 DEFAULT_TONE_DBM = -10.0
@@ -34,7 +62,7 @@ SAVED = ["v(outp)", "v(outn)"]
 # The model's sweep of tone levels, and the odd products of the transistors' spectrum that the
 # table keeps for the plot
 MODEL_TONES_DBM = numpy.arange(-30.0, -3.0, 2.0)
-SPECTRUM_MULTIPLES = range(91, 110, 2)
+SPECTRUM_MULTIPLES = range(CARRIER - 9, CARRIER + 10, 2)
 TABLE_NAME = "twotone.csv"
 
 
@@ -63,7 +91,7 @@ def spectrum(table, start):
     difference = table["v(outp)"] - table["v(outn)"]
     powers = {}
     for name, multiple in MULTIPLES.items():
-        peak = fourier.fundamental(table["time"], difference, multiple * SPACING, start, multiple)
+        peak = fourier.fundamental(table["time"], difference, multiple * OFFSET, start, multiple)
         powers[name] = float(fourier.power_dbm(peak, drive.LOAD_OHMS))
     return powers
 
@@ -86,8 +114,8 @@ def figures(tone_dbm, powers):
 
 def transient(settings, fixture, name, tone_dbm):
     amplitude = drive.source_amplitude(tone_dbm)
-    lower = MULTIPLES["pout_lower_dbm"] * SPACING
-    upper = MULTIPLES["pout_upper_dbm"] * SPACING
+    lower = MULTIPLES["pout_lower_dbm"] * OFFSET
+    upper = MULTIPLES["pout_upper_dbm"] * OFFSET
     sources = [
         f".param amplitude={amplitude:.9g}",
         f"vp_lower sp tone_p dc 0 sin(0 {{amplitude}} {lower:.9g})",
@@ -106,8 +134,8 @@ def run():
     tone_dbm = tone_level()
     fixture, _ = drive.read_fixture()
     print(f"corner {settings['SIGNOFF_CORNER']} at {settings['SIGNOFF_TEMP']} C and {settings['vdd']:g} V, "
-          f"two tones of {tone_dbm:g} dBm available each at {MULTIPLES['pout_lower_dbm'] * SPACING / 1e9:.4f} "
-          f"and {MULTIPLES['pout_upper_dbm'] * SPACING / 1e9:.4f} GHz")
+          f"two tones of {tone_dbm:g} dBm available each at {MULTIPLES['pout_lower_dbm'] * OFFSET / 1e9:.4f} "
+          f"and {MULTIPLES['pout_upper_dbm'] * OFFSET / 1e9:.4f} GHz")
 
     name = "twotone"
     table = transient(settings, fixture, name, tone_dbm)
@@ -151,7 +179,7 @@ def products(table, start):
     difference = table["v(outp)"] - table["v(outn)"]
     result = {}
     for multiple in SPECTRUM_MULTIPLES:
-        peak = fourier.fundamental(table["time"], difference, multiple * SPACING, start, multiple)
+        peak = fourier.fundamental(table["time"], difference, multiple * OFFSET, start, multiple)
         result[multiple] = float(fourier.power_dbm(peak, drive.LOAD_OHMS))
     return result
 
@@ -164,7 +192,7 @@ def write_table(path, sweep, lines):
             writer.writerow(("model", f"{level:.2f}", f"{result.pout_lower_dbm:.4f}", f"{result.im3_lower_dbm:.4f}",
                              f"{result.im3_dbc:.4f}"))
         for multiple, dbm in lines.items():
-            offset = (multiple * SPACING - drive.FREQUENCY) / 1e6
+            offset = (multiple * OFFSET - drive.FREQUENCY) / 1e6
             writer.writerow(("transistors", f"{offset:.2f}", f"{dbm:.4f}", "", ""))
     return path
 

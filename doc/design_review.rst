@@ -215,14 +215,17 @@ the review.
      - tests/test_model_network.py (assembly from groups, disagreeing parts, a missing entry,
        every two pairs in one group), and the model bench at every corner.
    * - 20
-     - Two tones 24.5 MHz apart at -16 dBm each give the transistors an IM3 of -29.3 dBc at tt,
-       with 7 dB between the lower and upper products, while the memoryless model gives
-       -35.5 dBc. At -10 dBm each the two agree within 0.4 dB.
+     - Two tones 24.5 MHz either side of the carrier at -16 dBm each give the transistors an IM3
+       of -29.3 dBc at tt, with 7.2 dB between the lower and upper products, while the
+       memoryless model gives -35.5 dBc. At -10 dBm each the two agree within 0.4 dB. With the
+       tones 2.45 MHz either side, the transistors give -31.4 dBc with 5.6 dB between the
+       products.
      - low
      - None in the circuit. The datasheet states the model's IM3 as memoryless and gives the
-       transistors' figures where they were run. We read the asymmetry as memory in the
-       AC-coupled gate bias (11 to 16 ns), which no run at a narrower spacing has tested yet.
-     - `make twotone` at -16 and -10 dBm a tone (doc/records).
+       transistors' figures where they were run. The gap to the model shrinks from 6.2 to
+       4.0 dB as the tones close in, which fits memory in the AC-coupled bias networks (11 to
+       16 ns), but the runs made do not settle the cause.
+     - `make twotone` at -16 dBm with both spacings and at -10 dBm (doc/records).
 
 Checked and found sound in the second review: the deep n-well islands against the n-well rules,
 that signoff's KLayout deck sets no largest MIM and no rule against a MIM over devices, netgen

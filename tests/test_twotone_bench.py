@@ -27,13 +27,13 @@ def trace(amplitudes, stop=STOP, first_window=None):
     time = uneven_time(stop)
     difference = numpy.zeros_like(time)
     for name, amplitude in amplitudes.items():
-        frequency = twotone.MULTIPLES[name] * twotone.SPACING
+        frequency = twotone.MULTIPLES[name] * twotone.OFFSET
         difference += amplitude * numpy.cos(2 * numpy.pi * frequency * time + 0.3 * twotone.MULTIPLES[name])
     if first_window is not None:
         # It stops a period before the last window so that no step sits at its edge.
         early = time < (twotone.WINDOW - 1) * PERIOD
         for name, amplitude in first_window.items():
-            frequency = twotone.MULTIPLES[name] * twotone.SPACING
+            frequency = twotone.MULTIPLES[name] * twotone.OFFSET
             difference[early] += amplitude * numpy.cos(2 * numpy.pi * frequency * time[early])
     # A common-mode second harmonic and a DC offset, which the differential output must not see
     common = 0.4 + 0.3 * numpy.cos(2 * numpy.pi * 2 * drive.FREQUENCY * time)
@@ -117,3 +117,24 @@ def test_a_garbled_tone_level_fails(monkeypatch, text):
     monkeypatch.setenv("HQ_TONE_DBM", text)
     with pytest.raises(drive.BenchError, match="HQ_TONE_DBM"):
         twotone.tone_level()
+
+
+# TONE OFFSET
+
+def test_the_default_offset_puts_the_carrier_on_the_hundredth_multiple():
+    assert twotone.OFFSET == pytest.approx(24.5e6)
+    assert twotone.MULTIPLES == {"im3_lower_dbm": 97, "pout_lower_dbm": 99, "pout_upper_dbm": 101,
+                                 "im3_upper_dbm": 103}
+
+
+def test_tone_offset_reads_the_environment(monkeypatch):
+    monkeypatch.setenv("HQ_TONE_OFFSET_MHZ", "2.45")
+    assert twotone.tone_offset() == pytest.approx(2.45e6)
+    assert twotone.carrier_multiple(2.45e6) == 1000
+
+
+@pytest.mark.parametrize("text", ["wide", "0", "-24.5", "7.1", "500", "nan"])
+def test_an_offset_that_does_not_divide_the_carrier_fails(monkeypatch, text):
+    monkeypatch.setenv("HQ_TONE_OFFSET_MHZ", text)
+    with pytest.raises(drive.BenchError, match="HQ_TONE_OFFSET_MHZ|offset"):
+        twotone.tone_offset()

@@ -20,6 +20,7 @@ CURVES = {
 }
 TWO_TONES = {-16.0: BUILD / "twotone_m16dbm/spec/twotone/tt/twotone.csv",
              -10.0: BUILD / "twotone_m10dbm/spec/twotone/tt/twotone.csv"}
+NARROW_TWO_TONE = (-16.0, BUILD / "twotone_m16dbm_narrow/spec/twotone/tt/twotone.csv")
 NOISE = BUILD / "noise/spec/noise"
 CORNERS = ["tt", "ss_hot", "ss_cold", "ff_cold"]
 HERE = pathlib.Path(__file__).resolve().parent
@@ -139,9 +140,17 @@ def phase_plot():
 
 
 def transistor_im3_dbc(rows):
-    product = dict(zip(column(rows, "tone_dbm_or_offset_mhz", "transistors").round(1),
-                       column(rows, "pout_dbm", "transistors")))
-    return max(product[-73.5], product[73.5]) - min(product[-24.5], product[24.5])
+    offset = column(rows, "tone_dbm_or_offset_mhz", "transistors")
+    power = column(rows, "pout_dbm", "transistors")
+    step = numpy.min(numpy.abs(offset))
+
+    def at(multiple):
+        index = numpy.flatnonzero(numpy.isclose(offset, multiple * step, rtol=1e-3))
+        if index.size != 1:
+            raise SystemExit(f"no single product at {multiple * step:g} MHz")
+        return power[index[0]]
+
+    return max(at(-3), at(3)) - min(at(-1), at(1))
 
 
 def two_tone_plot():
@@ -153,13 +162,16 @@ def two_tone_plot():
         spectrum_axis.vlines(offset + 3.0 * index - 1.5, -120, column(rows, "pout_dbm", "transistors"), linewidth=3,
                              color=colour, label=f"{tone_dbm:g} dBm a tone")
         level_axis.plot([tone_dbm], [transistor_im3_dbc(rows)], "o", color=colour,
-                        label=f"transistors, {tone_dbm:g} dBm a tone")
+                        label=f"transistors, {tone_dbm:g} dBm a tone, 49 MHz apart")
+    tone_dbm, path = NARROW_TWO_TONE
+    level_axis.plot([tone_dbm], [transistor_im3_dbc(table(path, "make twotone"))], "s", color="C2",
+                    label=f"transistors, {tone_dbm:g} dBm a tone, 4.9 MHz apart")
     level_axis.plot(column(rows, "tone_dbm_or_offset_mhz", "model"), column(rows, "im3_dbc", "model"), "k",
                     label="model")
     spectrum_axis.set_ylim(bottom=-80)
     spectrum_axis.set_xlabel("offset from 2.45 GHz (MHz)")
     spectrum_axis.set_ylabel("output (dBm)")
-    spectrum_axis.set_title("Two-tone output spectra at tt, transistors", fontsize=9)
+    spectrum_axis.set_title("Two-tone output spectra at tt, tones 49 MHz apart, transistors", fontsize=9)
     spectrum_axis.grid(True, alpha=0.4)
     spectrum_axis.legend(fontsize=7)
     level_axis.set_xlabel("available power of each tone (dBm)")

@@ -56,7 +56,7 @@ signoff/pending is empty, so `signoff run signoff/horizon_quad.toml` ends SIGNOF
 | `make crossings` | runs the sparams and drive benches at every crossing of the specification's ranges at both supply ends, and writes doc/records/crossings.md |
 | `make mismatch` | runs 30 mismatch samples at tt of the bias copy and unit quiescent currents, and writes doc/records/mismatch.md |
 | `make curve` | runs the transistors' drive sweep, the model's fit runs and the model's curve at tt and at ff_hot_high with 1.89 V, and writes doc/records/curve_tt.md and curve_ff_hot_high.md |
-| `make twotone` | runs two tones through the transistors at tt at -16 and -10 dBm a tone, and the model's two-tone sweep, and writes doc/records/twotone_tt_m16dbm.md and twotone_tt_m10dbm.md |
+| `make twotone` | runs two tones through the transistors at tt (-16 and -10 dBm a tone 49 MHz apart, and -16 dBm 4.9 MHz apart) beside the model's two-tone sweep, and writes doc/records/twotone_tt_*.md |
 | `make noise` | runs the model's output noise estimate beside .noise of the whole chain at four corners, and writes doc/records/noise.md |
 | `make plots` | reruns the sparams and model benches at the locked corners and draws the datasheet's plots from them and from the curve, twotone and noise runs |
 | `make gmid` | remakes the gm/ID tables in design/ |

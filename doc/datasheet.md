@@ -152,14 +152,15 @@ The output phase against the -25 dBm run rises with drive on the transistors, by
 
 ## Two tones (make twotone)
 
-Two equal tones 24.5 MHz either side of 2.45 GHz run through the transistors at tt (the twotone bench, extracted unit, two windows of 40.8 ns with the second measured). The model runs the same tones on the complex envelope through its fitted stages (doc/records/twotone_tt_m16dbm.md and twotone_tt_m10dbm.md).
+Two equal tones 24.5 MHz either side of 2.45 GHz, 49 MHz apart, run through the transistors at tt (the twotone bench, extracted unit, two windows of 40.8 ns with the second measured). A third run puts them 2.45 MHz either side, with windows of 408 ns. The model runs the same tones on the complex envelope through its fitted stages, and being memoryless it gives the same IM3 at any spacing (doc/records/twotone_tt_m16dbm.md, twotone_tt_m10dbm.md and twotone_tt_m16dbm_narrow.md).
 
-| Tone, available (dBm) | Output tone, transistors (dBm) | IM3 lower / upper, transistors (dBm) | IM3, transistors (dBc) | IM3, model (dBc) |
+| Tones | Output tones, transistors (dBm) | IM3 lower / upper, transistors (dBm) | IM3, transistors (dBc) | IM3, model (dBc) |
 |---|---|---|---|---|
-| -16 | 5.80 / 5.70 | -23.6 / -30.8 | -29.3 | -35.5 |
-| -10 | 10.57 / 10.46 | -11.4 / -11.8 | -21.8 | -22.2 |
+| -16 dBm each, 49 MHz apart | 5.80 / 5.70 | -23.6 / -30.8 | -29.3 | -35.5 |
+| -16 dBm each, 4.9 MHz apart | 5.90 / 5.89 | -25.5 / -31.2 | -31.4 | -35.5 |
+| -10 dBm each, 49 MHz apart | 10.57 / 10.46 | -11.4 / -11.8 | -21.8 | -22.2 |
 
-At -10 dBm a tone, where the two-tone peak lies 1.5 dB past the input 1 dB point, the model's IM3 is 0.4 dB from the transistors'. At -16 dBm the model sits in a shallow dip where the units' expansion cancels the splitters' compression, and reads 6.2 dB lower than the transistors. There the transistors' lower and upper IM3 differ by 7 dB. We read that asymmetry as memory in the AC-coupled gate bias, whose 11 to 16 ns time constants lie near the 24.5 MHz beat, and a memoryless model cannot hold it. No run at a narrower tone spacing has been made to test this.
+At -10 dBm a tone, where the two-tone peak lies 1.5 dB past the input 1 dB point, the model's IM3 is 0.4 dB from the transistors'. At -16 dBm the model sits in a shallow dip where the units' expansion cancels the splitters' compression, and reads 6.2 dB below the transistors with the tones 49 MHz apart and 4.0 dB below with them 4.9 MHz apart. The transistors' lower and upper IM3 differ by 7.2 and 5.6 dB there. We read that asymmetry as memory in the AC-coupled bias networks, whose 11 to 16 ns time constants a memoryless model cannot hold. The gap narrows as the tones close in, as memory would make it, but 5.6 dB of asymmetry remains at 4.9 MHz, so these runs do not settle the cause.
 
 ![Two-tone spectra and IM3](plots/twotone.png)
 
