@@ -23,13 +23,17 @@ The drive bench prints its own CPU time for each ngspice run in its log. The dec
 
 ## Whole runs
 
-| Run | Wall time | CPU |
-|---|---|---|
-| `signoff run signoff/horizon_quad.toml` (12 corners, 24 drive points, 5 mismatch samples, the start-up fault at every corner) | 6 min 26 s | 40 min |
-| `signoff run signoff/hq_unit.toml` (DRC, LVS, extraction, the unit row at 4 corners, the layout fault) | 1 min 8 s | 3.6 min |
-| `.ci/run` on a fresh clone with an empty HOME (package check, 605 tests, drawing and extraction, both configurations) | 8 min 14 s | 44 min |
+The last `.ci/run` on a fresh clone with an empty HOME (762 tests, drawing and extraction, both configurations) took 10 min 37 s of wall time on 8 cores. We timed its checks from signoff's reports, and did not measure its CPU.
 
-The fault entry reruns the startup row at all twelve corners and took 159 s of wall time. Both runs together stay far inside the 30 minute aim on 8 cores, so the crossings stay in signoff/horizon_quad.toml rather than in a configuration of their own.
+| Check | What it runs | Wall time |
+|---|---|---|
+| horizon_quad spec | 12 corners of sparams, model and startup, 24 drive points and 5 mismatch samples | 189 s |
+| horizon_quad faults | the start-up fault and both entries of the model fault, each at all twelve corners | 345 s |
+| hq_unit DRC, LVS and extraction | both DRC decks, Magic and netgen | 12 s, 6 s and 6 s |
+| hq_unit spec | the unit row at four corners on Magic's own extraction | 54 s |
+| hq_unit faults | the layout fault | 6 s |
+
+An earlier whole run, before the model bench and its fault, took 8 min 14 s and 44 CPU minutes. The run stays inside the 30 minute aim on 8 cores, so the crossings stay in signoff/horizon_quad.toml rather than in a configuration of their own.
 
 ## Magic's netlist against the merged one
 
