@@ -3,7 +3,7 @@ import math
 import numpy
 import pytest
 
-from model import envelope, laws
+from model import envelope
 from model.envelope import Cascade
 from model.laws import Law
 
