@@ -277,6 +277,14 @@ def write_deck(settings, fixture, name, sources, analysis, saved):
     return save_deck(settings, name, lines)
 
 
+AC_ANALYSIS = f".ac lin 1 {FREQUENCY:g} {FREQUENCY:g}"
+
+
+def tran_analysis(cycles):
+    step = PERIOD / STEPS_PER_CYCLE
+    return f".tran {step:.12e} {cycles * PERIOD:.12e} 0 {step:.12e}"
+
+
 def analysis_lines(name, analysis, saved):
     return [
         "* ANALYSIS",
@@ -339,7 +347,7 @@ def small_signal_gain(settings, fixture):
         "vn sn 0 dc 0 ac -0.5",
     ]
     saved = ["v(outp)", "v(outn)"]
-    deck = write_deck(settings, fixture, "ac", sources, f".ac lin 1 {FREQUENCY:g} {FREQUENCY:g}", saved)
+    deck = write_deck(settings, fixture, "ac", sources, AC_ANALYSIS, saved)
     table = simulate(settings, deck, "frequency", saved)
     return transducer_gain_db(complex(table["v(outp)"][0] - table["v(outn)"][0]))
 
@@ -353,8 +361,7 @@ def transient(settings, fixture, name, pin_dbm, cycles, extra_nodes=()):
         f"vp sp 0 dc 0 sin(0 {{amplitude}} {FREQUENCY:g})",
         f"vn sn 0 dc 0 sin(0 {{-amplitude}} {FREQUENCY:g})",
     ]
-    step = PERIOD / STEPS_PER_CYCLE
-    analysis = f".tran {step:.12e} {cycles * PERIOD:.12e} 0 {step:.12e}"
+    analysis = tran_analysis(cycles)
     saved = ["v(outp)", "v(outn)", "i(vsupply)"] + [f"v({node})" for node in extra_nodes]
     deck = write_deck(settings, fixture, name, sources, analysis, saved)
     return simulate(settings, deck, "time", saved)

@@ -26,8 +26,7 @@ BAND_NAME = "model_band.csv"
 def chain_ac(settings, fixture):
     sources = ["vp sp 0 dc 0 ac 0.5", "vn sn 0 dc 0 ac -0.5"]
     saved = [f"v({node})" for pair in NODES.values() for node in pair]
-    analysis = f".ac lin 1 {chain.FREQUENCY:g} {chain.FREQUENCY:g}"
-    deck = drive.write_deck(settings, fixture, "chain_ac", sources, analysis, saved)
+    deck = drive.write_deck(settings, fixture, "chain_ac", sources, drive.AC_ANALYSIS, saved)
     table = drive.simulate(settings, deck, "frequency", saved)
     return {name: complex(table[f"v({p})"][0] - table[f"v({n})"][0]) for name, (p, n) in NODES.items()}
 

@@ -123,8 +123,7 @@ def transient(settings, fixture, name, tone_dbm):
         f"vn_lower sn tone_n dc 0 sin(0 {{-amplitude}} {lower:.9g})",
         f"vn_upper tone_n 0 dc 0 sin(0 {{-amplitude}} {upper:.9g})",
     ]
-    step = drive.PERIOD / drive.STEPS_PER_CYCLE
-    analysis = f".tran {step:.12e} {WINDOWS * WINDOW * drive.PERIOD:.12e} 0 {step:.12e}"
+    analysis = drive.tran_analysis(WINDOWS * WINDOW)
     deck = drive.write_deck(settings, fixture, name, sources, analysis, SAVED)
     return drive.simulate(settings, deck, "time", SAVED)
 

@@ -90,7 +90,7 @@ def write_deck(settings, name, sources, analysis, saved):
 def small_signal(settings):
     sources = ["vp sp 0 dc 0 ac 0.5", "vn sn 0 dc 0 ac -0.5"]
     saved = ["v(outp)", "v(outn)"]
-    analysis = f".ac lin 1 {drive.FREQUENCY:g} {drive.FREQUENCY:g}"
+    analysis = drive.AC_ANALYSIS
     deck = write_deck(settings, "unit_ac", sources, analysis, saved)
     table = drive.simulate(settings, deck, "frequency", saved)
     return gain_db(complex(table["v(outp)"][0] - table["v(outn)"][0]))
@@ -103,8 +103,7 @@ def transient(settings, name, pin_dbm):
         f"vp sp 0 dc 0 sin(0 {{amplitude}} {drive.FREQUENCY:g})",
         f"vn sn 0 dc 0 sin(0 {{-amplitude}} {drive.FREQUENCY:g})",
     ]
-    step = drive.PERIOD / drive.STEPS_PER_CYCLE
-    analysis = f".tran {step:.12e} {drive.CYCLES * drive.PERIOD:.12e} 0 {step:.12e}"
+    analysis = drive.tran_analysis(drive.CYCLES)
     saved = ["v(outp)", "v(outn)", "i(vsupply)"]
     deck = write_deck(settings, name, sources, analysis, saved)
     return drive.simulate(settings, deck, "time", saved)

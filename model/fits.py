@@ -183,15 +183,6 @@ def saved_vectors(nodes):
     return [f"v({node})" for pair in nodes for node in NODE_PAIRS[pair]]
 
 
-def tran_analysis():
-    step = drive.PERIOD / drive.STEPS_PER_CYCLE
-    return f".tran {step:.12e} {drive.CYCLES * drive.PERIOD:.12e} 0 {step:.12e}"
-
-
-def ac_analysis():
-    return f".ac lin 1 {drive.FREQUENCY:g} {drive.FREQUENCY:g}"
-
-
 def splitter_1_deck(settings, top, name, analysis, sources):
     circuit, loads = circuit_lines(top, SPLITTER_1_RUN, SPLITTER_1_RENAMED)
     circuit = ["* The units' drains sit on vdd.", *circuit]
@@ -257,7 +248,7 @@ def phasors(table, nodes, name, transient):
 def run_splitter_1(settings, top, name, pin_dbm=None):
     transient = pin_dbm is not None
     amplitude = drive.source_amplitude(pin_dbm) if transient else None
-    analysis = tran_analysis() if transient else ac_analysis()
+    analysis = drive.tran_analysis(drive.CYCLES) if transient else drive.AC_ANALYSIS
     deck, saved = splitter_1_deck(settings, top, name, analysis, splitter_1_sources(amplitude))
     table = drive.simulate(settings, deck, "time" if transient else "frequency", saved)
     return phasors(table, SPLITTER_1_NODES, name, transient)
@@ -265,7 +256,7 @@ def run_splitter_1(settings, top, name, pin_dbm=None):
 
 def run_branch(settings, top, name, current=None):
     transient = current is not None
-    analysis = tran_analysis() if transient else ac_analysis()
+    analysis = drive.tran_analysis(drive.CYCLES) if transient else drive.AC_ANALYSIS
     deck, saved = branch_deck(settings, top, name, analysis, branch_sources(current))
     table = drive.simulate(settings, deck, "time" if transient else "frequency", saved)
     return phasors(table, BRANCH_NODES, name, transient)
