@@ -4,7 +4,7 @@ CONFIGS := $(wildcard signoff/*.toml)
 CORNER ?= tt
 JOBS ?= $(shell nproc)
 
-.PHONY: install test pytest layout extract layout-plot sim gmid crossings mismatch noise curve twotone plots clean
+.PHONY: install test pytest layout extract layout-plot sim gmid crossings mismatch noise curve twotone convergence plots clean
 
 install:
 	$(PYTHON) -m pip install --quiet --no-cache-dir -r requirements.txt
@@ -78,6 +78,11 @@ twotone: install extract
 		env HQ_TONE_DBM=-16 HQ_TONE_OFFSET_MHZ=2.45 HQ_PARALLEL_RUNS=$(JOBS) signoff sim sweeps/model.toml \
 		twotone --corner tt --out build/twotone_m16dbm_narrow || status=1; \
 	exit $$status
+
+# Each transient bench at tt again with a tenfold tighter reltol and with half the step. The record
+# holds the change of every figure, failures too.
+convergence: install extract
+	$(PYTHON) sweeps/convergence.py --record doc/records/convergence.md --jobs $(JOBS) --out build/convergence
 
 # The plots read the small-signal runs made here and the run folders of noise, curve and twotone.
 plots: install extract

@@ -1,0 +1,291 @@
+import argparse
+import math
+import re
+import subprocess
+import sys
+import tomllib
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+# TRANSIENT BENCHES
+# Each bench whose figures come from a transient, with the configuration that holds it.
+BENCHES = [
+    ("signoff/horizon_quad.toml", "drive"),
+    ("signoff/horizon_quad.toml", "startup"),
+    ("signoff/hq_unit.toml", "unit"),
+    ("sweeps/model.toml", "curve"),
+    ("sweeps/model.toml", "twotone"),
+]
+LONG = ("curve", "twotone")
+CORNER = "tt"
+TIGHTER = 10.0
+STEP_SCALE = 0.5
+
+# TOLERANCES
+# 0.01 dB is the aim for every level. A power or an efficiency moves 0.23 % for 0.01 dB and a
+# voltage 0.115 %, so those are held to the same step. A count must not move at all.
+TOLERANCE_DB = 0.01
+POWER_FRACTION = 10.0 ** (TOLERANCE_DB / 10.0) - 1.0
+VOLTAGE_FRACTION = 10.0 ** (TOLERANCE_DB / 20.0) - 1.0
+LEVEL_SUFFIXES = ("_db", "_dbm", "_dbc")
+POWER_SUFFIXES = ("_mw", "_pct")
+VOLTAGE_SUFFIXES = ("_v", "_mv")
+
+# The start-up bench counts a mode as signal only 10 dB above its solver floor. Below that a level
+# is round-off, which a tighter tolerance moves by design, so its change is shown and not judged.
+FLOOR_MARGIN_DB = 10.0
+FLOOR_FIGURE = "floor_dbm"
+RESIDUAL = re.compile(r"^residual_\w+_dbm$")
+
+FIGURE = re.compile(r"^([A-Za-z_]\w*) = (\S+)$")
+LOGS = ("command.log", "post.log")
+
+
+class ConvergenceError(Exception):
+    pass
+
+
+# CONFIGURATION
+
+def read_reltol(config, root):
+    """The reltol entry of [vars] in config or in a file that it includes."""
+    path = root / config
+    seen = []
+    while True:
+        if path in seen:
+            raise ConvergenceError(f"{config} includes itself through {path}")
+        seen.append(path)
+        if not path.is_file():
+            raise ConvergenceError(f"{path} is not a file")
+        try:
+            data = tomllib.loads(path.read_text())
+        except tomllib.TOMLDecodeError as error:
+            raise ConvergenceError(f"{path} is not TOML: {error}") from None
+        value = data.get("vars", {}).get("reltol")
+        if value is not None:
+            try:
+                reltol = float(value)
+            except (TypeError, ValueError):
+                raise ConvergenceError(f"{path} sets reltol to {value!r}, not a number") from None
+            if not (math.isfinite(reltol) and 0 < reltol < 1):
+                raise ConvergenceError(f"{path} sets reltol to {value!r}, outside 0 to 1")
+            return reltol
+        include = data.get("include")
+        if not include:
+            raise ConvergenceError(f"{config} sets no reltol in [vars], nor does a file it includes")
+        path = root / include
+
+
+# FIGURES
+
+def read_figures(folder):
+    """The figures that one run printed as 'name = number' in its command or post log."""
+    logs = [folder / name for name in LOGS if (folder / name).is_file()]
+    if len(logs) != 1:
+        raise ConvergenceError(f"{folder} holds {len(logs)} of {', '.join(LOGS)}, one is expected")
+    figures = {}
+    for line in logs[0].read_text().splitlines():
+        match = FIGURE.match(line.strip())
+        if not match:
+            continue
+        name, text = match.groups()
+        try:
+            value = float(text)
+        except ValueError:
+            raise ConvergenceError(f"{logs[0]}: {name} reads {text!r}, not a number") from None
+        if not math.isfinite(value):
+            raise ConvergenceError(f"{logs[0]}: {name} is {text}")
+        if name in figures and figures[name] != value:
+            raise ConvergenceError(f"{logs[0]}: {name} is printed twice with two values")
+        figures[name] = value
+    if not figures:
+        raise ConvergenceError(f"{logs[0]} holds no figure")
+    return figures
+
+
+def point_name(folder_name):
+    # signoff names a run folder after its corner and each --at value, so the half-step runs
+    # carry a step_scale part that the other runs lack.
+    words = re.sub(r"(^|_)step_scale_[0-9.eE+-]+(?=_|$)", "", folder_name)
+    return words.strip("_")
+
+
+def read_points(out, bench):
+    folder = out / "spec" / bench
+    if not folder.is_dir():
+        raise ConvergenceError(f"{folder} does not exist, the run wrote nothing for {bench}")
+    points = {}
+    for run in sorted(path for path in folder.iterdir() if path.is_dir()):
+        points[point_name(run.name)] = read_figures(run)
+    if not points:
+        raise ConvergenceError(f"{folder} holds no run")
+    return points
+
+
+# COMPARISON
+
+def tolerance(name, value):
+    """The largest change allowed in a figure, or None where the figure is not judged."""
+    lowered = name.lower()
+    if lowered.endswith(LEVEL_SUFFIXES):
+        return TOLERANCE_DB
+    if lowered.endswith(POWER_SUFFIXES):
+        return POWER_FRACTION * abs(value)
+    if lowered.endswith(VOLTAGE_SUFFIXES):
+        return VOLTAGE_FRACTION * abs(value)
+    return 0.0
+
+
+def compare(base, other, label):
+    """Rows of (figure, base, other, change, allowed, judged) for one point."""
+    missing = sorted(set(base) ^ set(other))
+    if missing:
+        raise ConvergenceError(f"{label}: the runs differ in their figures ({', '.join(missing)})")
+    floor = base.get(FLOOR_FIGURE)
+    rows = []
+    for name in base:
+        change = other[name] - base[name]
+        allowed = tolerance(name, base[name])
+        judged = True
+        if floor is not None and RESIDUAL.match(name):
+            judged = max(base[name], other[name]) > floor + FLOOR_MARGIN_DB
+        rows.append((name, base[name], other[name], change, allowed, judged))
+    return rows
+
+
+def converged(rows):
+    return all(abs(change) <= allowed for _, _, _, change, allowed, judged in rows if judged)
+
+
+# RUNS
+
+def commands(config, bench, reltol, out):
+    common = ["signoff", "sim", config, bench, "--corner", CORNER, "--samples", "0", "-j", "1"]
+    return {
+        "base": common + ["--out", str(out / "base")],
+        "reltol": common + ["-D", f"reltol={reltol / TIGHTER:g}", "--out", str(out / "reltol")],
+        "step": common + ["--at", f"step_scale={STEP_SCALE:g}", "--out", str(out / "step")],
+    }
+
+
+def run(command, log):
+    log.parent.mkdir(parents=True, exist_ok=True)
+    with open(log, "w") as handle:
+        return subprocess.run(command, stdout=handle, stderr=subprocess.STDOUT).returncode
+
+
+# RECORD
+
+def number(value):
+    return f"{value:.6g}"
+
+
+def record_lines(results):
+    lines = []
+    failures = 0
+    for config, bench, reltol, statuses, comparison, error in results:
+        lines += [f"## {bench}", ""]
+        lines.append(f"From {config}, base reltol {reltol:g}, tighter reltol {reltol / TIGHTER:g}, "
+                     f"step scaled by {STEP_SCALE:g}.")
+        lines.append("")
+        for variant, (command, status) in statuses.items():
+            lines.append(f"- {variant}: `{' '.join(command)}` (exit status {status})")
+        lines.append("")
+        if error:
+            failures += 1
+            lines += [f"Not compared: {error}", ""]
+            continue
+        lines += [
+            "| Point | Figure | Base | Tighter reltol | Change | Half step | Change | Allowed | Converged |",
+            "|---|---|---|---|---|---|---|---|---|",
+        ]
+        for point, (tight_rows, step_rows) in comparison.items():
+            for tight, step in zip(tight_rows, step_rows):
+                name, base, tight_value, tight_change, allowed, judged = tight
+                _, _, step_value, step_change, _, step_judged = step
+                if judged or step_judged:
+                    verdict = "yes" if max(abs(tight_change), abs(step_change)) <= allowed else "no"
+                else:
+                    verdict = "round-off, not judged"
+                if verdict == "no":
+                    failures += 1
+                lines.append(f"| {point} | {name} | {number(base)} | {number(tight_value)} | "
+                             f"{tight_change:+.4g} | {number(step_value)} | {step_change:+.4g} | "
+                             f"{allowed:.3g} | {verdict} |")
+        lines.append("")
+    return lines, failures
+
+
+def main(arguments=None):
+    parser = argparse.ArgumentParser()
+    parser.add_argument("--record", required=True, type=Path)
+    parser.add_argument("--out", default=Path("build/convergence"), type=Path)
+    parser.add_argument("--jobs", default=3, type=int)
+    options = parser.parse_args(arguments)
+    root = Path.cwd()
+
+    plans = []
+    for config, bench in BENCHES:
+        reltol = read_reltol(config, root)
+        for variant, command in commands(config, bench, reltol, options.out / bench).items():
+            plans.append((config, bench, reltol, variant, command))
+
+    # The model's curve and two-tone benches take minutes, so they start first.
+    order = sorted(range(len(plans)), key=lambda index: plans[index][1] not in LONG)
+    statuses = [None] * len(plans)
+    with ThreadPoolExecutor(max_workers=max(1, options.jobs)) as pool:
+        futures = {index: pool.submit(run, plans[index][4], options.out / plans[index][1] / f"{plans[index][3]}.log")
+                   for index in order}
+        for index, future in futures.items():
+            statuses[index] = future.result()
+
+    results = []
+    for config, bench in BENCHES:
+        entries = [(plan, status) for plan, status in zip(plans, statuses) if plan[1] == bench and plan[0] == config]
+        reltol = entries[0][0][2]
+        ran = {plan[3]: (plan[4], status) for plan, status in entries}
+        comparison = {}
+        error = None
+        try:
+            failed = [variant for variant, (_, status) in ran.items() if status != 0]
+            if failed:
+                raise ConvergenceError(f"signoff sim failed for {', '.join(failed)}, see {options.out / bench}")
+            base = read_points(options.out / bench / "base", bench)
+            tight = read_points(options.out / bench / "reltol", bench)
+            step = read_points(options.out / bench / "step", bench)
+            if not set(base) == set(tight) == set(step):
+                raise ConvergenceError(f"the runs hold different points: {sorted(base)}, {sorted(tight)}, {sorted(step)}")
+            for point in base:
+                comparison[point] = (compare(base[point], tight[point], f"{bench} {point} reltol"),
+                                     compare(base[point], step[point], f"{bench} {point} step"))
+        except ConvergenceError as error_found:
+            error = str(error_found)
+        results.append((config, bench, reltol, ran, comparison, error))
+
+    lines, failures = record_lines(results)
+    verdict = ("Every judged figure moves by no more than it is allowed."
+               if failures == 0 else f"{failures} figures or benches are not converged or not compared.")
+    head = [
+        "# Convergence of the transient benches",
+        "",
+        f"Written by sweeps/convergence.py, which reran each transient bench at {CORNER} with a "
+        f"reltol {TIGHTER:g} times tighter and with the transient step scaled by {STEP_SCALE:g}.",
+        f"A level may move by {TOLERANCE_DB:g} dB, a power or efficiency by {100 * POWER_FRACTION:.3g} %, "
+        f"a voltage by {100 * VOLTAGE_FRACTION:.3g} %, and any other figure not at all. "
+        f"A start-up residual within {FLOOR_MARGIN_DB:g} dB of the solver floor is round-off and is not judged.",
+        "",
+        verdict,
+        "",
+    ]
+    options.record.parent.mkdir(parents=True, exist_ok=True)
+    options.record.write_text("\n".join(head + lines))
+    print(verdict)
+    return 0 if failures == 0 else 1
+
+
+if __name__ == "__main__":
+    try:
+        sys.exit(main())
+    except ConvergenceError as error:
+        print(f"convergence: {error}", file=sys.stderr)
+        sys.exit(1)
