@@ -6,8 +6,10 @@ JOBS ?= $(shell nproc)
 
 .PHONY: install test pytest layout extract layout-plot sim gmid crossings mismatch noise curve twotone plots clean
 
+# The project's own packages install in place, built by the backend pinned in requirements.txt.
 install:
 	$(PYTHON) -m pip install --quiet --no-cache-dir -r requirements.txt
+	$(PYTHON) -m pip install --quiet --no-cache-dir --no-build-isolation --check-build-dependencies -e .
 
 test: pytest extract
 	@for config in $(filter-out %.limits.toml,$(CONFIGS)); do \

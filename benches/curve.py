@@ -1,20 +1,14 @@
 import cmath
 import csv
 import math
-import os
 import resource
 import sys
-from pathlib import Path
 
 import numpy
 
-# The project root goes ahead of benches/, where benches/model.py would stand in for the model package.
-ROOT = Path(os.path.abspath(__file__)).parent.parent
-sys.path.insert(0, str(ROOT))
-
-import drive  # noqa: E402
-from hqmeasure import fourier  # noqa: E402
-from model import chain, envelope, fits  # noqa: E402
+import hqspice
+from hqmeasure import fourier
+from model import chain, envelope, fits
 
 FIRST_DBM = -25.0
 STEP_DB = 1.0
@@ -34,14 +28,14 @@ LAW_FIELDS = ("saturation", "smoothness", "expansion", "phase_alpha", "phase_bet
 # TRANSISTORS
 
 def measure_level(settings, fixture, name, pin_dbm):
-    table = drive.transient(settings, fixture, name, pin_dbm, drive.CYCLES)
-    start = drive.window_start(table, name, drive.CYCLES, drive.WINDOW)
+    table = hqspice.transient(settings, fixture, name, pin_dbm, hqspice.CYCLES)
+    start = hqspice.window_start(table, name, hqspice.CYCLES, hqspice.WINDOW)
     difference = table["v(outp)"] - table["v(outn)"]
-    output = fourier.fundamental(table["time"], difference, drive.FREQUENCY, start, drive.WINDOW)
-    pout_dbm = float(fourier.power_dbm(output, drive.LOAD_OHMS))
-    pdc_mw = drive.supply_milliwatts(settings, table, start, drive.WINDOW)
+    output = fourier.fundamental(table["time"], difference, hqspice.FREQUENCY, start, hqspice.WINDOW)
+    pout_dbm = float(fourier.power_dbm(output, hqspice.LOAD_OHMS))
+    pdc_mw = hqspice.supply_milliwatts(settings, table, start, hqspice.WINDOW)
     if not math.isfinite(pout_dbm) or not math.isfinite(pdc_mw):
-        raise drive.BenchError(f"{name}: output {pout_dbm!r} dBm or supply {pdc_mw!r} mW is not finite")
+        raise hqspice.BenchError(f"{name}: output {pout_dbm!r} dBm or supply {pdc_mw!r} mW is not finite")
     return {"run": name, "pin_dbm": pin_dbm, "output": output, "pout_dbm": pout_dbm, "pdc_mw": pdc_mw}
 
 
@@ -87,7 +81,7 @@ def transistor_sweep(settings, fixture, gain_ss_db, jobs):
     largest_db = -math.inf
     while largest_db < LAST_COMPRESSION_DB:
         if len(runs) >= MOST_LEVELS:
-            raise drive.BenchError(f"no compression of {LAST_COMPRESSION_DB:g} dB in {MOST_LEVELS} levels "
+            raise hqspice.BenchError(f"no compression of {LAST_COMPRESSION_DB:g} dB in {MOST_LEVELS} levels "
                                    f"up to {runs[-1]['pin_dbm']:.2f} dBm in")
         tasks = [(settings, fixture, f"curve_{index + 1:02d}", FIRST_DBM + STEP_DB * index)
                  for index in range(len(runs), len(runs) + jobs)]
@@ -162,22 +156,22 @@ def write_laws(path, fitted):
 
 def run():
     sys.stdout.reconfigure(line_buffering=True)
-    settings = drive.read_environment()
-    fixture, _ = drive.read_fixture()
+    settings = hqspice.read_environment()
+    fixture, _ = hqspice.read_fixture()
     jobs = fits.parallel_runs()
     work = settings["work"]
     print(f"corner {settings['SIGNOFF_CORNER']} at {settings['SIGNOFF_TEMP']} C and {settings['vdd']:g} V, "
           f"{jobs} runs at a time")
 
     # TRANSISTOR CURVE
-    gain_ss_db = drive.small_signal_gain(settings, fixture)
+    gain_ss_db = hqspice.small_signal_gain(settings, fixture)
     runs = transistor_sweep(settings, fixture, gain_ss_db, jobs)
     pin = numpy.array([run["pin_dbm"] for run in runs])
     pout = numpy.array([run["pout_dbm"] for run in runs])
     gain = pout - pin
     compression = compression_db(gain_ss_db, pin, pout)
     phase = phases_deg([run["output"] for run in runs])
-    pae = numpy.array([drive.added_efficiency_pct(run["pout_dbm"], run["pin_dbm"], run["pdc_mw"]) for run in runs])
+    pae = numpy.array([hqspice.added_efficiency_pct(run["pout_dbm"], run["pin_dbm"], run["pdc_mw"]) for run in runs])
 
     print("transistors, drive sweep: run, input dBm, output dBm, gain dB, compression dB, "
           f"phase deg against {pin[0]:.2f} dBm in, PAE %")
@@ -237,7 +231,7 @@ def run():
 def main():
     try:
         return run()
-    except (drive.BenchError, ValueError, OSError) as error:
+    except (hqspice.BenchError, ValueError, OSError) as error:
         print(f"curve: {error}", file=sys.stderr)
         return 1
 

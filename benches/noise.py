@@ -1,17 +1,11 @@
 import csv
 import math
-import os
 import sys
-from pathlib import Path
 
-# The project root goes ahead of benches/, where benches/model.py would stand in for the model package.
-ROOT = Path(os.path.abspath(__file__)).parent.parent
-sys.path.insert(0, str(ROOT))
+import numpy
 
-import numpy  # noqa: E402
-
-import drive  # noqa: E402
-from model import blocks, chain, noise  # noqa: E402
+import hqspice
+from model import blocks, chain, noise
 
 SOURCE_RESISTORS = ("rp", "rn")
 BAND_ROWS = 6
@@ -36,7 +30,7 @@ def chain_deck(settings, fixture, name):
     points, start, stop = blocks.BAND
     contributions = [f"onoise_{resistor}" for resistor in SOURCE_RESISTORS]
     lines = [
-        *drive.fixture_lines(settings, fixture, name, ["vp sp 0 dc 0 ac 0.5", "vn sn 0 dc 0 ac -0.5"]),
+        *hqspice.fixture_lines(settings, fixture, name, hqspice.AC_SOURCES),
         "",
         "* LOAD",
         "* The load makes no noise, so that the noise across it is that of the chain and the source.",
@@ -57,20 +51,20 @@ def chain_deck(settings, fixture, name):
         ".endc",
         ".end",
     ]
-    return drive.save_deck(settings, name, lines), ["onoise_spectrum"] + contributions
+    return hqspice.save_deck(settings, name, lines), ["onoise_spectrum"] + contributions
 
 
 def chain_noise(settings, fixture, kelvin):
     """Output density into the load (W/Hz) and the noise factor, from .noise of the whole chain."""
     deck, names = chain_deck(settings, fixture, "chain_noise")
-    table = drive.simulate(settings, deck, "frequency", names)
+    table = hqspice.simulate(settings, deck, "frequency", names)
     noise.check_solver(settings, deck)
     for name in names:
         values = table[name]
         if numpy.iscomplexobj(values) or not numpy.all(numpy.isfinite(values)) or numpy.any(values < 0):
             raise ValueError(f"{deck.stem}: {name} is not a real, finite, positive density")
-    total = table["onoise_spectrum"] ** 2 / drive.LOAD_OHMS
-    source = sum(table[name] ** 2 for name in names[1:]) / drive.LOAD_OHMS
+    total = table["onoise_spectrum"] ** 2 / hqspice.LOAD_OHMS
+    source = sum(table[name] ** 2 for name in names[1:]) / hqspice.LOAD_OHMS
     if not numpy.all(source > 0):
         raise ValueError(f"{deck.stem}: the source resistors make no noise at the output")
     return table["frequency"], total, noise_factor(total, source, kelvin)
@@ -127,8 +121,8 @@ def write_table(path, frequency, model, transistors, model_factor, transistors_f
 # MAIN
 
 def run():
-    settings = drive.read_environment()
-    fixture, _ = drive.read_fixture()
+    settings = hqspice.read_environment()
+    fixture, _ = hqspice.read_fixture()
     kelvin = noise.kelvin(settings)
     print(f"corner {settings['SIGNOFF_CORNER']} at {settings['SIGNOFF_TEMP']} C and {settings['vdd']:g} V")
 
@@ -189,7 +183,7 @@ def run():
 def main():
     try:
         return run()
-    except (drive.BenchError, ValueError, OSError) as error:
+    except (hqspice.BenchError, ValueError, OSError) as error:
         print(f"noise: {error}", file=sys.stderr)
         return 1
 

@@ -2,17 +2,12 @@ import csv
 import math
 import os
 import sys
-from pathlib import Path
 
 import numpy
 
-# The project root goes ahead of benches/, where benches/model.py would stand in for the model package.
-ROOT = Path(os.path.abspath(__file__)).parent.parent
-sys.path.insert(0, str(ROOT))
-
-import drive  # noqa: E402
-from hqmeasure import fourier  # noqa: E402
-from model import chain, envelope, fits  # noqa: E402
+import hqspice
+from hqmeasure import fourier
+from model import chain, envelope, fits
 
 DEFAULT_OFFSET_MHZ = 24.5
 
@@ -28,17 +23,17 @@ def tone_offset():
     try:
         offset = float(text) * 1e6
     except ValueError:
-        raise drive.BenchError(f"HQ_TONE_OFFSET_MHZ is {text!r}, not a number of MHz") from None
+        raise hqspice.BenchError(f"HQ_TONE_OFFSET_MHZ is {text!r}, not a number of MHz") from None
     carrier_multiple(offset)
     return offset
 
 
 def carrier_multiple(offset):
     if not math.isfinite(offset) or not offset > 0:
-        raise drive.BenchError(f"a tone offset of {offset!r} Hz is not a positive frequency")
-    multiple = round(drive.FREQUENCY / offset)
-    if multiple < 10 or abs(multiple * offset - drive.FREQUENCY) > 1.0:
-        raise drive.BenchError(f"2.45 GHz is not a whole multiple of 10 or more of a {offset / 1e6:g} MHz offset")
+        raise hqspice.BenchError(f"a tone offset of {offset!r} Hz is not a positive frequency")
+    multiple = round(hqspice.FREQUENCY / offset)
+    if multiple < 10 or abs(multiple * offset - hqspice.FREQUENCY) > 1.0:
+        raise hqspice.BenchError(f"2.45 GHz is not a whole multiple of 10 or more of a {offset / 1e6:g} MHz offset")
     return multiple
 
 
@@ -75,9 +70,9 @@ def tone_level():
     try:
         level = float(text)
     except ValueError:
-        raise drive.BenchError(f"HQ_TONE_DBM is {text!r}, not a number of dBm") from None
+        raise hqspice.BenchError(f"HQ_TONE_DBM is {text!r}, not a number of dBm") from None
     if not math.isfinite(level):
-        raise drive.BenchError(f"HQ_TONE_DBM is {text!r}, not a finite level")
+        raise hqspice.BenchError(f"HQ_TONE_DBM is {text!r}, not a finite level")
     return level
 
 
@@ -87,17 +82,17 @@ def spectrum(table, start):
     """Output power in dBm of each tone and IM3 product over one window from start."""
     missing = [column for column in ["time"] + SAVED if column not in table]
     if missing:
-        raise drive.BenchError(f"trace lacks {', '.join(missing)}")
+        raise hqspice.BenchError(f"trace lacks {', '.join(missing)}")
     difference = table["v(outp)"] - table["v(outn)"]
     powers = {}
     for name, multiple in MULTIPLES.items():
         peak = fourier.fundamental(table["time"], difference, multiple * OFFSET, start, multiple)
-        powers[name] = float(fourier.power_dbm(peak, drive.LOAD_OHMS))
+        powers[name] = float(fourier.power_dbm(peak, hqspice.LOAD_OHMS))
     return powers
 
 
 def last_window(table, name):
-    return drive.window_start(table, name, WINDOWS * WINDOW, WINDOW)
+    return hqspice.window_start(table, name, WINDOWS * WINDOW, WINDOW)
 
 
 def figures(tone_dbm, powers):
@@ -106,14 +101,14 @@ def figures(tone_dbm, powers):
     result = {"tone_dbm": tone_dbm, **powers, "im3_dbc": worse - weaker}
     for figure, value in result.items():
         if not math.isfinite(value):
-            raise drive.BenchError(f"{figure} is not finite ({value!r})")
+            raise hqspice.BenchError(f"{figure} is not finite ({value!r})")
     return result
 
 
 # RUN
 
 def transient(settings, fixture, name, tone_dbm):
-    amplitude = drive.source_amplitude(tone_dbm)
+    amplitude = hqspice.source_amplitude(tone_dbm)
     lower = MULTIPLES["pout_lower_dbm"] * OFFSET
     upper = MULTIPLES["pout_upper_dbm"] * OFFSET
     sources = [
@@ -123,15 +118,15 @@ def transient(settings, fixture, name, tone_dbm):
         f"vn_lower sn tone_n dc 0 sin(0 {{-amplitude}} {lower:.9g})",
         f"vn_upper tone_n 0 dc 0 sin(0 {{-amplitude}} {upper:.9g})",
     ]
-    analysis = drive.tran_analysis(WINDOWS * WINDOW)
-    deck = drive.write_deck(settings, fixture, name, sources, analysis, SAVED)
-    return drive.simulate(settings, deck, "time", SAVED)
+    analysis = hqspice.tran_analysis(WINDOWS * WINDOW)
+    deck = hqspice.write_deck(settings, fixture, name, sources, analysis, SAVED)
+    return hqspice.simulate(settings, deck, "time", SAVED)
 
 
 def run():
-    settings = drive.read_environment()
+    settings = hqspice.read_environment()
     tone_dbm = tone_level()
-    fixture, _ = drive.read_fixture()
+    fixture, _ = hqspice.read_fixture()
     print(f"corner {settings['SIGNOFF_CORNER']} at {settings['SIGNOFF_TEMP']} C and {settings['vdd']:g} V, "
           f"two tones of {tone_dbm:g} dBm available each at {MULTIPLES['pout_lower_dbm'] * OFFSET / 1e9:.4f} "
           f"and {MULTIPLES['pout_upper_dbm'] * OFFSET / 1e9:.4f} GHz")
@@ -141,7 +136,7 @@ def run():
     start = last_window(table, name)
     powers = spectrum(table, start)
 
-    first = spectrum(table, start - WINDOW * drive.PERIOD)
+    first = spectrum(table, start - WINDOW * hqspice.PERIOD)
     for tone in ("pout_lower_dbm", "pout_upper_dbm"):
         print(f"{name}: {tone} moves {powers[tone] - first[tone]:+.3f} dB from the window before")
 
@@ -179,7 +174,7 @@ def products(table, start):
     result = {}
     for multiple in SPECTRUM_MULTIPLES:
         peak = fourier.fundamental(table["time"], difference, multiple * OFFSET, start, multiple)
-        result[multiple] = float(fourier.power_dbm(peak, drive.LOAD_OHMS))
+        result[multiple] = float(fourier.power_dbm(peak, hqspice.LOAD_OHMS))
     return result
 
 
@@ -191,7 +186,7 @@ def write_table(path, sweep, lines):
             writer.writerow(("model", f"{level:.2f}", f"{result.pout_lower_dbm:.4f}", f"{result.im3_lower_dbm:.4f}",
                              f"{result.im3_dbc:.4f}"))
         for multiple, dbm in lines.items():
-            offset = (multiple * OFFSET - drive.FREQUENCY) / 1e6
+            offset = (multiple * OFFSET - hqspice.FREQUENCY) / 1e6
             writer.writerow(("transistors", f"{offset:.2f}", f"{dbm:.4f}", "", ""))
     return path
 
@@ -199,7 +194,7 @@ def write_table(path, sweep, lines):
 def main():
     try:
         return run()
-    except (drive.BenchError, ValueError, OSError) as error:
+    except (hqspice.BenchError, ValueError, OSError) as error:
         print(f"twotone: {error}", file=sys.stderr)
         return 1
 

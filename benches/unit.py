@@ -3,19 +3,16 @@ import os
 import sys
 from pathlib import Path
 
-BENCHES = Path(os.path.abspath(__file__)).parent
-if str(BENCHES) not in sys.path:
-    sys.path.append(str(BENCHES))
+import drive
+import hqspice
+from hqmeasure import fourier
 
-import drive  # noqa: E402
-from hqmeasure import fourier  # noqa: E402
-
-SPICE = BENCHES.parent / "spice"
+SPICE = Path(os.path.abspath(__file__)).parent.parent / "spice"
 BLOCKS = ("hq_inductor", "hq_interstage", "hq_bias")
 
 # One unit's share of the combiner in even mode, into four times the 25 ohm load a side
 LOAD_OHMS = 200.0
-SOURCE_OHMS = drive.SOURCE_OHMS
+SOURCE_OHMS = hqspice.SOURCE_OHMS
 TARGET_DBM = 10.0 * math.log10(3.0)
 
 
@@ -38,7 +35,7 @@ def block_files():
     paths = [SPICE / f"{name}.spice" for name in BLOCKS]
     missing = [str(path) for path in paths if not path.is_file()]
     if missing:
-        raise drive.BenchError(f"missing block netlists: {', '.join(missing)}")
+        raise hqspice.BenchError(f"missing block netlists: {', '.join(missing)}")
     return paths
 
 
@@ -49,11 +46,11 @@ def write_deck(settings, name, sources, analysis, saved):
         f'.include "{settings["SIGNOFF_NETLIST"]}"',
         *[f'.include "{path}"' for path in block_files()],
         "",
-        *drive.PACKAGE,
+        *hqspice.PACKAGE,
         "",
         "* BIAS",
         "* 50 uA reference with 1 Mohm beside it, and the unit's copy from the bias block",
-        *drive.REFERENCE,
+        *hqspice.REFERENCE,
         "xbias iref vdd vss vdd vdd vdd vdd vdd vdd ibias vdd vdd vdd hq_bias",
         "",
         "* SOURCE",
@@ -82,43 +79,35 @@ def write_deck(settings, name, sources, analysis, saved):
         f"rload_p outp 0 {LOAD_OHMS / 2:g}",
         f"rload_n outn 0 {LOAD_OHMS / 2:g}",
         "",
-        *drive.analysis_lines(name, analysis, saved),
+        *hqspice.analysis_lines(name, analysis, saved),
     ]
-    return drive.save_deck(settings, name, lines)
+    return hqspice.save_deck(settings, name, lines)
 
 
 def small_signal(settings):
-    sources = ["vp sp 0 dc 0 ac 0.5", "vn sn 0 dc 0 ac -0.5"]
     saved = ["v(outp)", "v(outn)"]
-    analysis = drive.AC_ANALYSIS
-    deck = write_deck(settings, "unit_ac", sources, analysis, saved)
-    table = drive.simulate(settings, deck, "frequency", saved)
+    deck = write_deck(settings, "unit_ac", hqspice.AC_SOURCES, hqspice.AC_ANALYSIS, saved)
+    table = hqspice.simulate(settings, deck, "frequency", saved)
     return gain_db(complex(table["v(outp)"][0] - table["v(outn)"][0]))
 
 
 def transient(settings, name, pin_dbm):
-    amplitude = drive.source_amplitude(pin_dbm)
-    sources = [
-        f".param amplitude={amplitude:.9g}",
-        f"vp sp 0 dc 0 sin(0 {{amplitude}} {drive.FREQUENCY:g})",
-        f"vn sn 0 dc 0 sin(0 {{-amplitude}} {drive.FREQUENCY:g})",
-    ]
-    analysis = drive.tran_analysis(drive.CYCLES)
+    sources = hqspice.sine_sources(hqspice.source_amplitude(pin_dbm))
     saved = ["v(outp)", "v(outn)", "i(vsupply)"]
-    deck = write_deck(settings, name, sources, analysis, saved)
-    return drive.simulate(settings, deck, "time", saved)
+    deck = write_deck(settings, name, sources, hqspice.tran_analysis(hqspice.CYCLES), saved)
+    return hqspice.simulate(settings, deck, "time", saved)
 
 
 def output_dbm(table, start):
     difference = table["v(outp)"] - table["v(outn)"]
-    peak = fourier.fundamental(table["time"], difference, drive.FREQUENCY, start, drive.WINDOW)
+    peak = fourier.fundamental(table["time"], difference, hqspice.FREQUENCY, start, hqspice.WINDOW)
     return float(fourier.power_dbm(peak, LOAD_OHMS))
 
 
 # MAIN
 
 def run():
-    settings = drive.read_environment()
+    settings = hqspice.read_environment()
     print(f"corner {settings['SIGNOFF_CORNER']} at {settings['SIGNOFF_TEMP']} C and {settings['vdd']:g} V")
 
     gain_ss_db = small_signal(settings)
@@ -126,12 +115,12 @@ def run():
 
     def measure(name, pin_dbm):
         table = transient(settings, name, pin_dbm)
-        start = drive.window_start(table, name, drive.CYCLES, drive.WINDOW)
+        start = hqspice.window_start(table, name, hqspice.CYCLES, hqspice.WINDOW)
         return table, start, output_dbm(table, start), ""
 
     name, pin_dbm, pout_dbm, table, start = drive.search_drive(measure, "unit_drive", TARGET_DBM - gain_ss_db,
                                                                TARGET_DBM)
-    pdc_mw = drive.supply_milliwatts(settings, table, start, drive.WINDOW)
+    pdc_mw = hqspice.supply_milliwatts(settings, table, start, hqspice.WINDOW)
     figures = {
         "gain_db": gain_ss_db,
         "pin_dbm": pin_dbm,
@@ -141,7 +130,7 @@ def run():
     }
     for figure, value in figures.items():
         if not math.isfinite(value):
-            raise drive.BenchError(f"{name}: {figure} is not finite ({value!r})")
+            raise hqspice.BenchError(f"{name}: {figure} is not finite ({value!r})")
     for figure, value in figures.items():
         print(f"{figure} = {value:.4f}")
 
@@ -151,7 +140,7 @@ def run():
 def main():
     try:
         return run()
-    except (drive.BenchError, ValueError, OSError) as error:
+    except (hqspice.BenchError, ValueError, OSError) as error:
         print(f"unit: {error}", file=sys.stderr)
         return 1
 

@@ -6,13 +6,9 @@ import subprocess
 import sys
 from pathlib import Path
 
-ROOT = Path(__file__).resolve().parent.parent
-sys.path.insert(0, str(ROOT / "benches"))
+from hqmeasure import fourier, waveform
+from hqspice import FREQUENCY, WINDOW
 
-from hqmeasure import fourier, waveform  # noqa: E402
-
-FREQUENCY = 2.45e9
-WINDOW = 100
 LANDING = re.compile(r"^(drive\d+): (\S+) dBm in gives (\S+) dBm out(?:, landing .*)?$")
 AMPLITUDE = re.compile(r"^\.param amplitude=(\S+)$", re.MULTILINE)
 

@@ -1,7 +1,7 @@
 from dataclasses import dataclass
 from pathlib import Path
 
-import drive
+import hqspice
 
 from . import netlist, network
 
@@ -99,7 +99,7 @@ def bias_lines(top, block, instance):
     return [
         "* SUPPLY AND BIAS",
         "vsupply vdd 0 dc {vdd}",
-        *drive.REFERENCE,
+        *hqspice.REFERENCE,
         bias.line(rename),
     ]
 
@@ -184,7 +184,7 @@ def write_deck(settings, top, block, group, label):
         ".endc",
         ".end",
     ]
-    return drive.save_deck(settings, f"block_{label}", lines), vectors, count
+    return hqspice.save_deck(settings, f"block_{label}", lines), vectors, count
 
 
 # RUNS
@@ -195,7 +195,7 @@ def run(settings, top, block):
     for number, group in enumerate(groups(pairs), start=1):
         label = block.name if pairs <= GROUP_PAIRS else f"{block.name}_{number}"
         deck, vectors, count = write_deck(settings, top, block, group, label)
-        table = drive.simulate(settings, deck, "frequency", vectors)
+        table = hqspice.simulate(settings, deck, "frequency", vectors)
         parts.append((group, network.differential(network.single_ended(table, count, deck.with_suffix(".txt")))))
     return network.assemble(parts, pairs)
 

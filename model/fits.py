@@ -9,7 +9,7 @@ from pathlib import Path
 
 import numpy
 
-import drive
+import hqspice
 from hqmeasure import fourier
 
 from . import envelope, laws, netlist
@@ -107,7 +107,7 @@ def branch_currents(levels_dbm, gate_2_per_source, gate_2_per_current):
                         ("gate_2 per source ampere", gate_2_per_current)):
         if not abs(value) > 0 or not math.isfinite(abs(value)):
             raise ValueError(f"{name} is {value!r}, not a finite nonzero value")
-    electromotive = numpy.array([2.0 * drive.source_amplitude(level) for level in levels_dbm])
+    electromotive = numpy.array([2.0 * hqspice.source_amplitude(level) for level in levels_dbm])
     return electromotive * abs(gate_2_per_source) / abs(gate_2_per_current)
 
 
@@ -137,7 +137,7 @@ def run_parallel(function, tasks, jobs=None):
     if jobs == 1 or len(tasks) < 2:
         return [function(*task) for task in tasks]
 
-    # Each worker runs its ngspice runs one after another, so drive.simulate's CPU figure, which
+    # Each worker runs its ngspice runs one after another, so hqspice.simulate's CPU figure, which
     # it takes from the worker's own children, stays that of one run.
     sys.stdout.flush()
     context = multiprocessing.get_context("spawn")
@@ -160,10 +160,10 @@ def deck_lines(settings, title, circuit, loads, sources, load_lines, name, analy
         f'.include "{settings["SIGNOFF_HEADER"]}"',
         f'.include "{settings["SIGNOFF_NETLIST"]}"',
         "",
-        *drive.PACKAGE,
+        *hqspice.PACKAGE,
         "",
         "* REFERENCE",
-        *drive.REFERENCE,
+        *hqspice.REFERENCE,
         "",
         "* CIRCUIT",
         *circuit,
@@ -175,7 +175,7 @@ def deck_lines(settings, title, circuit, loads, sources, load_lines, name, analy
         *sources,
         "",
         *load_lines,
-        *drive.analysis_lines(name, analysis, saved),
+        *hqspice.analysis_lines(name, analysis, saved),
     ]
 
 
@@ -190,7 +190,7 @@ def splitter_1_deck(settings, top, name, analysis, sources):
     saved = saved_vectors(SPLITTER_1_NODES)
     lines = deck_lines(settings, f"SP1 into both SP2 and the units with drains on vdd, {name}",
                        circuit, loads, sources, [], name, analysis, saved)
-    return drive.save_deck(settings, name, lines), saved
+    return hqspice.save_deck(settings, name, lines), saved
 
 
 def branch_deck(settings, top, name, analysis, sources):
@@ -201,17 +201,13 @@ def branch_deck(settings, top, name, analysis, sources):
     saved = saved_vectors(BRANCH_NODES)
     lines = deck_lines(settings, f"SP2 branch in even mode, {name}", circuit, loads, sources, load,
                        name, analysis, saved)
-    return drive.save_deck(settings, name, lines), saved
+    return hqspice.save_deck(settings, name, lines), saved
 
 
 def splitter_1_sources(amplitude=None):
     if amplitude is None:
-        return ["vp sp 0 dc 0 ac 0.5", "vn sn 0 dc 0 ac -0.5"]
-    return [
-        f".param amplitude={amplitude:.9g}",
-        f"vp sp 0 dc 0 sin(0 {{amplitude}} {drive.FREQUENCY:g})",
-        f"vn sn 0 dc 0 sin(0 {{-amplitude}} {drive.FREQUENCY:g})",
-    ]
+        return hqspice.AC_SOURCES
+    return hqspice.sine_sources(amplitude)
 
 
 def branch_sources(current=None):
@@ -223,8 +219,8 @@ def branch_sources(current=None):
         if current is None:
             lines += [f"i{side}p {positive} vss dc 0 ac 1", f"i{side}n {negative} vss dc 0 ac -1"]
         else:
-            lines += [f"i{side}p {positive} vss dc 0 sin(0 {{current}} {drive.FREQUENCY:g})",
-                      f"i{side}n {negative} vss dc 0 sin(0 {{-current}} {drive.FREQUENCY:g})"]
+            lines += [f"i{side}p {positive} vss dc 0 sin(0 {{current}} {hqspice.FREQUENCY:g})",
+                      f"i{side}n {negative} vss dc 0 sin(0 {{-current}} {hqspice.FREQUENCY:g})"]
     return lines
 
 
@@ -235,30 +231,30 @@ def phasors(table, nodes, name, transient):
     for pair in nodes:
         positive, negative = (table[f"v({node})"] for node in NODE_PAIRS[pair])
         if transient:
-            start = drive.window_start(table, name, drive.CYCLES, drive.WINDOW)
-            value = fourier.fundamental(table["time"], positive - negative, drive.FREQUENCY, start, drive.WINDOW)
+            start = hqspice.window_start(table, name, hqspice.CYCLES, hqspice.WINDOW)
+            value = fourier.fundamental(table["time"], positive - negative, hqspice.FREQUENCY, start, hqspice.WINDOW)
         else:
             value = complex(positive[0] - negative[0])
         if not abs(value) > 0 or not math.isfinite(abs(value)):
-            raise drive.BenchError(f"{name}: {pair} reads {value!r}, not a finite nonzero phasor")
+            raise hqspice.BenchError(f"{name}: {pair} reads {value!r}, not a finite nonzero phasor")
         values[pair] = value
     return values
 
 
 def run_splitter_1(settings, top, name, pin_dbm=None):
     transient = pin_dbm is not None
-    amplitude = drive.source_amplitude(pin_dbm) if transient else None
-    analysis = drive.tran_analysis(drive.CYCLES) if transient else drive.AC_ANALYSIS
+    amplitude = hqspice.source_amplitude(pin_dbm) if transient else None
+    analysis = hqspice.tran_analysis(hqspice.CYCLES) if transient else hqspice.AC_ANALYSIS
     deck, saved = splitter_1_deck(settings, top, name, analysis, splitter_1_sources(amplitude))
-    table = drive.simulate(settings, deck, "time" if transient else "frequency", saved)
+    table = hqspice.simulate(settings, deck, "time" if transient else "frequency", saved)
     return phasors(table, SPLITTER_1_NODES, name, transient)
 
 
 def run_branch(settings, top, name, current=None):
     transient = current is not None
-    analysis = drive.tran_analysis(drive.CYCLES) if transient else drive.AC_ANALYSIS
+    analysis = hqspice.tran_analysis(hqspice.CYCLES) if transient else hqspice.AC_ANALYSIS
     deck, saved = branch_deck(settings, top, name, analysis, branch_sources(current))
-    table = drive.simulate(settings, deck, "time" if transient else "frequency", saved)
+    table = hqspice.simulate(settings, deck, "time" if transient else "frequency", saved)
     return phasors(table, BRANCH_NODES, name, transient)
 
 

@@ -3,7 +3,7 @@ from dataclasses import dataclass
 
 import numpy
 
-import drive
+import hqspice
 
 from . import blocks, chain, netlist, network
 
@@ -170,7 +170,7 @@ def write_noise_deck(settings, top, block):
         ".options sparse",
         "",
     ] + noise_control(label, names)
-    return drive.save_deck(settings, label, lines), names
+    return hqspice.save_deck(settings, label, lines), names
 
 
 def check_solver(settings, deck):
@@ -181,7 +181,7 @@ def check_solver(settings, deck):
 
 def run_block(settings, top, block):
     deck, names = write_noise_deck(settings, top, block)
-    table = drive.simulate(settings, deck, "frequency", names)
+    table = hqspice.simulate(settings, deck, "frequency", names)
     check_solver(settings, deck)
     return correlation(table, len(block.ports), deck.with_suffix(".txt"))
 
@@ -212,8 +212,8 @@ def poly_noise_ratio(settings):
         ".endc",
         ".end",
     ]
-    deck = drive.save_deck(settings, label, lines)
-    table = drive.simulate(settings, deck, "frequency", ["density", "ohms"])
+    deck = hqspice.save_deck(settings, label, lines)
+    table = hqspice.simulate(settings, deck, "frequency", ["density", "ohms"])
     check_solver(settings, deck)
     ohms = float(table["ohms"][0])
     if not ohms > 0:

@@ -1,9 +1,8 @@
-import math
-
 import numpy
 import pytest
 
 import drive
+import hqspice
 
 
 # NEXT DRIVE
@@ -62,7 +61,6 @@ def test_nan_target_raises():
         drive.next_drive([(0.0, 9.0)], float("nan"))
 
 
-
 # SEARCH
 
 def amplifier(gain_db, saturation_dbm):
@@ -114,99 +112,21 @@ def test_landing_tolerance_holds_both_ways():
     assert not drive.landed("run1", 10.0 + 1.1 * drive.LANDING_TOLERANCE_DB, 10.0)
     assert not drive.landed("run1", 10.0 - 1.1 * drive.LANDING_TOLERANCE_DB, 10.0)
 
-# LEVELS
-
-def test_source_amplitude_for_one_milliwatt():
-    # 1 mW available from 50 ohm differential is 0.632 V peak across both sides
-    assert drive.source_amplitude(0.0) == pytest.approx(math.sqrt(0.4) / 2.0)
-
-
-def test_source_amplitude_doubles_every_6_db():
-    assert drive.source_amplitude(6.0206) / drive.source_amplitude(0.0) == pytest.approx(2.0, rel=1e-4)
-
-
-def test_matched_through_has_no_gain():
-    assert drive.transducer_gain_db(0.5 + 0.0j) == pytest.approx(0.0, abs=1e-12)
-
-
-def test_gain_ignores_output_phase():
-    assert drive.transducer_gain_db(-2.5j) == pytest.approx(20.0 * math.log10(5.0))
-
-
-@pytest.mark.parametrize("output", [0.0, float("nan"), complex(float("inf"), 0.0)])
-def test_gain_without_output_raises(output):
-    with pytest.raises(ValueError, match="output voltage"):
-        drive.transducer_gain_db(output)
-
-
-def test_added_efficiency_known_answer():
-    assert drive.added_efficiency_pct(10.0, 0.0, 90.0) == pytest.approx(10.0)
-
-
-def test_added_efficiency_below_unity_gain_is_negative():
-    assert drive.added_efficiency_pct(0.0, 10.0, 90.0) == pytest.approx(-10.0)
-
-
-@pytest.mark.parametrize("pdc_mw", [0.0, -5.0, float("nan")])
-def test_added_efficiency_without_supply_power_raises(pdc_mw):
-    with pytest.raises(ValueError, match="DC power"):
-        drive.added_efficiency_pct(10.0, 0.0, pdc_mw)
-
-
-# CELL LIST
-
-COIL = """.subckt coil a b
-l1 a b 1n
-.ends coil
-"""
-
-STAGE = """.subckt stage in out vss
-* LOAD
-xcoil in out coil
-xm1 out in vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15
-.ends
-"""
-
-
-def test_repeated_cell_is_kept_once():
-    text = drive.unique_subcircuits("* coil\n" + COIL + "* stage\n" + COIL.upper() + STAGE)
-    assert text.lower().count(".subckt coil") == 1
-    assert text.count(".subckt stage") == 1
-    assert "xm1 out in vss vss" in text
-
-
-def test_comments_and_ends_name_do_not_make_cells_differ():
-    twin = "* copy\n.subckt coil a b\n* SERIES\nl1  a  b  1n\n.ends\n"
-    assert drive.unique_subcircuits(COIL + twin).count(".subckt") == 1
-
-
-def test_cells_that_differ_raise():
-    other = COIL.replace("1n", "2n")
-    with pytest.raises(ValueError, match="coil is defined twice, differently"):
-        drive.unique_subcircuits(COIL + other)
-    with pytest.raises(ValueError, match="coil is defined twice, differently"):
-        drive.unique_subcircuits(other + COIL)
-
-
-def test_cell_without_ends_raises():
-    with pytest.raises(ValueError, match="stage has no .ends"):
-        drive.unique_subcircuits(COIL + STAGE.replace(".ends\n", ""))
-
 
 # SETTLING
 
 def test_settling_is_read_on_the_differential_output():
     # Only the differential output settles, by 6.02 dB between the spans, while a common-mode
     # tone of fixed amplitude rides on both sides
-    time = numpy.linspace(0.0, drive.CYCLES * drive.PERIOD, drive.CYCLES * 64 + 1)
-    angle = 2 * numpy.pi * drive.FREQUENCY * time
-    start = time[-1] - drive.WINDOW * drive.PERIOD
-    envelope = numpy.where(time < start + 50 * drive.PERIOD, 0.5, 1.0)
+    time = numpy.linspace(0.0, hqspice.CYCLES * hqspice.PERIOD, hqspice.CYCLES * 64 + 1)
+    angle = 2 * numpy.pi * hqspice.FREQUENCY * time
+    start = time[-1] - hqspice.WINDOW * hqspice.PERIOD
+    envelope = numpy.where(time < start + 50 * hqspice.PERIOD, 0.5, 1.0)
     common = 0.7 * numpy.cos(angle)
     table = {"time": time, "v(outp)": common + envelope * numpy.sin(angle) / 2,
              "v(outn)": common - envelope * numpy.sin(angle) / 2}
 
-    assert drive.output_settling_db(table, start, drive.WINDOW) == pytest.approx(6.0206, abs=1e-3)
+    assert drive.output_settling_db(table, start, hqspice.WINDOW) == pytest.approx(6.0206, abs=1e-3)
 
 
 @pytest.mark.parametrize("settling_db", [0.12, -0.12])

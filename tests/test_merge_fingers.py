@@ -1,12 +1,9 @@
 import pathlib
-import sys
 
 import pytest
 
-sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent / "layout"))
-
-import merge_fingers  # noqa: E402
-from merge_fingers import NetlistError, merge  # noqa: E402
+import merge_fingers
+from merge_fingers import NetlistError, merge
 
 CASES = pathlib.Path(__file__).resolve().parent / "cases"
 

@@ -1,14 +1,8 @@
-import importlib.util
 import math
-import pathlib
 
 import pytest
 
-# benches/model.py shares its name with the model package, so it is loaded under another name.
-PATH = pathlib.Path(__file__).resolve().parent.parent / "benches" / "model.py"
-SPEC = importlib.util.spec_from_file_location("model_bench", PATH)
-bench = importlib.util.module_from_spec(SPEC)
-SPEC.loader.exec_module(bench)
+import model_gain as bench
 
 
 def test_gain_error_is_the_distance_either_way():

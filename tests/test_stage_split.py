@@ -1,14 +1,9 @@
 import math
 import pathlib
-import sys
 
 import pytest
 
-DESIGN = pathlib.Path(__file__).resolve().parent.parent / "design"
-if str(DESIGN) not in sys.path:
-    sys.path.insert(0, str(DESIGN))
-
-from stage_split import landing_run, source_amplitude, stage_compression  # noqa: E402
+from stage_split import landing_run, source_amplitude, stage_compression
 
 CASES = pathlib.Path(__file__).resolve().parent / "cases"
 STAGES = [("first", "source", "middle"), ("second", "middle", "out")]

@@ -3,15 +3,15 @@ import math
 import numpy
 import pytest
 
-import drive
+import hqspice
 import twotone
 
-PERIOD = drive.PERIOD
+PERIOD = hqspice.PERIOD
 STOP = twotone.WINDOWS * twotone.WINDOW * PERIOD
 
 
 def dbm(peak_volts):
-    return 10 * math.log10(peak_volts ** 2 / (2 * drive.LOAD_OHMS) / 1e-3)
+    return 10 * math.log10(peak_volts ** 2 / (2 * hqspice.LOAD_OHMS) / 1e-3)
 
 
 def uneven_time(stop, seed=2):
@@ -36,7 +36,7 @@ def trace(amplitudes, stop=STOP, first_window=None):
             frequency = twotone.MULTIPLES[name] * twotone.OFFSET
             difference[early] += amplitude * numpy.cos(2 * numpy.pi * frequency * time[early])
     # A common-mode second harmonic and a DC offset, which the differential output must not see
-    common = 0.4 + 0.3 * numpy.cos(2 * numpy.pi * 2 * drive.FREQUENCY * time)
+    common = 0.4 + 0.3 * numpy.cos(2 * numpy.pi * 2 * hqspice.FREQUENCY * time)
     return {"time": time, "v(outp)": common + difference / 2, "v(outn)": common - difference / 2}
 
 
@@ -75,7 +75,7 @@ def test_im3_is_the_worse_product_against_the_weaker_tone(amplitudes, worse, wea
 
 def test_a_product_that_is_absent_fails():
     powers = {"pout_lower_dbm": 10.0, "pout_upper_dbm": 10.0, "im3_lower_dbm": -math.inf, "im3_upper_dbm": -20.0}
-    with pytest.raises(drive.BenchError, match="im3_lower_dbm is not finite"):
+    with pytest.raises(hqspice.BenchError, match="im3_lower_dbm is not finite"):
         twotone.figures(-10.0, powers)
 
 
@@ -84,13 +84,13 @@ def test_a_product_that_is_absent_fails():
 def test_a_missing_column_fails():
     table = trace(KNOWN)
     del table["v(outn)"]
-    with pytest.raises(drive.BenchError, match="lacks v\\(outn\\)"):
+    with pytest.raises(hqspice.BenchError, match="lacks v\\(outn\\)"):
         twotone.spectrum(table, twotone.last_window(table, "case"))
 
 
 def test_a_trace_too_short_for_the_window_fails():
     table = trace(KNOWN, stop=1.5 * twotone.WINDOW * PERIOD)
-    with pytest.raises(drive.BenchError, match="not at"):
+    with pytest.raises(hqspice.BenchError, match="not at"):
         twotone.last_window(table, "case")
 
 
@@ -115,7 +115,7 @@ def test_tone_level_reads_the_environment(monkeypatch):
 @pytest.mark.parametrize("text", ["ten", "nan", "inf"])
 def test_a_garbled_tone_level_fails(monkeypatch, text):
     monkeypatch.setenv("HQ_TONE_DBM", text)
-    with pytest.raises(drive.BenchError, match="HQ_TONE_DBM"):
+    with pytest.raises(hqspice.BenchError, match="HQ_TONE_DBM"):
         twotone.tone_level()
 
 
@@ -136,5 +136,5 @@ def test_tone_offset_reads_the_environment(monkeypatch):
 @pytest.mark.parametrize("text", ["wide", "0", "-24.5", "7.1", "500", "nan"])
 def test_an_offset_that_does_not_divide_the_carrier_fails(monkeypatch, text):
     monkeypatch.setenv("HQ_TONE_OFFSET_MHZ", text)
-    with pytest.raises(drive.BenchError, match="HQ_TONE_OFFSET_MHZ|offset"):
+    with pytest.raises(hqspice.BenchError, match="HQ_TONE_OFFSET_MHZ|offset"):
         twotone.tone_offset()

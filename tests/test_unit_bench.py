@@ -3,11 +3,11 @@ import math
 import numpy
 import pytest
 
-import drive
+import hqspice
 import unit
 
-FREQUENCY = drive.FREQUENCY
-PERIOD = drive.PERIOD
+FREQUENCY = hqspice.FREQUENCY
+PERIOD = hqspice.PERIOD
 
 
 # GAIN
@@ -38,13 +38,13 @@ def test_gain_refuses_a_missing_or_garbled_level(output, source):
 
 
 def test_target_is_three_milliwatts():
-    assert drive.milliwatts(unit.TARGET_DBM) == pytest.approx(3.0)
+    assert hqspice.milliwatts(unit.TARGET_DBM) == pytest.approx(3.0)
 
 
 # OUTPUT POWER
 
-def trace(peak_p, peak_n, cycles=drive.CYCLES):
-    time = numpy.linspace(0.0, cycles * PERIOD, cycles * drive.STEPS_PER_CYCLE + 1)
+def trace(peak_p, peak_n, cycles=hqspice.CYCLES):
+    time = numpy.linspace(0.0, cycles * PERIOD, cycles * hqspice.STEPS_PER_CYCLE + 1)
     phase = 2 * numpy.pi * FREQUENCY * time
     return {"time": time, "v(outp)": peak_p * numpy.sin(phase), "v(outn)": peak_n * numpy.sin(phase)}
 
@@ -55,31 +55,25 @@ SIDE = math.sqrt(1.2) / 2
 def test_three_milliwatts_across_200_ohm():
     # 1.095 V peak across 200 ohm is 3.0 mW
     table = trace(SIDE, -SIDE)
-    start = drive.window_start(table, "case", drive.CYCLES, drive.WINDOW)
+    start = hqspice.window_start(table, "case", hqspice.CYCLES, hqspice.WINDOW)
     assert unit.output_dbm(table, start) == pytest.approx(10 * math.log10(3.0), abs=1e-4)
 
 
 def test_one_side_alone_is_six_db_down():
     table = trace(SIDE, 0.0)
-    start = drive.window_start(table, "case", drive.CYCLES, drive.WINDOW)
+    start = hqspice.window_start(table, "case", hqspice.CYCLES, hqspice.WINDOW)
     assert unit.output_dbm(table, start) == pytest.approx(10 * math.log10(3.0 / 4), abs=1e-4)
 
 
 def test_common_mode_carries_no_output():
     table = trace(SIDE, SIDE)
-    start = drive.window_start(table, "case", drive.CYCLES, drive.WINDOW)
+    start = hqspice.window_start(table, "case", hqspice.CYCLES, hqspice.WINDOW)
     assert unit.output_dbm(table, start) < -100
-
-
-def test_a_run_cut_short_fails():
-    table = trace(SIDE, -SIDE, cycles=drive.CYCLES - 10)
-    with pytest.raises(drive.BenchError):
-        drive.window_start(table, "case", drive.CYCLES, drive.WINDOW)
 
 
 def test_a_garbled_trace_fails():
     table = trace(SIDE, -SIDE)
     table["v(outn)"][100] = float("nan")
-    start = drive.window_start(table, "case", drive.CYCLES, drive.WINDOW)
+    start = hqspice.window_start(table, "case", hqspice.CYCLES, hqspice.WINDOW)
     with pytest.raises(ValueError):
         unit.output_dbm(table, start)

@@ -1,16 +1,15 @@
 import csv
 import pathlib
-import sys
 
 import matplotlib
 import numpy
+
+from hqmeasure import mixedmode
 
 matplotlib.use("Agg")
 import matplotlib.pyplot as pyplot
 
 ROOT = pathlib.Path(__file__).resolve().parents[2]
-sys.path.append(str(ROOT / "benches"))
-from hqmeasure import mixedmode  # noqa: E402
 
 BUILD = ROOT / "build"
 SMALL_SIGNAL = BUILD / "plots/spec"

@@ -1,16 +1,10 @@
 import cmath
 import csv
 import math
-import os
 import sys
-from pathlib import Path
 
-# The project root goes ahead of benches/, where this file would stand in for the model package.
-ROOT = Path(os.path.abspath(__file__)).parent.parent
-sys.path.insert(0, str(ROOT))
-
-import drive  # noqa: E402
-from model import chain  # noqa: E402
+import hqspice
+from model import chain
 
 NODES = {
     "gate_1": ("xdut.gate_1p", "xdut.gate_1n"),
@@ -24,10 +18,9 @@ BAND_NAME = "model_band.csv"
 # TRANSISTORS
 
 def chain_ac(settings, fixture):
-    sources = ["vp sp 0 dc 0 ac 0.5", "vn sn 0 dc 0 ac -0.5"]
     saved = [f"v({node})" for pair in NODES.values() for node in pair]
-    deck = drive.write_deck(settings, fixture, "chain_ac", sources, drive.AC_ANALYSIS, saved)
-    table = drive.simulate(settings, deck, "frequency", saved)
+    deck = hqspice.write_deck(settings, fixture, "chain_ac", hqspice.AC_SOURCES, hqspice.AC_ANALYSIS, saved)
+    table = hqspice.simulate(settings, deck, "frequency", saved)
     return {name: complex(table[f"v({p})"][0] - table[f"v({n})"][0]) for name, (p, n) in NODES.items()}
 
 
@@ -66,13 +59,13 @@ def write_band(path, model):
 # MAIN
 
 def run():
-    settings = drive.read_environment()
-    fixture, _ = drive.read_fixture()
+    settings = hqspice.read_environment()
+    fixture, _ = hqspice.read_fixture()
     print(f"corner {settings['SIGNOFF_CORNER']} at {settings['SIGNOFF_TEMP']} C and {settings['vdd']:g} V")
 
     model = chain.build(settings)
     transistors = chain_ac(settings, fixture)
-    transistors_db = drive.transducer_gain_db(transistors["output"])
+    transistors_db = hqspice.transducer_gain_db(transistors["output"])
 
     print("stage ratios at 2.45 GHz, model against the transistors' chain .ac")
     model_ratios = stage_ratios(model.node_gains)
@@ -97,7 +90,7 @@ def run():
 def main():
     try:
         return run()
-    except (drive.BenchError, ValueError, OSError) as error:
+    except (hqspice.BenchError, ValueError, OSError) as error:
         print(f"model: {error}", file=sys.stderr)
         return 1
 

@@ -48,6 +48,8 @@ signoff/pending is empty, so `signoff run signoff/horizon_quad.toml` ends SIGNOF
 
 | Command | What it does |
 |---|---|
+| `make install` | installs the pinned Python packages of requirements.txt, then the project's packages hqspice, hqmeasure and model in place (`pip install -e .`) |
+| `make pytest` | installs, then runs the tests in tests/ |
 | `make test` | installs the Python packages, runs the tests of the measurement code, draws and extracts the unit, runs `signoff run` on each configuration in signoff/, and prints signoff/pending |
 | `make layout` | draws the unit into build/gds/hq_unit.gds |
 | `make extract` | extracts the unit with Magic through `signoff extract` and merges its parallel fingers into build/extracted/hq_unit_merged.spice |
@@ -73,10 +75,13 @@ The project needs `signoff`, the machine's sign-off command, together with ngspi
 |---|---|
 | spice/ | one block a file (hq_inductor, hq_input_match, hq_splitter, hq_interstage, hq_unit, hq_combiner, hq_bias) and the top level horizon_quad |
 | layout/ | the gdstk script that draws hq_unit, and the script that merges the extraction's parallel fingers |
-| benches/ | the bench fixture, the sparams, startup and quiescent decks, the drive, unit, model, curve, twotone and noise command benches, the post scripts and the measurement package hqmeasure |
+| hqspice/ | the simulation plumbing that the command benches, the model and design/ share: the signoff environment, the fixture and deck lines, the .ac and .tran analyses, the ngspice run and its table, and the source and power levels |
+| benches/ | the bench fixture, the sparams, startup and quiescent decks, the drive, unit, model (model_gain.py), curve, twotone and noise command benches, the post scripts and the measurement package hqmeasure |
 | model/ | the model: block runs, their differential cascade, the AM-AM and AM-PM laws and their fit runs, the envelope cascade and the noise estimate |
 | design/ | the gm/ID table script and its tables, the junction-area script and the per-stage compression split |
 | signoff/ | the two configurations, the copied locked limits and the pending list |
 | sweeps/ | the configurations of the crossing, mismatch and model sweeps and the script that records them |
-| tests/ | pytest tests of the measurement code, the model, the layout scripts and the operating point, with their inputs in tests/cases and the planted faults in tests/faults |
+| tests/ | pytest tests of the measurement code, the simulation plumbing, the model, the layout scripts and the operating point, with their inputs in tests/cases and the planted faults in tests/faults |
 | doc/ | the datasheet, the design review, the compression attempts, the layout note, the failure notes, the records of the long sweeps and the plots |
+
+pyproject.toml installs hqspice, model and hqmeasure in place, hqmeasure from benches/hqmeasure, so that the benches, the model, design/ and the tests import them by name. A bench still imports another bench by name from its own folder, and pytest puts benches/, design/ and layout/ on its path for the tests of those scripts.

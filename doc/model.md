@@ -26,7 +26,7 @@ S_share = [[sum_j S_1j, S_1o], [sum_j S_oj, S_oo]]
 
 with j over the four unit ports and o the output. A unit driven alone into the combiner sees about 30 ohm a side instead of the 120 ohm of even mode, so a single-unit load would read about 12 dB low.
 
-The model bench (benches/model.py) runs the blocks, the cascade and the whole chain's .ac on the transistors at the same corner, and prints the stage ratios of both side by side. It prints gain_db (the model's gain, held to 12 dB by the project's row model_gain_ss) and gain_error_db (the locked row model_gain, at most 1 dB).
+The model bench (benches/model_gain.py, named model in signoff/horizon_quad.toml) runs the blocks, the cascade and the whole chain's .ac on the transistors at the same corner, and prints the stage ratios of both side by side. It prints gain_db (the model's gain, held to 12 dB by the project's row model_gain_ss) and gain_error_db (the locked row model_gain, at most 1 dB).
 
 ## Large signal
 
