@@ -171,13 +171,5 @@ def run():
     return 0 if landed(name, pout_dbm, TARGET_DBM) else 1
 
 
-def main():
-    try:
-        return run()
-    except (hqspice.BenchError, ValueError, OSError) as error:
-        print(f"drive: {error}", file=sys.stderr)
-        return 1
-
-
 if __name__ == "__main__":
-    sys.exit(main())
+    sys.exit(hqspice.run_bench("drive", run))

@@ -87,13 +87,5 @@ def run():
     return 0
 
 
-def main():
-    try:
-        return run()
-    except (hqspice.BenchError, ValueError, OSError) as error:
-        print(f"model: {error}", file=sys.stderr)
-        return 1
-
-
 if __name__ == "__main__":
-    sys.exit(main())
+    sys.exit(hqspice.run_bench("model", run))

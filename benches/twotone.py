@@ -191,13 +191,5 @@ def write_table(path, sweep, lines):
     return path
 
 
-def main():
-    try:
-        return run()
-    except (hqspice.BenchError, ValueError, OSError) as error:
-        print(f"twotone: {error}", file=sys.stderr)
-        return 1
-
-
 if __name__ == "__main__":
-    sys.exit(main())
+    sys.exit(hqspice.run_bench("twotone", run))

@@ -1,3 +1,4 @@
+from .bench import run_bench
 from .deck import (AC_ANALYSIS, AC_SOURCES, CYCLES, FREQUENCY, PACKAGE, PERIOD, REFERENCE, STEPS_PER_CYCLE, WINDOW,
                    analysis_lines, save_deck, sine_sources, tran_analysis, unique_subcircuits)
 from .environment import BenchError, read_environment

@@ -216,3 +216,27 @@ def test_cells_that_differ_raise():
 def test_cell_without_ends_raises():
     with pytest.raises(ValueError, match="stage has no .ends"):
         hqspice.unique_subcircuits(COIL + STAGE.replace(".ends\n", ""))
+
+
+# BENCH
+
+def test_bench_returns_the_code_of_its_run():
+    assert hqspice.run_bench("case", lambda: 0) == 0
+    assert hqspice.run_bench("case", lambda: 1) == 1
+
+
+@pytest.mark.parametrize("error", [hqspice.BenchError("no table"), ValueError("no table"), OSError("no table")])
+def test_bench_failure_prints_and_exits_one(capsys, error):
+    def run():
+        raise error
+
+    assert hqspice.run_bench("case", run) == 1
+    assert capsys.readouterr().err == "case: no table\n"
+
+
+def test_bench_lets_an_unexpected_error_through():
+    def run():
+        raise KeyError("v(outp)")
+
+    with pytest.raises(KeyError):
+        hqspice.run_bench("case", run)
