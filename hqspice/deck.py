@@ -1,3 +1,5 @@
+from .environment import step_scale
+
 FREQUENCY = 2.45e9
 PERIOD = 1.0 / FREQUENCY
 STEPS_PER_CYCLE = 80
@@ -83,8 +85,12 @@ def sine_sources(amplitude):
 AC_ANALYSIS = f".ac lin 1 {FREQUENCY:g} {FREQUENCY:g}"
 
 
+def time_step():
+    return PERIOD / (STEPS_PER_CYCLE / step_scale())
+
+
 def tran_analysis(cycles):
-    step = PERIOD / STEPS_PER_CYCLE
+    step = time_step()
     return f".tran {step:.12e} {cycles * PERIOD:.12e} 0 {step:.12e}"
 
 

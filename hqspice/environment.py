@@ -4,6 +4,9 @@ from pathlib import Path
 
 ENVIRONMENT = ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_VDD")
 
+# signoff hands the corner parameter step_scale (--at step_scale=0.5) to command benches as this variable.
+STEP_SCALE = "SIGNOFF_STEP_SCALE"
+
 
 class BenchError(Exception):
     pass
@@ -30,5 +33,20 @@ def read_environment():
         raise BenchError(f"SIGNOFF_VDD is {vdd:g}, not a positive voltage")
     settings["vdd"] = vdd
     settings["work"] = work
+
+    # The step is read again for each deck, and checked here so that a garbled value fails first.
+    settings["step_scale"] = step_scale()
     return settings
 
+
+def step_scale():
+    if STEP_SCALE not in os.environ:
+        return 1.0
+    text = os.environ[STEP_SCALE]
+    try:
+        scale = float(text)
+    except ValueError:
+        raise BenchError(f"{STEP_SCALE} is {text!r}, not a number") from None
+    if not math.isfinite(scale) or not scale > 0:
+        raise BenchError(f"{STEP_SCALE} is {text!r}, not a positive finite number")
+    return scale

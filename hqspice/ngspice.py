@@ -4,7 +4,7 @@ import subprocess
 
 from hqmeasure import waveform
 
-from .deck import PERIOD, STEPS_PER_CYCLE
+from .deck import PERIOD, time_step
 from .environment import BenchError
 
 FAILURES = re.compile(r"\berror\b|timestep too small|simulation\(s\) aborted", re.IGNORECASE)
@@ -44,6 +44,6 @@ def window_start(table, name, cycles_run, cycles):
     # stop time, so that a run cut short fails instead of measuring less.
     end = float(table["time"][-1])
     stop = cycles_run * PERIOD
-    if abs(end - stop) > PERIOD / STEPS_PER_CYCLE:
+    if abs(end - stop) > time_step():
         raise BenchError(f"{name}: transient ends at {end:.6e} s, not at {stop:.6e} s")
     return end - cycles * PERIOD

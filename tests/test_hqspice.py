@@ -101,6 +101,32 @@ def test_a_run_cut_short_fails():
         hqspice.window_start(table, "case", hqspice.CYCLES, hqspice.WINDOW)
 
 
+# STEP SCALE
+
+def test_unset_step_scale_gives_the_default_step(monkeypatch):
+    monkeypatch.delenv(hqspice.STEP_SCALE, raising=False)
+    assert hqspice.step_scale() == 1.0
+    assert hqspice.time_step() == hqspice.PERIOD / hqspice.STEPS_PER_CYCLE
+    assert hqspice.tran_analysis(120) == ".tran 5.102040816327e-12 4.897959183673e-08 0 5.102040816327e-12"
+
+
+def test_half_step_scale_halves_the_step_exactly(monkeypatch):
+    monkeypatch.setenv(hqspice.STEP_SCALE, "1")
+    full = hqspice.time_step()
+    monkeypatch.setenv(hqspice.STEP_SCALE, "0.5")
+    assert hqspice.time_step() == full / 2
+    words = hqspice.tran_analysis(120).split()
+    assert float(words[1]) == float(words[4]) == pytest.approx(full / 2, rel=1e-12)
+    assert float(words[2]) == pytest.approx(120 * hqspice.PERIOD, rel=1e-12)
+
+
+@pytest.mark.parametrize("text", ["abc", "0", "-1", "nan", "inf", ""])
+def test_garbled_step_scale_raises(monkeypatch, text):
+    monkeypatch.setenv(hqspice.STEP_SCALE, text)
+    with pytest.raises(hqspice.BenchError, match=hqspice.STEP_SCALE):
+        hqspice.tran_analysis(120)
+
+
 # SOURCES
 
 def test_sine_sources_drive_the_sides_in_antiphase():
@@ -122,6 +148,7 @@ def signoff_run(tmp_path, monkeypatch):
     monkeypatch.setenv("SIGNOFF_NETLIST", str(tmp_path / "cells.spice"))
     monkeypatch.setenv("SIGNOFF_VDD", "1.8")
     monkeypatch.setenv("SIGNOFF_CORNER", "tt")
+    monkeypatch.delenv(hqspice.STEP_SCALE, raising=False)
     return tmp_path
 
 
@@ -143,6 +170,15 @@ def test_environment_without_a_setting_raises(signoff_run, monkeypatch, name):
 def test_environment_with_a_garbled_supply_raises(signoff_run, monkeypatch, vdd):
     monkeypatch.setenv("SIGNOFF_VDD", vdd)
     with pytest.raises(hqspice.BenchError, match="SIGNOFF_VDD"):
+        hqspice.read_environment()
+
+
+def test_environment_reads_the_step_scale(signoff_run, monkeypatch):
+    assert hqspice.read_environment()["step_scale"] == 1.0
+    monkeypatch.setenv(hqspice.STEP_SCALE, "0.5")
+    assert hqspice.read_environment()["step_scale"] == 0.5
+    monkeypatch.setenv(hqspice.STEP_SCALE, "abc")
+    with pytest.raises(hqspice.BenchError, match=hqspice.STEP_SCALE):
         hqspice.read_environment()
 
 

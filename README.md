@@ -69,6 +69,8 @@ CI runs `.ci/run`, which checks the tools and calls `make test`.
 
 The project needs `signoff`, the machine's sign-off command, together with ngspice, Magic, netgen, KLayout and the SKY130 kit under `$PDK_ROOT`. The last line of `signoff run` is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in signoff/pending.
 
+The command benches take the transient step from the corner parameter step_scale, which signoff hands them as SIGNOFF_STEP_SCALE. For a convergence check we rerun a bench at half the step with `signoff sim signoff/horizon_quad.toml drive --corner tt --at step_scale=0.5`, and compare its figures with those of the plain run. Without the parameter the step is 1/80 of a carrier period. A value that is not a positive finite number fails the run.
+
 ## Layout of the repository
 
 | Folder | Contents |
