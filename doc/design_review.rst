@@ -200,8 +200,9 @@ the review.
      - The models configuration simulates Magic's netlist with each device's parallel fingers
        merged (layout/merge_fingers.py), which keeps every extracted capacitor and each device's
        total width, area and perimeter. On the unit bench the two netlists agree within 0.03 dB.
-       In the whole circuit at tt the units expand 0.17 dB less with the merged netlist, and the
-       cause is not found.
+       In the whole circuit at tt the units expanded 0.17 dB less with the merged netlist. The
+       cause was the simulator's tolerance (row 21). At reltol 1e-5 the compression row at tt
+       and 1.8 V reads 0.091 dB with Magic's own netlist and 0.089 dB with the merged one.
      - tests/test_merge_fingers.py, the unit row of signoff/hq_unit.toml on Magic's own netlist,
        and the comparison in doc/cpu_time.md.
    * - 19
@@ -231,3 +232,36 @@ Checked and found sound in the second review: the deep n-well islands against th
 that signoff's KLayout deck sets no largest MIM and no rule against a MIM over devices, netgen
 merging the common-centroid fingers, the combiner's even-mode load of 120 ohm at the MIM
 corners, and the stress budget of 1.74 V.
+
+Review of the signed-off circuit
+--------------------------------
+
+The signed-off circuit was rerun on a clean clone, its waveforms and netlists were read, and the
+drive bench was rerun at tt at tighter simulator tolerances and on Magic's own netlist. The
+changes that followed are the simulator's tolerance in every configuration and a start-up path
+for the slowest bias node, with the benches that show both.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 28 30
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run that covers it
+   * - 21
+     - At ngspice's default reltol of 1e-3 the drive bench at tt read the gain at 10 dBm 0.18 dB
+       above the small-signal gain with 0.27 dB of settling in its window, and 0.09 dB below it
+       at 1e-4. At 1e-4 a tenfold tighter reltol moved the compression by 0.002 dB, but half the
+       step moved it by 0.019 dB, and finer steps moved the gain by up to 0.15 dB. At 1e-5 both
+       checks move it by 0.002 dB or less. Magic's own netlist read 0.2 dB apart from the merged
+       one at 1e-3 and agrees within 0.002 dB at 1e-5.
+     - high
+     - Every configuration sets reltol through [vars] and [spice]: 1e-5 for the models
+       configuration, which the sweeps include, and 1e-5 for signoff/hq_unit.toml. Every record,
+       table and plot was remade at the new tolerance. The failure note on the transient
+       tolerance keeps the runs.
+     - `make convergence` reruns the drive, start-up, unit, curve and two-tone benches at tt
+       with a tenfold tighter reltol and with half the step, and doc/records/convergence.md
+       holds the change of each figure. tests/test_convergence.py tests its comparison.

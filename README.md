@@ -60,6 +60,7 @@ signoff/pending is empty, so `signoff run signoff/horizon_quad.toml` ends SIGNOF
 | `make curve` | runs the transistors' drive sweep, the model's fit runs and the model's curve at tt and at ff_hot_high with 1.89 V, and writes doc/records/curve_tt.md and curve_ff_hot_high.md |
 | `make twotone` | runs two tones through the transistors at tt (-16 and -10 dBm a tone 49 MHz apart, and -16 dBm 4.9 MHz apart) beside the model's two-tone sweep, and writes doc/records/twotone_tt_*.md |
 | `make noise` | runs the model's output noise estimate beside .noise of the whole chain at four corners, and writes doc/records/noise.md |
+| `make convergence` | reruns the drive, startup, unit, curve and twotone benches at tt with a tenfold tighter reltol and with half the step, and writes the change of every figure to doc/records/convergence.md |
 | `make plots` | reruns the sparams and model benches at the locked corners and draws the datasheet's plots from them and from the curve, twotone and noise runs |
 | `make gmid` | remakes the gm/ID tables in design/ |
 
@@ -69,7 +70,7 @@ CI runs `.ci/run`, which checks the tools and calls `make test`.
 
 The project needs `signoff`, the machine's sign-off command, together with ngspice, Magic, netgen, KLayout and the SKY130 kit under `$PDK_ROOT`. The last line of `signoff run` is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in signoff/pending.
 
-The command benches take the transient step from the corner parameter step_scale, which signoff hands them as SIGNOFF_STEP_SCALE. For a convergence check we rerun a bench at half the step with `signoff sim signoff/horizon_quad.toml drive --corner tt --at step_scale=0.5`, and compare its figures with those of the plain run. Without the parameter the step is 1/80 of a carrier period. A value that is not a positive finite number fails the run.
+Every configuration sets ngspice's reltol in its [vars], and the transient benches scale their step by the corner parameter step_scale (1 when it is not given). `make convergence` uses both to show that each transient figure is converged: it reruns every transient bench at tt with `-D reltol=` a tenth of the configuration's and with `--at step_scale=0.5`. The command benches read the parameter as SIGNOFF_STEP_SCALE and the start-up deck as a .param, and a value that is not a positive finite number fails the run.
 
 ## Layout of the repository
 
@@ -82,7 +83,7 @@ The command benches take the transient step from the corner parameter step_scale
 | model/ | the model: block runs, their differential cascade, the AM-AM and AM-PM laws and their fit runs, the envelope cascade and the noise estimate |
 | design/ | the gm/ID table script and its tables, the junction-area script and the per-stage compression split |
 | signoff/ | the two configurations, the copied locked limits and the pending list |
-| sweeps/ | the configurations of the crossing, mismatch and model sweeps and the script that records them |
+| sweeps/ | the configurations of the crossing, mismatch and model sweeps, the script that records them and the convergence script |
 | tests/ | pytest tests of the measurement code, the simulation plumbing, the model, the layout scripts and the operating point, with their inputs in tests/cases and the planted faults in tests/faults |
 | doc/ | the datasheet, the design review, the compression attempts, the layout note, the failure notes, the records of the long sweeps and the plots |
 
