@@ -5,12 +5,26 @@ import sys
 
 import numpy
 
-from hqmeasure import startup, waveform
+from hqmeasure import bias, startup, waveform
 
 UNITS = (1, 2, 3, 4)
 EARLY_WINDOW = (180e-9, 200e-9)
 LATE_WINDOW = (230e-9, 250e-9)
 MARGIN_DB = 10.0
+
+# BIAS NODES
+# The deck prints each of them at the operating point and at the last point before the kick.
+SPLITTERS = ("1", "2a", "2b")
+BIAS_NODES = ["v(iref)"]
+BIAS_NODES += [f"v(xdut.tail_{name})" for name in SPLITTERS]
+BIAS_NODES += [f"v(xdut.bias_{name})" for name in SPLITTERS]
+BIAS_NODES += [f"v(xdut.unit_{unit})" for unit in UNITS]
+BIAS_NODES += [f"v(xdut.supply_{name})" for name in SPLITTERS]
+BIAS_NODES += [f"v(xdut.gate_{name}{side})" for name in SPLITTERS for side in "pn"]
+BIAS_NODES += [f"v(xdut.gate_u{unit}{side})" for unit in UNITS for side in "pn"]
+BIAS_NODES += [f"v(xdut.xu{unit}.gate_cascode)" for unit in UNITS]
+KICK_SUFFIX = "[kick_index]"
+FALLBACK = "Transient op finished"
 
 # With no mode above the floor there is no growth to judge, so growth_db prints this instead.
 # A mode above the floor sits at -120 dBm or more in the late window and no node of the IP reaches
@@ -62,6 +76,34 @@ def read():
     return vectors
 
 
+def bias_at_kick(folder):
+    log = os.path.join(folder, "run.log")
+    if not os.path.isfile(log):
+        raise ValueError(f"{log} does not exist, so the operating point cannot be checked")
+    if FALLBACK in open(log, errors="replace").read():
+        raise ValueError(f"{log} says '{FALLBACK}': the operating point failed and fell back to a transient op")
+
+    operating = bias.read_printed(os.path.join(folder, "startup_op.txt"))
+    printed = bias.read_printed(os.path.join(folder, "startup_kick.txt"))
+
+    # ngspice prefixes the kick time and its sample with the name of their plot (const, tran1)
+    kick = {}
+    for name, value in printed.items():
+        kick[name if name.startswith("v(") else name.split(".", 1)[-1]] = value
+    for name in ("kick_time", f"time{KICK_SUFFIX}"):
+        if name not in kick:
+            raise ValueError(f"startup_kick.txt lacks {name}")
+    kick_time, sample_time = kick["kick_time"], kick[f"time{KICK_SUFFIX}"]
+    if not kick_time - 1e-9 < sample_time <= kick_time:
+        raise ValueError(f"the bias was sampled at {sample_time:g} s, not just before the kick at {kick_time:g} s")
+    if not kick_time < EARLY_WINDOW[0]:
+        raise ValueError(f"the kick at {kick_time:g} s comes after the early window starts")
+
+    settled = {name.removesuffix(KICK_SUFFIX): value for name, value in kick.items() if name.endswith(KICK_SUFFIX)}
+    worst, errors = bias.largest_error(operating, settled, BIAS_NODES)
+    return worst, errors, operating, settled
+
+
 def modes(vectors):
     outp, outn = vectors["v(outp)"], vectors["v(outn)"]
     result = {
@@ -96,26 +138,35 @@ def measure():
     # above it are judged, and the others print the stated sentinel.
     above = [name for name in signals if residual[name] > floor + MARGIN_DB]
     judged = {name: growth[name] if name in above else UNJUDGED_DB for name in signals}
+    worst, errors, operating, settled = bias_at_kick(os.environ["SIGNOFF_DIR"])
     figures = {
         "residual_dbm": max(residual.values()),
         "growth_db": max(judged.values()),
+        "bias_error_mv": 1e3 * errors[worst],
         "modes_above_floor": len(above),
         "floor_dbm": floor,
     }
     figures.update({f"residual_{name}_dbm": value for name, value in residual.items()})
     figures.update({f"growth_{name}_db": value for name, value in judged.items()})
-    return figures, above, floor
+    return figures, above, floor, (worst, errors, operating, settled)
 
 
 def main():
     try:
-        figures, above, floor = measure()
+        figures, above, floor, (worst, errors, operating, settled) = measure()
     except ValueError as error:
         print(f"startup_post: {error}", file=sys.stderr)
         return 1
 
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
+
+    print(f"startup_post: the largest bias error at the kick is {1e3 * errors[worst]:.2f} mV on {worst}",
+          file=sys.stderr)
+    print(f"{'node':<28} {'op (V)':>10} {'kick (V)':>10} {'error (mV)':>11}", file=sys.stderr)
+    for node in BIAS_NODES:
+        print(f"{node:<28} {operating[node]:>10.5f} {settled[node]:>10.5f} {1e3 * errors[node]:>11.3f}",
+              file=sys.stderr)
 
     # Growth is judged by the configuration's row on growth_db, not by the exit code, which
     # only says whether the run could be measured.

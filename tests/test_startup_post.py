@@ -4,10 +4,11 @@ import numpy
 import pytest
 
 import postscript
-from startup_post import UNJUDGED_DB
+from startup_post import BIAS_NODES, UNJUDGED_DB
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 SCRIPT = ROOT / "benches" / "startup_post.py"
+DECK = ROOT / "benches" / "startup.sp"
 FREQUENCY = 2.45e9
 KICK = 100e-9
 
@@ -43,6 +44,21 @@ def traces(growing=None, floor=0.0, matched_units=False):
     return vectors
 
 
+def operating_point():
+    # Each node at its own value, so that a swapped pair of nodes would show
+    return {node: 0.4 + 0.02 * index for index, node in enumerate(BIAS_NODES)}
+
+
+def write_bias(folder, settled=None, sample=KICK - 5e-12, log="Initial Transient Solution\n"):
+    operating = operating_point()
+    settled = operating if settled is None else settled
+    (folder / "startup_op.txt").write_text("".join(f"{node} = {value:.15e}\n" for node, value in operating.items()))
+    lines = [f"const.kick_time = {KICK:.15e}", f"tran1.time[kick_index] = {sample:.15e}"]
+    lines += [f"{node}[kick_index] = {value:.15e}" for node, value in settled.items()]
+    (folder / "startup_kick.txt").write_text("\n".join(lines) + "\n")
+    (folder / "run.log").write_text(log)
+
+
 def write(folder, vectors, drop=None, vntol="100n"):
     # Full precision, as ngspice writes it with numdgt=15
     names = [name for name in vectors if name != drop]
@@ -50,6 +66,7 @@ def write(folder, vectors, drop=None, vntol="100n"):
     header = " ".join(f"{name:<15}" for name in names)
     numpy.savetxt(folder / "startup.txt", table, fmt="% .15e", header=header, comments=" ")
     (folder / "run.sp").write_text(f".options vntol={vntol}\n" if vntol else "* no tolerance\n")
+    write_bias(folder)
 
 
 def run(folder):
@@ -62,7 +79,8 @@ def test_decaying_ring_passes(tmp_path):
 
     assert result.returncode == 0, result.stderr
     assert figures["floor_dbm"] == pytest.approx(-130.0, abs=0.01)
-    assert len(figures) == 4 + 2 * 14
+    assert len(figures) == 5 + 2 * 14
+    assert figures["bias_error_mv"] == 0.0
     assert figures["modes_above_floor"] == 14
     assert all(numpy.isfinite(value) for value in figures.values())
     # dm decays with tau = 30 ns, 50 ns apart: -8.686 * 50 / 30 dB
@@ -235,3 +253,103 @@ def test_missing_folder_fails(tmp_path):
     result, figures = run(tmp_path)
     assert result.returncode != 0
     assert "startup.txt" in result.stderr
+
+
+# BIAS AT THE KICK
+
+def test_bias_error_is_the_largest_distance(tmp_path):
+    write(tmp_path, traces())
+    settled = operating_point()
+    settled["v(xdut.bias_1)"] -= 3.5e-3
+    settled["v(xdut.xu2.gate_cascode)"] += 1.2e-3
+    write_bias(tmp_path, settled)
+    result, figures = run(tmp_path)
+
+    assert result.returncode == 0, result.stderr
+    assert figures["bias_error_mv"] == pytest.approx(3.5, abs=1e-6)
+    assert "3.50 mV on v(xdut.bias_1)" in result.stderr
+
+
+@pytest.mark.parametrize("name", ["startup_op.txt", "startup_kick.txt", "run.log"])
+def test_missing_bias_file_fails(tmp_path, name):
+    write(tmp_path, traces())
+    (tmp_path / name).unlink()
+    result, figures = run(tmp_path)
+
+    assert result.returncode != 0
+    assert name in result.stderr
+    assert figures == {}
+
+
+@pytest.mark.parametrize("name", ["startup_op.txt", "startup_kick.txt"])
+def test_missing_bias_node_fails(tmp_path, name):
+    write(tmp_path, traces())
+    path = tmp_path / name
+    path.write_text("".join(line + "\n" for line in path.read_text().splitlines() if "xu3.gate_cascode" not in line))
+    result, figures = run(tmp_path)
+
+    assert result.returncode != 0
+    assert "v(xdut.xu3.gate_cascode)" in result.stderr
+    assert figures == {}
+
+
+@pytest.mark.parametrize("name, old, new", [
+    ("startup_op.txt", "e-01", "x-01"),
+    ("startup_op.txt", "4.000000000000000e-01", "nan"),
+    ("startup_kick.txt", " = ", " "),
+])
+def test_garbled_bias_table_fails(tmp_path, name, old, new):
+    write(tmp_path, traces())
+    path = tmp_path / name
+    path.write_text(path.read_text().replace(old, new, 1))
+    result, figures = run(tmp_path)
+
+    assert result.returncode != 0
+    assert name in result.stderr
+    assert figures == {}
+
+
+def test_transient_op_fallback_fails(tmp_path):
+    write(tmp_path, traces())
+    write_bias(tmp_path, log="Warning: singular matrix\nTransient op finished successfully\n")
+    result, figures = run(tmp_path)
+
+    assert result.returncode != 0
+    assert "Transient op finished" in result.stderr
+    assert figures == {}
+
+
+@pytest.mark.parametrize("sample", [KICK + 5e-12, KICK - 2e-9])
+def test_bias_sampled_away_from_the_kick_fails(tmp_path, sample):
+    write(tmp_path, traces())
+    write_bias(tmp_path, sample=sample)
+    result, figures = run(tmp_path)
+
+    assert result.returncode != 0
+    assert "not just before the kick" in result.stderr
+
+
+def deck_lists():
+    lines = DECK.read_text().splitlines()
+    saved = [word for line in lines if line.startswith(".save") for word in line.split()[1:]]
+    printed_op = [word for line in lines if line.startswith("print") and "startup_op.txt" in line
+                  for word in line.split()[1:-2]]
+    printed_kick = [word.removesuffix("[kick_index]") for line in lines
+                    if line.startswith("print") and "startup_kick.txt" in line and "kick_time" not in line
+                    for word in line.split()[1:-2]]
+    return saved, printed_op, printed_kick
+
+
+def test_deck_lists_every_bias_node_in_each_table():
+    saved, printed_op, printed_kick = deck_lists()
+
+    assert len(set(BIAS_NODES)) == len(BIAS_NODES) == 32
+    assert set(BIAS_NODES) <= set(saved)
+    assert printed_op == BIAS_NODES
+    assert printed_kick == BIAS_NODES
+
+
+def test_deck_step_follows_step_scale():
+    text = DECK.read_text()
+    assert ".param step_scale=1" in text
+    assert ".tran {5p*step_scale} 250n 0 {5p*step_scale}" in text
