@@ -1,7 +1,13 @@
 horizon-quad power-up transient with kicks
 .include "fixture.spice"
 
-.param kick=100n
+* TIMING
+* The kick comes at 140 ns, once every bias node stands within 10 mV of its operating point at
+* every corner. The last to settle is the drawn unit's cascode gate divider, which follows the supply
+* ramp with 13 ns to 17 ns and stood 6 mV off at 130 ns at the corners with high passives. A mode
+* that grows with a time constant of 150 ns still gains more than 5 dB from the kick to the late
+* window.
+.param kick=140n
 .param step_scale=1
 .csparam kick_time={kick}
 
@@ -36,13 +42,14 @@ rload_n outn 0 25
 .options vntol=100n
 
 * BIAS NODES
-* Every node that holds a bias: the master line of hq_bias, its outputs, the splitters' filtered
-* supplies, the AC-coupled gates and the unit cascode gates, which the extracted unit keeps as a net.
+* Every node that holds a bias: the master line and the second line of hq_bias with its mirror, the
+* copies' outputs, the splitters' gate bias buffers, the splitters' filtered supplies, the
+* AC-coupled gates and the unit cascode gates, which the extracted unit keeps as a net.
 * benches/startup_post.py holds the same list and fails when a node is missing from either table.
 .save v(outp) v(outn) v(xdut.drain_1p) v(xdut.drain_1n) v(xdut.drain_2p) v(xdut.drain_2n) v(xdut.drain_3p) v(xdut.drain_3n) v(xdut.drain_4p) v(xdut.drain_4n)
-.save v(iref)
-.save v(xdut.tail_1) v(xdut.tail_2a) v(xdut.tail_2b)
-.save v(xdut.bias_1) v(xdut.bias_2a) v(xdut.bias_2b)
+.save v(iref) v(xdut.xbias.mirror) v(xdut.xbias.line)
+.save v(xdut.tail_1) v(xdut.tail_2a) v(xdut.tail_2b) v(xdut.reference_1) v(xdut.reference_2a) v(xdut.reference_2b)
+.save v(xdut.xsplit_1.drive) v(xdut.xsplit_2a.drive) v(xdut.xsplit_2b.drive) v(xdut.bias_1) v(xdut.bias_2a) v(xdut.bias_2b)
 .save v(xdut.unit_1) v(xdut.unit_2) v(xdut.unit_3) v(xdut.unit_4)
 .save v(xdut.supply_1) v(xdut.supply_2a) v(xdut.supply_2b)
 .save v(xdut.gate_1p) v(xdut.gate_1n) v(xdut.gate_2ap) v(xdut.gate_2an) v(xdut.gate_2bp) v(xdut.gate_2bn)
@@ -56,9 +63,9 @@ set numdgt=15
 * With the supply and iref at their DC values. A failed op falls back to a transient op and prints
 * "Transient op finished", which the post script looks for in the log.
 op
-print v(iref) > startup_op.txt
-print v(xdut.tail_1) v(xdut.tail_2a) v(xdut.tail_2b) >> startup_op.txt
-print v(xdut.bias_1) v(xdut.bias_2a) v(xdut.bias_2b) >> startup_op.txt
+print v(iref) v(xdut.xbias.mirror) v(xdut.xbias.line) > startup_op.txt
+print v(xdut.tail_1) v(xdut.tail_2a) v(xdut.tail_2b) v(xdut.reference_1) v(xdut.reference_2a) v(xdut.reference_2b) >> startup_op.txt
+print v(xdut.xsplit_1.drive) v(xdut.xsplit_2a.drive) v(xdut.xsplit_2b.drive) v(xdut.bias_1) v(xdut.bias_2a) v(xdut.bias_2b) >> startup_op.txt
 print v(xdut.unit_1) v(xdut.unit_2) v(xdut.unit_3) v(xdut.unit_4) >> startup_op.txt
 print v(xdut.supply_1) v(xdut.supply_2a) v(xdut.supply_2b) >> startup_op.txt
 print v(xdut.gate_1p) v(xdut.gate_1n) v(xdut.gate_2ap) v(xdut.gate_2an) v(xdut.gate_2bp) v(xdut.gate_2bn) >> startup_op.txt
@@ -75,9 +82,9 @@ wrdata startup.txt v(outp) v(outn) v(xdut.drain_1p) v(xdut.drain_1n) v(xdut.drai
 * The last point before the kick, which the PWL sources make a breakpoint
 let kick_index = length(time) - mean(time ge kick_time) * length(time) - 1
 print kick_time time[kick_index] > startup_kick.txt
-print v(iref)[kick_index] >> startup_kick.txt
-print v(xdut.tail_1)[kick_index] v(xdut.tail_2a)[kick_index] v(xdut.tail_2b)[kick_index] >> startup_kick.txt
-print v(xdut.bias_1)[kick_index] v(xdut.bias_2a)[kick_index] v(xdut.bias_2b)[kick_index] >> startup_kick.txt
+print v(iref)[kick_index] v(xdut.xbias.mirror)[kick_index] v(xdut.xbias.line)[kick_index] >> startup_kick.txt
+print v(xdut.tail_1)[kick_index] v(xdut.tail_2a)[kick_index] v(xdut.tail_2b)[kick_index] v(xdut.reference_1)[kick_index] v(xdut.reference_2a)[kick_index] v(xdut.reference_2b)[kick_index] >> startup_kick.txt
+print v(xdut.xsplit_1.drive)[kick_index] v(xdut.xsplit_2a.drive)[kick_index] v(xdut.xsplit_2b.drive)[kick_index] v(xdut.bias_1)[kick_index] v(xdut.bias_2a)[kick_index] v(xdut.bias_2b)[kick_index] >> startup_kick.txt
 print v(xdut.unit_1)[kick_index] v(xdut.unit_2)[kick_index] v(xdut.unit_3)[kick_index] v(xdut.unit_4)[kick_index] >> startup_kick.txt
 print v(xdut.supply_1)[kick_index] v(xdut.supply_2a)[kick_index] v(xdut.supply_2b)[kick_index] >> startup_kick.txt
 print v(xdut.gate_1p)[kick_index] v(xdut.gate_1n)[kick_index] v(xdut.gate_2ap)[kick_index] v(xdut.gate_2an)[kick_index] v(xdut.gate_2bp)[kick_index] v(xdut.gate_2bn)[kick_index] >> startup_kick.txt

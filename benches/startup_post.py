@@ -15,8 +15,10 @@ MARGIN_DB = 10.0
 # BIAS NODES
 # The deck prints each of them at the operating point and at the last point before the kick.
 SPLITTERS = ("1", "2a", "2b")
-BIAS_NODES = ["v(iref)"]
+BIAS_NODES = ["v(iref)", "v(xdut.xbias.mirror)", "v(xdut.xbias.line)"]
 BIAS_NODES += [f"v(xdut.tail_{name})" for name in SPLITTERS]
+BIAS_NODES += [f"v(xdut.reference_{name})" for name in SPLITTERS]
+BIAS_NODES += [f"v(xdut.xsplit_{name}.drive)" for name in SPLITTERS]
 BIAS_NODES += [f"v(xdut.bias_{name})" for name in SPLITTERS]
 BIAS_NODES += [f"v(xdut.unit_{unit})" for unit in UNITS]
 BIAS_NODES += [f"v(xdut.supply_{name})" for name in SPLITTERS]

@@ -343,7 +343,7 @@ def deck_lists():
 def test_deck_lists_every_bias_node_in_each_table():
     saved, printed_op, printed_kick = deck_lists()
 
-    assert len(set(BIAS_NODES)) == len(BIAS_NODES) == 32
+    assert len(set(BIAS_NODES)) == len(BIAS_NODES) == 40
     assert set(BIAS_NODES) <= set(saved)
     assert printed_op == BIAS_NODES
     assert printed_kick == BIAS_NODES
