@@ -40,7 +40,7 @@ BRANCH_RUN = ("xbias", "xstage_1a", "xstage_1b", "xsplit_2a", "xsplit_2b",
               "xstage_1", "xstage_2", "xstage_3", "xstage_4", "xu1", "xu2", "xu3", "xu4", "xcombine")
 DRAINS = ("drain_1p", "drain_1n", "drain_2p", "drain_2n", "drain_3p", "drain_3n", "drain_4p", "drain_4n")
 SPLITTER_1_RENAMED = {drain: "vdd" for drain in DRAINS}
-BRANCH_RENAMED = {"supply_1": "vdd", "tail_1": "vdd", "bias_1": "vdd"}
+BRANCH_RENAMED = {"supply_1": "vdd", "tail_1": "vdd", "reference_1": "vdd"}
 SPLITTER_1_OUTPUTS = (("split_1ap", "split_1an"), ("split_1bp", "split_1bn"))
 
 NODE_PAIRS = {

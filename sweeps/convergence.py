@@ -31,6 +31,11 @@ LEVEL_SUFFIXES = ("_db", "_dbm", "_dbc")
 POWER_SUFFIXES = ("_mw", "_pct")
 VOLTAGE_SUFFIXES = ("_v", "_mv")
 
+# A bias error is the difference of two node voltages near 1.3 V, so a fraction of the error itself
+# means nothing. It may move by a hundredth of its row's 10 mV.
+ERROR_SUFFIX = "_error_mv"
+ERROR_TOLERANCE_MV = 0.1
+
 # The start-up bench counts a mode as signal only 10 dB above its solver floor. Below that a level
 # is round-off, which a tighter tolerance moves by design, so its change is shown and not judged.
 FLOOR_MARGIN_DB = 10.0
@@ -127,6 +132,8 @@ def read_points(out, bench):
 def tolerance(name, value):
     """The largest change allowed in a figure, or None where the figure is not judged."""
     lowered = name.lower()
+    if lowered.endswith(ERROR_SUFFIX):
+        return ERROR_TOLERANCE_MV
     if lowered.endswith(LEVEL_SUFFIXES):
         return TOLERANCE_DB
     if lowered.endswith(POWER_SUFFIXES):
@@ -271,7 +278,8 @@ def main(arguments=None):
         f"Written by sweeps/convergence.py, which reran each transient bench at {CORNER} with a "
         f"reltol {TIGHTER:g} times tighter and with the transient step scaled by {STEP_SCALE:g}.",
         f"A level may move by {TOLERANCE_DB:g} dB, a power or efficiency by {100 * POWER_FRACTION:.3g} %, "
-        f"a voltage by {100 * VOLTAGE_FRACTION:.3g} %, and any other figure not at all. "
+        f"a voltage by {100 * VOLTAGE_FRACTION:.3g} %, a bias error by {ERROR_TOLERANCE_MV:g} mV, "
+        f"and any other figure not at all. "
         f"A start-up residual within {FLOOR_MARGIN_DB:g} dB of the solver floor is round-off and is not judged.",
         "",
         verdict,

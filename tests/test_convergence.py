@@ -143,3 +143,9 @@ def test_residual_below_the_floor_is_not_judged():
 def test_runs_with_different_figures_fail():
     with pytest.raises(convergence.ConvergenceError):
         convergence.compare({"gain_db": 1.0}, {"gain_db": 1.0, "pout_dbm": 10.0}, "drive")
+
+
+def test_a_bias_error_may_move_a_tenth_of_a_millivolt():
+    assert convergence.converged(convergence.compare({"bias_error_mv": 0.70}, {"bias_error_mv": 0.78}, "s"))
+    assert not convergence.converged(convergence.compare({"bias_error_mv": 0.70}, {"bias_error_mv": 0.85}, "s"))
+    assert not convergence.converged(convergence.compare({"bias_error_mv": 0.85}, {"bias_error_mv": 0.70}, "s"))
