@@ -42,6 +42,11 @@ gmid: install
 
 # LONG SWEEPS
 # Each writes its record into doc/records, failures too, with the command that made it.
+
+# The curve and two-tone records run at reltol 1e-6, a tenth of the configuration's. Their 1 dB points and
+# third-order products magnify a gain error about threefold, and at 1e-5 the model's 1 dB point
+# moved 0.013 dB with half the step, against 0.006 dB at 1e-6.
+RECORD_RELTOL := 1e-6
 crossings: install extract
 	sweeps/record.sh doc/records/crossings.md "Crossings" \
 		signoff sim sweeps/crossings.toml sparams drive --at vdd=1.71,1.89 --samples 0 -j $(JOBS) --out build/crossings
@@ -58,10 +63,11 @@ noise: install extract
 # The second runs even when the first fails, so that both records are written.
 curve: install extract
 	sweeps/record.sh doc/records/curve_tt.md "Compression curve at tt" \
-		env HQ_PARALLEL_RUNS=$(JOBS) signoff sim sweeps/model.toml curve --corner tt --out build/curve_tt; \
+		env HQ_PARALLEL_RUNS=$(JOBS) signoff sim sweeps/model.toml curve --corner tt -D reltol=$(RECORD_RELTOL) \
+		--out build/curve_tt; \
 	status=$$?; \
 	sweeps/record.sh doc/records/curve_ff_hot_high.md "Compression curve at ff_hot_high and 1.89 V" \
-		env HQ_PARALLEL_RUNS=$(JOBS) signoff sim sweeps/model.toml curve --corner ff_hot_high --at vdd=1.89 \
+		env HQ_PARALLEL_RUNS=$(JOBS) signoff sim sweeps/model.toml curve --corner ff_hot_high --at vdd=1.89 -D reltol=$(RECORD_RELTOL) \
 		--out build/curve_ff_hot_high || status=1; \
 	exit $$status
 
@@ -71,20 +77,21 @@ curve: install extract
 twotone: install extract
 	sweeps/record.sh doc/records/twotone_tt_m16dbm.md "Two tones of -16 dBm at tt" \
 		env HQ_TONE_DBM=-16 HQ_PARALLEL_RUNS=$(JOBS) signoff sim sweeps/model.toml twotone --corner tt \
-		--out build/twotone_m16dbm; \
+		-D reltol=$(RECORD_RELTOL) --out build/twotone_m16dbm; \
 	status=$$?; \
 	sweeps/record.sh doc/records/twotone_tt_m10dbm.md "Two tones of -10 dBm at tt" \
 		env HQ_TONE_DBM=-10 HQ_PARALLEL_RUNS=$(JOBS) signoff sim sweeps/model.toml twotone --corner tt \
-		--out build/twotone_m10dbm || status=1; \
+		-D reltol=$(RECORD_RELTOL) --out build/twotone_m10dbm || status=1; \
 	sweeps/record.sh doc/records/twotone_tt_m16dbm_narrow.md "Two tones of -16 dBm, 4.9 MHz apart, at tt" \
 		env HQ_TONE_DBM=-16 HQ_TONE_OFFSET_MHZ=2.45 HQ_PARALLEL_RUNS=$(JOBS) signoff sim sweeps/model.toml \
-		twotone --corner tt --out build/twotone_m16dbm_narrow || status=1; \
+		twotone --corner tt -D reltol=$(RECORD_RELTOL) --out build/twotone_m16dbm_narrow || status=1; \
 	exit $$status
 
 # Each transient bench at tt again with a tenfold tighter reltol and with half the step. The record
 # holds the change of every figure, failures too.
 convergence: install extract
-	$(PYTHON) sweeps/convergence.py --record doc/records/convergence.md --jobs $(JOBS) --out build/convergence
+	$(PYTHON) sweeps/convergence.py --record doc/records/convergence.md --jobs $(JOBS) --out build/convergence \
+		--reltol curve=$(RECORD_RELTOL) --reltol twotone=$(RECORD_RELTOL)
 
 # The plots read the small-signal runs made here and the run folders of noise, curve and twotone.
 plots: install extract

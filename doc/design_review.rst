@@ -53,8 +53,8 @@ that covers it now. A row says plainly when its cover is not built yet.
        round-off, so it never shows at the output. k from the S-parameters misses an inner loop
        too.
      - high
-     - The start-up bench kicks the input by 1 mV for 50 ps in differential and common mode at
-       100 ns, and prints the growth beside the level. The sparams post script prints mu beside
+     - The start-up bench kicks the input by 1 mV for 50 ps in differential and common mode,
+       now at 140 ns (row 22), and prints the growth beside the level. The sparams post script prints mu beside
        k.
      - The row startup at all four corners, and tests/test_startup.py and
        tests/test_startup_post.py on synthetic decaying and growing sines. The planted fault
@@ -265,3 +265,22 @@ for the slowest bias node, with the benches that show both.
      - `make convergence` reruns the drive, start-up, unit, curve and two-tone benches at tt
        with a tenfold tighter reltol and with half the step, and doc/records/convergence.md
        holds the change of each figure. tests/test_convergence.py tests its comparison.
+   * - 22
+     - SP1's gate bias node charges both 8 pF input caps through the terminations, about 18 pF
+       behind 8.7 kohm from a 50 uA copy. At the start-up kick (100 ns) it stood at 23 mV of its
+       1.28 V at tt, so the kick and both windows met an SP1 that was off, and no loop through
+       SP1 could show growth. The master line of hq_bias, loaded by every copy's gate, took
+       about 150 ns to come down after the ramp, and the SP2 bias nodes settled with about 40 ns.
+     - high
+     - The gate and unit copies sit on a second line of hq_bias, pulled by four times the
+       reference. Each splitter's replica sits on a light node, and a buffer (NMOS pair, PMOS
+       mirror, pass device) copies it onto the bias node with 2 to 3 mA while the node is low.
+       A 130 ohm and 1.9 pF damper on each bias node keeps k_cm above 1. The kick moves to
+       140 ns, after the drawn unit's cascode gate divider has settled. The failure note on the
+       start-up bias keeps the runs.
+     - The start-up bench prints bias_error_mv, the largest difference of 40 bias nodes from
+       their operating point just before the kick, and the project's row startup_bias_error
+       holds it to 10 mV at every corner. The buffers' phase margin was measured once with the
+       loop broken at the pair's input (79 to 96 degrees for SP1, 64 to 94 degrees for SP2 at six
+       corners). No row gates the margin itself. A buffer that oscillated would hold its node
+       away from the operating point at the kick and fail the bias row.

@@ -166,12 +166,27 @@ def converged(rows):
 
 # RUNS
 
-def commands(config, bench, reltol, out):
+def parse_reltol(text):
+    """BENCH=VALUE from the command line, for a bench whose records run at their own reltol."""
+    bench, _, value = text.partition("=")
+    if bench not in [name for _, name in BENCHES]:
+        raise ConvergenceError(f"--reltol {text!r} names no transient bench")
+    try:
+        reltol = float(value)
+    except ValueError:
+        raise ConvergenceError(f"--reltol {text!r} gives no number") from None
+    if not (math.isfinite(reltol) and 0 < reltol < 1):
+        raise ConvergenceError(f"--reltol {text!r} is outside 0 to 1")
+    return bench, reltol
+
+
+def commands(config, bench, reltol, out, given=False):
     common = ["signoff", "sim", config, bench, "--corner", CORNER, "--samples", "0", "-j", "1"]
+    base = ["-D", f"reltol={reltol:g}"] if given else []
     return {
-        "base": common + ["--out", str(out / "base")],
+        "base": common + base + ["--out", str(out / "base")],
         "reltol": common + ["-D", f"reltol={reltol / TIGHTER:g}", "--out", str(out / "reltol")],
-        "step": common + ["--at", f"step_scale={STEP_SCALE:g}", "--out", str(out / "step")],
+        "step": common + base + ["--at", f"step_scale={STEP_SCALE:g}", "--out", str(out / "step")],
     }
 
 
@@ -228,13 +243,15 @@ def main(arguments=None):
     parser.add_argument("--record", required=True, type=Path)
     parser.add_argument("--out", default=Path("build/convergence"), type=Path)
     parser.add_argument("--jobs", default=3, type=int)
+    parser.add_argument("--reltol", action="append", default=[], type=str)
     options = parser.parse_args(arguments)
     root = Path.cwd()
+    given = dict(parse_reltol(text) for text in options.reltol)
 
     plans = []
     for config, bench in BENCHES:
-        reltol = read_reltol(config, root)
-        for variant, command in commands(config, bench, reltol, options.out / bench).items():
+        reltol = given.get(bench) or read_reltol(config, root)
+        for variant, command in commands(config, bench, reltol, options.out / bench, bench in given).items():
             plans.append((config, bench, reltol, variant, command))
 
     # The model's curve and two-tone benches take minutes, so they start first.

@@ -149,3 +149,16 @@ def test_a_bias_error_may_move_a_tenth_of_a_millivolt():
     assert convergence.converged(convergence.compare({"bias_error_mv": 0.70}, {"bias_error_mv": 0.78}, "s"))
     assert not convergence.converged(convergence.compare({"bias_error_mv": 0.70}, {"bias_error_mv": 0.85}, "s"))
     assert not convergence.converged(convergence.compare({"bias_error_mv": 0.85}, {"bias_error_mv": 0.70}, "s"))
+
+
+def test_a_given_reltol_reaches_every_run_of_its_bench(tmp_path):
+    assert convergence.parse_reltol("curve=1e-6") == ("curve", pytest.approx(1e-6))
+    runs = convergence.commands("sweeps/model.toml", "curve", 1e-6, tmp_path, given=True)
+    assert "reltol=1e-06" in runs["base"] and "reltol=1e-06" in runs["step"]
+    assert "reltol=1e-07" in runs["reltol"] and "reltol=1e-06" not in runs["reltol"]
+
+
+@pytest.mark.parametrize("text", ["curve", "curve=", "curve=tight", "curve=0", "sparams=1e-6", "=1e-6"])
+def test_a_garbled_given_reltol_fails(text):
+    with pytest.raises(convergence.ConvergenceError):
+        convergence.parse_reltol(text)

@@ -16,31 +16,34 @@ SP is an active splitter (hq_splitter), IS an interstage (hq_interstage) and U a
 
 ## Results
 
-Every figure below comes from `signoff run signoff/horizon_quad.toml` with the drawn unit extracted (Magic, capacitance only, parallel fingers merged) in all four places and the other blocks as schematics with junction areas and estimated wire loads between blocks. The run covers the four locked corners (tt, ss_hot, ss_cold, ff_cold) and eight crossings of the specification's ranges where a row failed on the first circuit (ff_hot_low, fs_hot_low, sf_hot_low, ss_cold_low, ff_cold_high, tt_hot_low, ss_hot_low, ff_hot_high). The large-signal rows run each corner at 1.71 V and 1.89 V. The worst value over all of them is shown.
+Every figure below comes from `signoff run signoff/horizon_quad.toml` at ngspice's reltol of 1e-5, with the drawn unit extracted (Magic, capacitance only, parallel fingers merged) in all four places and the other blocks as schematics with junction areas and estimated wire loads between blocks. The run covers the four locked corners (tt, ss_hot, ss_cold, ff_cold) and eight crossings of the specification's ranges where a row failed on the first circuit (ff_hot_low, fs_hot_low, sf_hot_low, ss_cold_low, ff_cold_high, tt_hot_low, ss_hot_low, ff_hot_high). The large-signal rows run each corner at 1.71 V and 1.89 V. The worst value over all of them is shown.
 
 | Row | Limit | Figure | Where | Run | Source | Status |
 |---|---|---|---|---|---|---|
-| gain_ss | at least 12 dB | 14.51 dB | ff_hot_low | sparams | extracted unit | met |
-| gain_flatness | at most 3 dB | 2.15 dB | ff_hot_high | sparams | extracted unit | met |
-| k_dm | at least 1 | 2.1e5 | ff_cold_high | sparams | extracted unit | met |
-| k_cm | at least 1 | 1.021 | ss_cold_low | sparams | extracted unit | met |
-| s11 (stretch) | at most -10 dB | -15.60 dB | ss_cold_low | sparams | extracted unit | met |
-| op1db_typical | at most 1 dB | 0.18 dB | tt | drive | extracted unit | met |
-| compression | at most 1 dB | 0.33 dB | ff_hot_high, 1.89 V | drive | extracted unit | met |
-| compression_mismatch | at most 1 dB | 0.18 dB | tt, sample 3 | drive | extracted unit | met |
-| pae | at least 10 % | 10.77 % | ff_hot_low, 1.89 V | drive | extracted unit | met |
+| gain_ss | at least 12 dB | 14.25 dB | ff_hot_low | sparams | extracted unit | met |
+| gain_flatness | at most 3 dB | 2.09 dB | ff_hot_high | sparams | extracted unit | met |
+| k_dm | at least 1 | 2.2e5 | ff_cold_high | sparams | extracted unit | met |
+| k_cm | at least 1 | 1.028 | ss_hot_low | sparams | extracted unit | met |
+| s11 (stretch) | at most -10 dB | -15.54 dB | ss_cold_low | sparams | extracted unit | met |
+| op1db_typical | at most 1 dB | 0.07 dB | tt | drive | extracted unit | met |
+| compression | at most 1 dB | 0.56 dB | ss_hot_low, 1.71 V | drive | extracted unit | met |
+| compression_mismatch | at most 1 dB | 0.15 dB | tt, sample 1 | drive | extracted unit | met |
+| pae | at least 10 % | 10.69 % | ff_hot_low, 1.89 V | drive | extracted unit | met |
 | stress | at most 2.0 V | 1.56 V | ss_cold_low, 1.89 V | drive | extracted unit | met |
-| dc_power | at most 120 mW | 84.9 mW | tt | drive | extracted unit | met |
-| startup | at most -50 dBm | -111.5 dBm | ss_hot_low | startup | extracted unit | met |
-| startup_growth (project's row) | at most 0.01 dB | -3.53 dB | ss_hot | startup | extracted unit | met |
-| model_gain | at most 1 dB | 0.109 dB | ff_cold_high | model | model against extracted unit | met |
-| model_gain_ss (project's row) | at least 12 dB | 14.59 dB | ff_hot_low | model | model | met |
+| dc_power | at most 120 mW | 84.7 mW | tt | drive | extracted unit | met |
+| startup | at most -50 dBm | -122.5 dBm | ss_hot_low | startup | extracted unit | met |
+| startup_growth (project's row) | at most 0.01 dB | no mode above the floor | every corner | startup | extracted unit | met |
+| startup_bias_error (project's row) | at most 10 mV | 3.36 mV | ff_hot_high | startup | extracted unit | met |
+| model_gain | at most 1 dB | 0.111 dB | ff_cold_high | model | model against extracted unit | met |
+| model_gain_ss (project's row) | at least 12 dB | 14.33 dB | ff_hot_low | model | model | met |
 
-The compression row holds the absolute difference from the small-signal gain. At most corners the gain at 10 dBm sits slightly above the small-signal gain, because the units' class AB bias is set near the input pair's third-order null. The planted start-up fault (a crossed capacitor pair on all four units) is caught by the startup row at all twelve corners. The planted model fault (every splitter's tail mirror at half its cells) is caught by gain_ss on the transistors and by the model's own gain row.
+The compression row holds the absolute difference from the small-signal gain. At tt the gain at 10 dBm sits 0.07 dB below the small-signal gain, and at the hot crossings with low passives up to 0.56 dB below it, where the splitters carry most of the compression. The units expand by 0.1 to 0.2 dB, because their class AB bias sits near the input pair's third-order null, and they offset part of the splitters' share. At ngspice's default reltol of 1e-3 the last signed-off run read 0.25 dB at that point. The failure note on the transient tolerance gives the runs that set the tolerance.
+
+The start-up bench kicks the circuit at 140 ns, once every bias node stands within 10 mV of its operating point, and prints the largest bias error at the kick. A buffer copies each splitter's gate bias replica onto its bias node, and a second bias line carries the gate and unit copies, so that the bias settles about 20 ns after the supply ramp (failure note on the start-up bias). The planted start-up fault (a crossed capacitor pair on all four units) is caught by the startup row at all twelve corners. The planted model fault (every splitter's tail mirror at half its cells) is caught by gain_ss on the transistors and by the model's own gain row.
 
 The model (model/, doc/model.md) cascades block runs made at each corner. Its small-signal gain lies within 0.11 dB of the transistors' at all twelve corners. The long records made with it are in doc/records: the compression curve against the transistors' at tt and ff_hot_high (`make curve`), two-tone spectra (`make twotone`) and the output noise estimate (`make noise`).
 
-`signoff run signoff/hq_unit.toml` ends SIGNOFF PASS on the drawn unit alone: zero DRC errors in KLayout's and Magic's decks, LVS matched, 17,519 um2, the planted layout fault caught by LVS, and the unit row met at the four locked corners (worst 0.30 dB at ss_hot against the plan's 0.6 dB, on Magic's extraction).
+`signoff run signoff/hq_unit.toml` ends SIGNOFF PASS on the drawn unit alone: zero DRC errors in KLayout's and Magic's decks, LVS matched, 17,519 um2, the planted layout fault caught by LVS, and the unit row met at the four locked corners (worst 0.26 dB at ss_cold against the plan's 0.6 dB, on Magic's extraction at reltol 1e-5).
 
 signoff/pending is empty, so `signoff run signoff/horizon_quad.toml` ends SIGNOFF PASS. doc/datasheet.md gives the figures by corner and the model's records, and doc/cpu_time.md the CPU time of each bench.
 

@@ -37,4 +37,4 @@ An earlier whole run, before the model bench and its fault, took 8 min 14 s and 
 
 ## Magic's netlist against the merged one
 
-Magic extracts each finger as a device of its own, 162 MOSFETs a unit. With that netlist one drive run at tt took 192 to 201 s of CPU, against 12 to 14 s with the fingers merged, so the twelve corners with their start-up runs and the fault would have needed several CPU hours. The merged netlist keeps every one of Magic's capacitors and each device's total width, area and perimeter. On the unit bench at tt and ff_cold the two netlists agree within 0.03 dB of compression (`signoff sim` on signoff/hq_unit.toml and on a copy naming the merged netlist). In the whole circuit at tt and 1.8 V they differ more: the units expand 0.57 dB with Magic's netlist and 0.41 dB with the merged one, so the compression row read 0.37 and 0.18 dB (`signoff sim signoff/horizon_quad.toml drive --corner tt`, stage split by design/stage_split.py). We have not found the cause of that difference.
+Magic extracts each finger as a device of its own, 162 MOSFETs a unit. With that netlist one drive run at tt took 192 to 201 s of CPU at reltol 1e-3 and 113 to 116 s at 1e-5, against about 10 s with the fingers merged, so the twelve corners with their start-up runs and the fault would have needed several CPU hours. The merged netlist keeps every one of Magic's capacitors and each device's total width, area and perimeter. On the unit bench at tt and ff_cold the two netlists agree within 0.03 dB of compression. In the whole circuit at tt and 1.8 V they read 0.37 and 0.18 dB at reltol 1e-3, a difference that was the tolerance and not the extraction: at 1e-5 the drive bench gives 0.091 dB with Magic's netlist and 0.089 dB with the merged one (`signoff sim` with `--at vdd=1.8 --samples 0` on a copy of signoff/horizon_quad.toml naming Magic's netlist, and the drive bench of `make convergence`).

@@ -2,7 +2,7 @@
 
 horizon-quad amplifies a 2.45 GHz differential signal from a 50 ohm source to 10 dBm into a 50 ohm differential load, from one 1.71 to 1.89 V supply. An input match and three active splitters feed four differential cascode units, whose currents a lumped zero-degree combiner sums in phase.
 
-Unless a section says otherwise, every figure here comes from one `signoff run signoff/horizon_quad.toml`, with the drawn unit extracted by Magic (capacitance only, parallel fingers merged) in all four places and the other blocks as schematics with junction areas and estimated wire loads between blocks. The run covers the four locked corners and the eight crossings of the specification's ranges where a row failed on the first circuit. The corner names give the process, the temperature (cold is -40 C, hot 85 C) and the passive corner where it is not the process's own.
+Unless a section says otherwise, every figure here comes from one `signoff run signoff/horizon_quad.toml` at ngspice's reltol of 1e-5, with the drawn unit extracted by Magic (capacitance only, parallel fingers merged) in all four places and the other blocks as schematics with junction areas and estimated wire loads between blocks. The run covers the four locked corners and the eight crossings of the specification's ranges where a row failed on the first circuit. The corner names give the process, the temperature (cold is -40 C, hot 85 C) and the passive corner where it is not the process's own.
 
 ## Ports
 
@@ -18,32 +18,33 @@ Unless a section says otherwise, every figure here comes from one `signoff run s
 
 | Stage | Current | Set by |
 |---|---|---|
-| hq_bias | 1.05 mA | PMOS master diode on iref, six 50 uA splitter copies and four 175 uA unit copies, all at L = 1 um |
+| hq_bias | 1.30 mA | PMOS master diode on iref with the three 50 uA tail copies, and a second line pulled by 200 uA that carries the three 50 uA gate copies and the four 175 uA unit copies, all at L = 1 um |
 | SP1 | 4.0 mA tail | 1:80 mirror of a 50 uA copy |
 | SP2a, SP2b | 6.5 mA tail each | 1:130 mirror of a 50 uA copy |
 | U1 to U4 | about 3.5 mA each, quiescent | 1:10 replica on a 175 uA copy |
-| whole circuit | 31.5 to 34.2 mA quiescent over 30 mismatch samples, 47.2 mA at 10 dBm out | |
+| splitter bias buffers | about 23 uA each at rest | NMOS pair on 10 uA and a pass device at 12.5 uA, from the tail reference |
+| whole circuit | 31.7 to 34.0 mA quiescent over 30 mismatch samples, 47.1 mA at 10 dBm out | |
 
-The quiescent figures come from `make mismatch` (doc/records/mismatch.md), the current at 10 dBm out from the drive bench's DC power at tt (84.9 mW).
+The quiescent figures come from `make mismatch` (doc/records/mismatch.md), the current at 10 dBm out from the drive bench's DC power at tt (84.7 mW).
 
 ## Small signal (sparams bench)
 
 | Corner | Gain at 2.45 GHz (dB) | Flatness, 2.2 to 2.7 GHz (dB) | S11, 2.2 to 2.7 GHz (dB) | Least k, differential | Least k, common mode |
 |---|---|---|---|---|---|
-| tt | 21.67 | 1.37 | -22.5 | 5.9e5 | 1.027 |
-| ss_hot | 20.10 | 1.96 | -28.1 | 5.4e5 | 1.031 |
-| ss_cold | 24.27 | 1.90 | -30.1 | 5.8e5 | 1.031 |
-| ff_cold | 22.73 | 0.77 | -15.7 | 4.2e5 | 1.022 |
-| ff_hot_low | 14.51 | 0.88 | -16.3 | 6.0e5 | 1.023 |
-| fs_hot_low | 15.92 | 0.78 | -16.3 | 6.6e5 | 1.022 |
-| sf_hot_low | 16.68 | 0.77 | -16.3 | 1.4e6 | 1.022 |
-| ss_cold_low | 19.40 | 0.76 | -15.6 | 1.1e6 | 1.021 |
-| ff_cold_high | 25.41 | 1.99 | -29.8 | 2.1e5 | 1.032 |
-| tt_hot_low | 16.35 | 0.77 | -16.3 | 9.7e5 | 1.022 |
-| ss_hot_low | 15.66 | 0.85 | -16.2 | 5.0e5 | 1.021 |
-| ff_hot_high | 19.05 | 2.15 | -27.7 | 2.4e5 | 1.033 |
+| tt | 21.42 | 1.32 | -22.4 | 6.1e5 | 1.034 |
+| ss_hot | 19.96 | 1.89 | -28.3 | 5.5e5 | 1.038 |
+| ss_cold | 24.01 | 1.83 | -30.4 | 5.9e5 | 1.038 |
+| ff_cold | 22.49 | 0.73 | -15.6 | 4.4e5 | 1.030 |
+| ff_hot_low | 14.25 | 0.84 | -16.3 | 6.3e5 | 1.030 |
+| fs_hot_low | 15.68 | 0.74 | -16.2 | 6.8e5 | 1.029 |
+| sf_hot_low | 16.35 | 0.74 | -16.2 | 1.4e6 | 1.029 |
+| ss_cold_low | 19.01 | 0.78 | -15.5 | 1.1e6 | 1.028 |
+| ff_cold_high | 25.19 | 1.93 | -30.1 | 2.2e5 | 1.040 |
+| tt_hot_low | 16.07 | 0.74 | -16.2 | 1.0e6 | 1.029 |
+| ss_hot_low | 15.38 | 0.86 | -16.2 | 4.8e5 | 1.028 |
+| ff_hot_high | 18.88 | 2.09 | -28.0 | 2.5e5 | 1.040 |
 
-The small-signal rows run each corner at its own supply (1.89 V at ff_cold, 1.8 V at tt, 1.71 V elsewhere). The least common-mode k lies near 13 to 14 GHz, where the common mode couples through the chain passively in both directions. The differential k is far above 1 everywhere, since the reverse isolation is high.
+The small-signal rows run each corner at its own supply (1.89 V at ff_cold, 1.8 V at tt, 1.71 V elsewhere). The least common-mode k lies near 13 to 15 GHz, where the common mode couples through the chain passively in both directions. The differential k is far above 1 everywhere, since the reverse isolation is high.
 
 The plots are drawn by doc/plots/make_plots.py (`make plots`), which reruns the sparams and model benches at the four locked corners with `signoff sim` and reads the run folders of `make curve`, `make twotone` and `make noise`. The gain plot sets the model's gain across the band beside the transistors'.
 
@@ -55,34 +56,52 @@ The plots are drawn by doc/plots/make_plots.py (`make plots`), which reruns the 
 
 | Corner | Compression, 1.71 V (dB) | Compression, 1.89 V (dB) | PAE, 1.71 V (%) | PAE, 1.89 V (%) | Stress, 1.89 V (V) |
 |---|---|---|---|---|---|
-| tt | 0.18 | 0.17 | 12.36 | 11.07 | 1.47 |
-| ss_hot | 0.01 | 0.15 | 12.38 | 11.06 | 1.47 |
-| ss_cold | 0.21 | 0.16 | 12.58 | 11.25 | 1.53 |
-| ff_cold | 0.09 | 0.04 | 12.36 | 11.14 | 1.46 |
-| ff_hot_low | 0.04 | 0.05 | 11.84 | 10.77 | 1.41 |
-| fs_hot_low | 0.13 | 0.02 | 12.04 | 10.89 | 1.50 |
-| sf_hot_low | 0.09 | 0.03 | 12.15 | 10.86 | 1.43 |
-| ss_cold_low | 0.02 | 0.04 | 12.49 | 11.06 | 1.56 |
-| ff_cold_high | 0.23 | 0.14 | 12.47 | 11.15 | 1.43 |
-| tt_hot_low | 0.11 | 0.00 | 12.10 | 10.89 | 1.46 |
-| ss_hot_low | 0.25 | 0.17 | 12.05 | 10.87 | 1.51 |
-| ff_hot_high | 0.29 | 0.33 | 12.20 | 10.93 | 1.38 |
+| tt | 0.07 | 0.09 | 12.41 | 11.08 | 1.48 |
+| ss_hot | 0.20 | 0.10 | 12.35 | 11.05 | 1.47 |
+| ss_cold | 0.02 | 0.08 | 12.73 | 11.29 | 1.53 |
+| ff_cold | 0.09 | 0.17 | 12.41 | 11.07 | 1.46 |
+| ff_hot_low | 0.30 | 0.22 | 11.83 | 10.69 | 1.44 |
+| fs_hot_low | 0.42 | 0.30 | 11.96 | 10.79 | 1.49 |
+| sf_hot_low | 0.37 | 0.32 | 12.08 | 10.85 | 1.43 |
+| ss_cold_low | 0.24 | 0.32 | 12.49 | 11.14 | 1.56 |
+| ff_cold_high | 0.08 | 0.03 | 12.54 | 11.12 | 1.43 |
+| tt_hot_low | 0.38 | 0.31 | 12.03 | 10.82 | 1.46 |
+| ss_hot_low | 0.56 | 0.45 | 12.07 | 10.78 | 1.50 |
+| ff_hot_high | 0.09 | 0.10 | 12.23 | 10.94 | 1.42 |
 
-At tt and 1.8 V the compression is 0.18 dB, with 84.9 mW of DC power. Over five mismatch samples at tt it lies between 0.08 and 0.18 dB. The compression figure is the absolute difference from the small-signal gain, and at most corners the gain at 10 dBm is the higher of the two. The stress at 1.71 V is lower than at 1.89 V at every corner, and the largest is always a unit cascode, drain to source.
+At tt and 1.8 V the compression is 0.07 dB, with 84.7 mW of DC power. Over five mismatch samples at tt it lies between 0.03 and 0.15 dB. The compression figure is the absolute difference from the small-signal gain. The gain at 10 dBm is the lower of the two at every point but four (ss_cold at 1.71 V, ff_cold_high at 1.71 V and ff_hot_high at both supplies), where it sits up to 0.10 dB higher. The stress at 1.71 V is lower than at 1.89 V at every corner, and the largest is always a unit cascode, drain to source.
 
-The drive bench also prints the settling left in its 100-cycle window (the fundamental's change from the first 20 cycles to the last 20), which is 0.1 to 0.3 dB. Added to the compression it stays below 0.65 dB at every point.
+The drive bench also prints the settling left in its 100-cycle window (the fundamental's change from the first 20 cycles to the last 20), which is 0.05 to 0.09 dB. Added to the compression it stays below 0.62 dB at every point.
 
-At tt and 1.8 V the stages split as follows, read from the drive bench's landing run against its .ac run at the same nodes (`python3 design/stage_split.py build/signoff/horizon_quad/spec/drive/tt`):
+At tt and 1.8 V the stages split as follows, read from the drive bench's landing run against its .ac run at the same nodes (`python3 design/stage_split.py build/signoff/horizon_quad/spec/drive/tt`). The second row is the worst point, ss_hot_low at 1.71 V.
 
-| Stage | SP1 | SP2 | Interstage | Units | Combiner | Total |
+| Point | SP1 | SP2 | Interstage | Units | Combiner | Total |
 |---|---|---|---|---|---|---|
-| Compression (dB) | 0.11 | 0.15 | -0.04 | -0.41 | 0.00 | -0.18 |
+| tt, 1.8 V (dB) | 0.13 | 0.17 | -0.05 | -0.18 | 0.00 | 0.07 |
+| ss_hot_low, 1.71 V (dB) | 0.35 | 0.40 | -0.06 | -0.13 | 0.00 | 0.56 |
 
-The units expand slightly and offset the splitters' compression. doc/compression_attempts.md records how the split was reached.
+The units expand slightly and offset part of the splitters' compression. At the hot crossings with low passives the splitters' gm falls and their share grows past the plan's budget of 0.1 dB for SP1 and 0.15 dB for SP2, while the whole stays within the project's target of 0.75 dB. doc/compression_attempts.md records how the split was reached. At ngspice's default reltol of 1e-3 the last signed-off run read the units' expansion as 0.41 dB at tt and the worst compression as 0.33 dB. The failure note on the transient tolerance explains the difference.
 
 ## Start-up (startup bench)
 
-The supply and iref ramp in 50 ns, then the input and one gate of U1 get a 1 mV kick for 50 ps at 100 ns. The largest residual of fourteen modes (differential and common-mode output, and the drain differences of every pair of units) over 230 to 250 ns is -111.5 dBm at ss_hot_low, against -50 dBm. At most corners no mode rises 10 dB above the solver floor (-130 dBm). Where one does, it decays by 3.5 dB or more between 180 to 200 ns and 230 to 250 ns. That mode is the common-mode output at ss_hot, ss_cold, ff_cold_high and ff_hot_high, and the drain difference of U1 and U3 (and of U1 and U4) at ss_hot_low.
+The supply and iref ramp in 50 ns, then the input and one gate of U1 get a 1 mV kick for 50 ps at 140 ns. Just before the kick the bench compares 40 bias nodes (both lines of hq_bias, every copy, each splitter's reference, buffer and bias node, the filtered supplies, every AC-coupled gate and the unit cascode gates) with the DC operating point. The residual is the largest of fourteen modes (differential and common-mode output, and the drain differences of every pair of units) over 230 to 250 ns.
+
+| Corner | Residual (dBm) | Largest bias error at the kick (mV) | Node |
+|---|---|---|---|
+| tt | -166.7 | 0.70 | U2 cascode gate |
+| ss_hot | -156.2 | 3.25 | U3 cascode gate |
+| ss_cold | -150.8 | 2.63 | U1 cascode gate |
+| ff_cold | -181.0 | 0.20 | gate_1n |
+| ff_hot_low | -178.1 | 0.44 | gate_1p |
+| fs_hot_low | -178.8 | 0.14 | U4 cascode gate |
+| sf_hot_low | -178.7 | 0.17 | U3 cascode gate |
+| ss_cold_low | -182.8 | 0.17 | U4 cascode gate |
+| ff_cold_high | -155.0 | 2.53 | U4 cascode gate |
+| tt_hot_low | -178.8 | 0.15 | U4 cascode gate |
+| ss_hot_low | -122.5 | 0.16 | U1 cascode gate |
+| ff_hot_high | -157.3 | 3.36 | U4 cascode gate |
+
+The limits are -50 dBm for the residual and the project's 10 mV for the bias error. No mode rises 10 dB above the solver floor (-130 dBm) at any corner, so growth_db prints -999 and no growth is judged. The last node to settle is the drawn unit's cascode gate divider (6.4 kohm on 2 pF), which follows the supply ramp. SP1's bias node, which carries both 8 pF input caps, is charged by its buffer with 2 to 3 mA and settles within about 20 ns of the ramp.
 
 ## Drawn unit
 
@@ -94,18 +113,18 @@ The unit bench drives one extracted unit (Magic's own netlist) through an inters
 
 | Corner | Small-signal gain (dB) | Difference at 3.0 mW (dB) | DC power (mW) |
 |---|---|---|---|
-| tt | 6.25 | 0.28 | 14.2 |
-| ss_hot | 5.11 | 0.30 | 13.4 |
-| ss_cold | 6.81 | 0.21 | 13.1 |
-| ff_cold | 7.75 | 0.18 | 15.2 |
+| tt | 6.18 | 0.25 | 14.6 |
+| ss_hot | 5.03 | 0.26 | 13.7 |
+| ss_cold | 6.61 | 0.26 | 13.4 |
+| ff_cold | 7.67 | 0.16 | 15.6 |
 
-The limit is the plan's unit budget of 0.6 dB. At every corner the unit's gain at 3.0 mW is above its small-signal gain.
+These come from `signoff run signoff/hq_unit.toml` at reltol 1e-5, with the unit's copy on the second line of hq_bias. The limit is the plan's unit budget of 0.6 dB. At every corner the unit's gain at 3.0 mW is above its small-signal gain.
 
 ## Crossings and mismatch
 
-`make crossings` runs the sparams and drive benches at the twelve corners above and at the nine other crossings of process, temperature and passives, each at 1.71 and 1.89 V (doc/records/crossings.md, extracted unit). Every row is met at all of them. The worst points are those of the tables above. On the first circuit, rows failed at the eight crossings that are now corners (doc/records/crossings_first_circuit.md).
+`make crossings` runs the sparams and drive benches at the twelve corners above and at the ten other crossings of process, temperature and passives, each at 1.71 and 1.89 V (doc/records/crossings.md, extracted unit, reltol 1e-5). Every row is met at all of them. The worst points are those of the tables above. On the first circuit, rows failed at the eight crossings that are now corners (doc/records/crossings_first_circuit.md).
 
-`make mismatch` runs 30 fixed-seed samples at tt (doc/records/mismatch.md). The bias copies spread by at most 1.7 % (1 sigma over the mean) and the units' quiescent currents by at most 3.9 %, against the plan's 2 % and 8 %.
+`make mismatch` runs 30 fixed-seed samples at tt (doc/records/mismatch.md). The bias copies spread by at most 1.8 % (1 sigma over the mean) and the units' quiescent currents by at most 4.2 %, against the plan's 2 % and 8 %. The gate and unit copies now also carry the mismatch of the second line's NMOS mirror (L = 2 um).
 
 ## Model
 
@@ -113,20 +132,20 @@ The model (doc/model.md) cascades block runs made at the corner. Its small-signa
 
 | Corner | Model (dB) | Transistors (dB) | Difference (dB) |
 |---|---|---|---|
-| tt | 21.72 | 21.67 | 0.053 |
-| ss_hot | 20.21 | 20.10 | 0.105 |
-| ss_cold | 24.35 | 24.27 | 0.083 |
-| ff_cold | 22.84 | 22.73 | 0.106 |
-| ff_hot_low | 14.59 | 14.51 | 0.085 |
-| fs_hot_low | 15.98 | 15.92 | 0.062 |
-| sf_hot_low | 16.73 | 16.68 | 0.049 |
-| ss_cold_low | 19.46 | 19.40 | 0.059 |
-| ff_cold_high | 25.52 | 25.41 | 0.109 |
-| tt_hot_low | 16.40 | 16.35 | 0.054 |
-| ss_hot_low | 15.72 | 15.66 | 0.065 |
-| ff_hot_high | 19.15 | 19.06 | 0.095 |
+| tt | 21.47 | 21.42 | 0.056 |
+| ss_hot | 20.06 | 19.96 | 0.102 |
+| ss_cold | 24.09 | 24.01 | 0.080 |
+| ff_cold | 22.59 | 22.49 | 0.107 |
+| ff_hot_low | 14.33 | 14.25 | 0.087 |
+| fs_hot_low | 15.74 | 15.68 | 0.064 |
+| sf_hot_low | 16.41 | 16.35 | 0.052 |
+| ss_cold_low | 19.07 | 19.01 | 0.061 |
+| ff_cold_high | 25.30 | 25.19 | 0.111 |
+| tt_hot_low | 16.13 | 16.07 | 0.057 |
+| ss_hot_low | 15.45 | 15.38 | 0.066 |
+| ff_hot_high | 18.98 | 18.88 | 0.097 |
 
-The locked row model_gain allows 1 dB. The model reads 0.05 to 0.11 dB high at every corner, and its stage ratios lie within 0.02 dB of the chain's at tt. The planted fault that halves every splitter's tail mirror drops the gain at ff_hot_low from 14.5 to 9.8 dB on the transistors and in the model alike, so gain_ss and the model's own gain row both catch it.
+The locked row model_gain allows 1 dB. The model reads 0.05 to 0.11 dB high at every corner. The planted fault that halves every splitter's tail mirror drops the gain at ff_hot_low from 14.25 to 9.55 dB on the transistors and to 9.61 dB in the model, so gain_ss and the model's own gain row both catch it.
 
 ## Compression curve and efficiency (make curve)
 

@@ -5,6 +5,6 @@ Written by sweeps/record.sh, which ran `env HQ_PARALLEL_RUNS=3 signoff sim sweep
 No row of the configuration judges these figures. Each run's figures are in the log below.
 
 ```
-curve ff_hot_high vdd=1.89: transistors_gain_ss_db=20.518, transistors_ip1db_dbm=-3.5866, transistors_op1db_dbm=15.931, model_gain_ss_db=20.609, model_ip1db_dbm=-3.8895, model_op1db_dbm=15.72, model_output_difference_db=0.1643, model_compression_difference_db=0.1486
+curve ff_hot_high vdd=1.89: transistors_gain_ss_db=20.388, transistors_ip1db_dbm=-3.555, transistors_op1db_dbm=15.833, model_gain_ss_db=20.481, model_ip1db_dbm=-3.7191, model_op1db_dbm=15.762, model_output_difference_db=0.149, model_compression_difference_db=0.0756
 Not a sign-off. Schematic of hq_inductor, hq_input_match, hq_splitter, hq_interstage, hq_combiner and 1 more; runs in build/curve_ff_hot_high/spec
 ```

@@ -5,6 +5,6 @@ Written by sweeps/record.sh, which ran `env HQ_PARALLEL_RUNS=3 signoff sim sweep
 No row of the configuration judges these figures. Each run's figures are in the log below.
 
 ```
-curve tt: transistors_gain_ss_db=21.666, transistors_ip1db_dbm=-5.5344, transistors_op1db_dbm=15.132, model_gain_ss_db=21.72, model_ip1db_dbm=-5.5601, model_op1db_dbm=15.16, model_output_difference_db=0.0998, model_compression_difference_db=0.0644
+curve tt: transistors_gain_ss_db=21.417, transistors_ip1db_dbm=-5.394, transistors_op1db_dbm=15.023, model_gain_ss_db=21.473, model_ip1db_dbm=-5.3299, model_op1db_dbm=15.143, model_output_difference_db=0.1426, model_compression_difference_db=-0.0866
 Not a sign-off. Schematic of hq_inductor, hq_input_match, hq_splitter, hq_interstage, hq_combiner and 1 more; runs in build/curve_tt/spec
 ```

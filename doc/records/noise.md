@@ -5,9 +5,9 @@ Written by sweeps/record.sh, which ran `signoff sim sweeps/model.toml noise --co
 No row of the configuration judges these figures. Each run's figures are in the log below.
 
 ```
-noise tt: model_noise_dbm_hz=-137.46, transistors_noise_dbm_hz=-137.5, noise_difference_db=0.0433, model_nf_db=14.79, transistors_nf_db=14.8, model_noise_band_dbm_hz=-137.33, transistors_noise_band_dbm_hz=-137.38, noise_difference_band_db=0.0449, model_nf_band_db=14.855, transistors_nf_band_db=14.865, model_source_dbm_hz=-152.11, model_match_dbm_hz=-151.64, model_splitter_1_dbm_hz=-139.27, model_interstages_15nh_dbm_hz=-144.71, model_splitters_2_dbm_hz=-149.48, model_interstages_11nh_dbm_hz=-156.82, model_units_dbm_hz=-160.53, model_combiner_dbm_hz=-182.29
-noise ss_hot: model_noise_dbm_hz=-137.88, transistors_noise_dbm_hz=-137.96, noise_difference_db=0.0785, model_nf_db=15.862, transistors_nf_db=15.889, model_noise_band_dbm_hz=-137.59, transistors_noise_band_dbm_hz=-137.67, noise_difference_band_db=0.0786, model_nf_band_db=15.958, transistors_nf_band_db=15.986, model_source_dbm_hz=-152.85, model_match_dbm_hz=-153.04, model_splitter_1_dbm_hz=-139.68, model_interstages_15nh_dbm_hz=-145.19, model_splitters_2_dbm_hz=-149.35, model_interstages_11nh_dbm_hz=-156.67, model_units_dbm_hz=-159.96, model_combiner_dbm_hz=-181.31
-noise ss_cold: model_noise_dbm_hz=-136.67, transistors_noise_dbm_hz=-136.74, noise_difference_db=0.0673, model_nf_db=12.999, transistors_nf_db=13.015, model_noise_band_dbm_hz=-136.34, transistors_noise_band_dbm_hz=-136.41, noise_difference_band_db=0.0676, model_nf_band_db=13.041, transistors_nf_band_db=13.056, model_source_dbm_hz=-150.57, model_match_dbm_hz=-150.65, model_splitter_1_dbm_hz=-138.38, model_interstages_15nh_dbm_hz=-144.23, model_splitters_2_dbm_hz=-149.2, model_interstages_11nh_dbm_hz=-156.96, model_units_dbm_hz=-161.32, model_combiner_dbm_hz=-183.22
-noise ff_cold: model_noise_dbm_hz=-137.35, transistors_noise_dbm_hz=-137.44, noise_difference_db=0.0901, model_nf_db=13.822, transistors_nf_db=13.838, model_noise_band_dbm_hz=-137.32, transistors_noise_band_dbm_hz=-137.41, noise_difference_band_db=0.0947, model_nf_band_db=13.974, transistors_nf_band_db=13.988, model_source_dbm_hz=-152.09, model_match_dbm_hz=-150.85, model_splitter_1_dbm_hz=-139.13, model_interstages_15nh_dbm_hz=-144.77, model_splitters_2_dbm_hz=-149.49, model_interstages_11nh_dbm_hz=-157.08, model_units_dbm_hz=-161.32, model_combiner_dbm_hz=-183.58
+noise tt: model_noise_dbm_hz=-137.66, transistors_noise_dbm_hz=-137.7, noise_difference_db=0.046, model_nf_db=14.84, transistors_nf_db=14.85, model_noise_band_dbm_hz=-137.55, transistors_noise_band_dbm_hz=-137.59, noise_difference_band_db=0.0476, model_nf_band_db=14.904, transistors_nf_band_db=14.914, model_source_dbm_hz=-152.35, model_match_dbm_hz=-151.88, model_splitter_1_dbm_hz=-139.5, model_interstages_15nh_dbm_hz=-144.96, model_splitters_2_dbm_hz=-149.16, model_interstages_11nh_dbm_hz=-156.88, model_units_dbm_hz=-160.57, model_combiner_dbm_hz=-182.29
+noise ss_hot: model_noise_dbm_hz=-138, transistors_noise_dbm_hz=-138.08, noise_difference_db=0.0771, model_nf_db=15.89, transistors_nf_db=15.915, model_noise_band_dbm_hz=-137.75, transistors_noise_band_dbm_hz=-137.82, noise_difference_band_db=0.0772, model_nf_band_db=15.982, transistors_nf_band_db=16.009, model_source_dbm_hz=-153, model_match_dbm_hz=-153.19, model_splitter_1_dbm_hz=-139.83, model_interstages_15nh_dbm_hz=-145.36, model_splitters_2_dbm_hz=-149.05, model_interstages_11nh_dbm_hz=-156.74, model_units_dbm_hz=-160.01, model_combiner_dbm_hz=-181.31
+noise ss_cold: model_noise_dbm_hz=-136.9, transistors_noise_dbm_hz=-136.97, noise_difference_db=0.0659, model_nf_db=13.021, transistors_nf_db=13.035, model_noise_band_dbm_hz=-136.62, transistors_noise_band_dbm_hz=-136.68, noise_difference_band_db=0.0661, model_nf_band_db=13.063, transistors_nf_band_db=13.076, model_source_dbm_hz=-150.83, model_match_dbm_hz=-150.91, model_splitter_1_dbm_hz=-138.63, model_interstages_15nh_dbm_hz=-144.53, model_splitters_2_dbm_hz=-148.94, model_interstages_11nh_dbm_hz=-157.16, model_units_dbm_hz=-161.44, model_combiner_dbm_hz=-183.21
+noise ff_cold: model_noise_dbm_hz=-137.55, transistors_noise_dbm_hz=-137.64, noise_difference_db=0.0916, model_nf_db=13.867, transistors_nf_db=13.882, model_noise_band_dbm_hz=-137.52, transistors_noise_band_dbm_hz=-137.62, noise_difference_band_db=0.0962, model_nf_band_db=14.016, transistors_nf_band_db=14.031, model_source_dbm_hz=-152.33, model_match_dbm_hz=-151.09, model_splitter_1_dbm_hz=-139.36, model_interstages_15nh_dbm_hz=-145.03, model_splitters_2_dbm_hz=-149.17, model_interstages_11nh_dbm_hz=-157.15, model_units_dbm_hz=-161.37, model_combiner_dbm_hz=-183.58
 Not a sign-off. Schematic of hq_inductor, hq_input_match, hq_splitter, hq_interstage, hq_combiner and 1 more; runs in build/noise/spec
 ```

@@ -5,6 +5,6 @@ Written by sweeps/record.sh, which ran `env HQ_TONE_DBM=-16 HQ_PARALLEL_RUNS=3 s
 No row of the configuration judges these figures. Each run's figures are in the log below.
 
 ```
-twotone tt: transistors_tone_dbm=-16, transistors_im3_lower_dbm=-23.603, transistors_pout_lower_dbm=5.7978, transistors_pout_upper_dbm=5.7041, transistors_im3_upper_dbm=-30.799, transistors_im3_dbc=-29.307, model_pout_lower_dbm=5.8392, model_pout_upper_dbm=5.8392, model_im3_lower_dbm=-29.618, model_im3_upper_dbm=-29.618, model_im3_dbc=-35.457, model_im3_difference_db=-6.1504
+twotone tt: transistors_tone_dbm=-16, transistors_im3_lower_dbm=-24.685, transistors_pout_lower_dbm=5.3235, transistors_pout_upper_dbm=5.2453, transistors_im3_upper_dbm=-31.192, transistors_im3_dbc=-29.93, model_pout_lower_dbm=5.46, model_pout_upper_dbm=5.46, model_im3_lower_dbm=-29.137, model_im3_upper_dbm=-29.137, model_im3_dbc=-34.597, model_im3_difference_db=-4.6666
 Not a sign-off. Schematic of hq_inductor, hq_input_match, hq_splitter, hq_interstage, hq_combiner and 1 more; runs in build/twotone_m16dbm/spec
 ```
