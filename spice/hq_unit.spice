@@ -2,9 +2,9 @@
 
 * INPUT PAIR
 * 200 um on 1.75 mA a side (9 uA/um) biases the pair near the point where its third-order gm
-* changes sign, so the class AB expansion cancels the compression of the peaks. L is 0.18 um because
-* at 0.15 um the short-channel spread moved the unit alone from 0.7 dB of compression at ff_cold to
-* 0.5 dB of expansion at ss_hot.
+* changes sign, so the class AB expansion slightly outweighs the compression of the peaks. L is
+* 0.18 um because at 0.15 um the short-channel spread moved the unit alone from 0.7 dB of compression
+* at ff_cold to 0.5 dB of expansion at ss_hot (runs at reltol 1e-3).
 xinput_p source_p inp vss vss sky130_fd_pr__nfet_01v8 w=200 l=0.18 nf=40 ad=29 as=30.45 pd=11.6 ps=22.18
 xinput_n source_n inn vss vss sky130_fd_pr__nfet_01v8 w=200 l=0.18 nf=40 ad=29 as=30.45 pd=11.6 ps=22.18
 

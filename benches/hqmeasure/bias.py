@@ -1,16 +1,14 @@
 import math
 import re
 
+from .waveform import read_lines
+
 # ngspice's print writes one "name = value" line for each vector of length one
 LINE = re.compile(r"^(\S+) = (\S+)$")
 
 
 def read_printed(path):
-    try:
-        with open(path) as handle:
-            lines = handle.read().splitlines()
-    except OSError as error:
-        raise ValueError(f"{path}: cannot read table ({error.strerror})") from None
+    lines = read_lines(path)
 
     values = {}
     for number, line in enumerate(lines, start=1):

@@ -26,12 +26,16 @@ def _columns(names, path):
     return groups
 
 
-def read_wrdata(path):
+def read_lines(path):
     try:
         with open(path) as handle:
-            lines = handle.read().splitlines()
+            return handle.read().splitlines()
     except OSError as error:
         raise ValueError(f"{path}: cannot read table ({error.strerror})") from None
+
+
+def read_wrdata(path):
+    lines = read_lines(path)
 
     # HEADER
     header_number = None

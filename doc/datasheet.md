@@ -185,15 +185,15 @@ At -10 dBm a tone, where the two-tone peak lies 1.5 dB past the input 1 dB point
 
 ## Output noise (make noise)
 
-ngspice devices are silent in a transient, so the output noise is an estimate from .noise. The model joins each block's noise wave correlation matrix from its own .noise, and the noise bench sets it beside .noise of the whole chain on the transistors, with a 50 ohm differential source at the circuit's temperature and a noiseless load (doc/records/noise.md).
+ngspice devices are silent in a transient, so the output noise is an estimate from .noise, at the configuration's reltol of 1e-5. The model joins each block's noise wave correlation matrix from its own .noise, and the noise bench sets it beside .noise of the whole chain on the transistors, with a 50 ohm differential source at the circuit's temperature and a noiseless load (doc/records/noise.md).
 
 | Corner | Output noise, model (dBm/Hz) | Output noise, transistors (dBm/Hz) | Noise figure, model (dB) | Noise figure, transistors (dB) |
 |---|---|---|---|---|
-| tt | -137.46 | -137.50 | 14.79 | 14.80 |
-| ss_hot | -137.88 | -137.96 | 15.86 | 15.89 |
-| ss_cold | -136.67 | -136.74 | 13.00 | 13.02 |
-| ff_cold | -137.35 | -137.44 | 13.82 | 13.84 |
+| tt | -137.66 | -137.70 | 14.84 | 14.85 |
+| ss_hot | -138.00 | -138.08 | 15.89 | 15.92 |
+| ss_cold | -136.90 | -136.97 | 13.02 | 13.04 |
+| ff_cold | -137.55 | -137.64 | 13.87 | 13.88 |
 
-SP1 makes about two thirds of the output noise at tt, its 15 nH interstages a fifth and the SP2 pair 6 %. The units add 0.5 %.
+SP1 makes about two thirds of the output noise at tt, its 15 nH interstages a fifth and the SP2 pair 7 %. The units add 0.5 %.
 
 ![Output noise estimate](plots/noise.png)

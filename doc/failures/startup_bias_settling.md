@@ -17,4 +17,4 @@ Three nodes were slow, one behind the other.
 - The splitter gate feeds are 5 kohm, so that SP2's gates settle in about 7 ns behind their bias node. Together with the rest of the change this costs 0.26 dB of gain at ff_hot_low (14.25 dB, from 14.51), of which the feeds take about 0.2 dB.
 - The kick moves to 140 ns. The last node to settle is then the drawn unit's cascode gate divider (6.4 kohm on 2 pF), which follows the supply ramp and stood 6 mV off at 130 ns at the corners with high passives.
 
-After the fix the largest bias error at the kick is 0.14 to 3.4 mV over the twelve corners, on the unit cascode gates at all but two, and every row of the configuration is met. The added bias current costs 0.11 points of PAE at ff_hot_low and 1.89 V (10.69 %, from 10.80 %).
+The runs above were made at reltol 1e-4. After the fix the largest bias error at the kick is 0.14 to 3.4 mV over the twelve corners, on the unit cascode gates at all but two, at 1e-4 and again in `signoff run signoff/horizon_quad.toml` at 1e-5, and every row of the configuration is met. At 1e-4 the added bias current cost 0.11 points of PAE at ff_hot_low and 1.89 V (10.69 %, from 10.80 %).
