@@ -217,15 +217,15 @@ the review.
        every two pairs in one group), and the model bench at every corner.
    * - 20
      - Two tones 24.5 MHz either side of the carrier at -16 dBm each give the transistors an IM3
-       of -29.3 dBc at tt, with 7.2 dB between the lower and upper products, while the
-       memoryless model gives -35.5 dBc. At -10 dBm each the two agree within 0.4 dB. With the
-       tones 2.45 MHz either side, the transistors give -31.4 dBc with 5.6 dB between the
-       products.
+       of -29.9 dBc at tt, with 6.5 dB between the lower and upper products, while the
+       memoryless model gives -34.6 dBc. At -10 dBm each the two agree within 1.2 dB. With the
+       tones 2.45 MHz either side, the transistors give -32.2 dBc with 2.3 dB between the
+       products. These are the figures at reltol 1e-6; at 1e-3 the asymmetry read 7.2 and 5.6 dB.
      - low
      - None in the circuit. The datasheet states the model's IM3 as memoryless and gives the
-       transistors' figures where they were run. The gap to the model shrinks from 6.2 to
-       4.0 dB as the tones close in, which fits memory in the AC-coupled bias networks (11 to
-       16 ns), but the runs made do not settle the cause.
+       transistors' figures where they were run. The gap to the model shrinks from 4.7 to 2.4 dB
+       and the asymmetry from 6.5 to 2.3 dB as the tones close in, which fits memory in the
+       AC-coupled bias networks (7 to 17 ns), but the runs made do not settle the cause.
      - `make twotone` at -16 dBm with both spacings and at -10 dBm (doc/records).
 
 Checked and found sound in the second review: the deep n-well islands against the n-well rules,

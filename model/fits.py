@@ -22,7 +22,7 @@ COLUMNS = ("stage", "amplitude_v", "gain_real", "gain_imag")
 
 # LEVELS
 # One small-signal run, then the rest evenly in dB of available input. The whole chain reaches 1 dB
-# of compression at -5.5 dBm at tt and at -3.6 dBm at ff_hot_high and 1.89 V, so 0 dBm drives every
+# of compression at -5.4 dBm at tt and at -3.6 dBm at ff_hot_high and 1.89 V, so 0 dBm drives every
 # stage past it.
 LEVELS = 14
 SMALL_SIGNAL_DBM = -30.0

@@ -149,37 +149,37 @@ The locked row model_gain allows 1 dB. The model reads 0.05 to 0.11 dB high at e
 
 ## Compression curve and efficiency (make curve)
 
-`make curve` sweeps the available input on the transistors (the drive bench's 120-cycle transient, extracted unit) from -25 dBm in 1 dB steps to 3 dB of compression, and runs the model at the same inputs with laws fitted at the same corner (doc/records/curve_tt.md and curve_ff_hot_high.md).
+`make curve` sweeps the available input on the transistors (the drive bench's 120-cycle transient, extracted unit, reltol 1e-6) from -25 dBm in 1 dB steps to 3 dB of compression, and runs the model at the same inputs with laws fitted at the same corner (doc/records/curve_tt.md and curve_ff_hot_high.md).
 
 | Figure | tt, 1.8 V, transistors | tt, model | ff_hot_high, 1.89 V, transistors | ff_hot_high, model |
 |---|---|---|---|---|
-| Small-signal gain (dB) | 21.67 | 21.72 | 20.52 | 20.61 |
-| Input at 1 dB compression (dBm) | -5.53 | -5.56 | -3.59 | -3.89 |
-| Output at 1 dB compression (dBm) | 15.13 | 15.16 | 15.93 | 15.72 |
-| PAE at the 1 dB point (%) | 26.9 | | 25.3 | |
-| Largest output difference up to the 1 dB point (dB) | | 0.10 | | 0.16 |
+| Small-signal gain (dB) | 21.42 | 21.47 | 20.39 | 20.48 |
+| Input at 1 dB compression (dBm) | -5.40 | -5.33 | -3.56 | -3.72 |
+| Output at 1 dB compression (dBm) | 15.02 | 15.14 | 15.83 | 15.76 |
+| PAE at the 1 dB point (%) | 26.3 | | 27.9 | |
+| Largest output difference up to the 1 dB point (dB) | | 0.14 | | 0.15 |
 
-The gain rises by 0.2 to 0.3 dB before it falls, since the units expand below saturation. Up to the 1 dB point the model's gain stays within 0.1 dB of the transistors' at tt and 0.16 dB at ff_hot_high, and past it both fall at the same rate.
+At tt the transistors' gain falls steadily with drive, by 0.06 dB up to 9 dBm out, while at ff_hot_high and 1.89 V it rises by 0.11 dB before it falls, since the units expand below saturation. The model rises by 0.03 and 0.16 dB. Up to the 1 dB point the model's output stays within 0.14 dB of the transistors' at tt and 0.15 dB at ff_hot_high, and past it both fall at the same rate. At the default reltol of 1e-3 the transistors' gain at tt had risen by 0.2 to 0.3 dB before it fell.
 
 ![Gain against drive and PAE against output power](plots/compression.png)
 
 ## AM-PM (make curve)
 
-The output phase against the -25 dBm run rises with drive on the transistors, by 4.0 degrees at 10 dBm out at tt and by 3.2 degrees at ff_hot_high, and levels off near 7 degrees past the 1 dB point. The model's memoryless AM-PM follows it within 0.3 degrees up to 10 dBm out and reads up to 1.1 degrees low between 12 and 15 dBm out.
+The output phase against the -25 dBm run rises with drive on the transistors, by 4.4 degrees at 10 dBm out at tt and by 3.5 degrees at ff_hot_high, and levels off near 7.5 and 7.0 degrees past the 1 dB point. The model's memoryless AM-PM follows it within 0.5 degrees up to 10 dBm out and reads up to 1.2 degrees low (0.8 at ff_hot_high) between 12 and 15 dBm out.
 
 ![AM-PM](plots/ampm.png)
 
 ## Two tones (make twotone)
 
-Two equal tones 24.5 MHz either side of 2.45 GHz, 49 MHz apart, run through the transistors at tt (the twotone bench, extracted unit, two windows of 40.8 ns with the second measured). A third run puts them 2.45 MHz either side, with windows of 408 ns. The model runs the same tones on the complex envelope through its fitted stages, and being memoryless it gives the same IM3 at any spacing (doc/records/twotone_tt_m16dbm.md, twotone_tt_m10dbm.md and twotone_tt_m16dbm_narrow.md).
+Two equal tones 24.5 MHz either side of 2.45 GHz, 49 MHz apart, run through the transistors at tt (the twotone bench, extracted unit, reltol 1e-6, two windows of 40.8 ns with the second measured). A third run puts them 2.45 MHz either side, with windows of 408 ns. The model runs the same tones on the complex envelope through its fitted stages, and being memoryless it gives the same IM3 at any spacing (doc/records/twotone_tt_m16dbm.md, twotone_tt_m10dbm.md and twotone_tt_m16dbm_narrow.md).
 
 | Tones | Output tones, transistors (dBm) | IM3 lower / upper, transistors (dBm) | IM3, transistors (dBc) | IM3, model (dBc) |
 |---|---|---|---|---|
-| -16 dBm each, 49 MHz apart | 5.80 / 5.70 | -23.6 / -30.8 | -29.3 | -35.5 |
-| -16 dBm each, 4.9 MHz apart | 5.90 / 5.89 | -25.5 / -31.2 | -31.4 | -35.5 |
-| -10 dBm each, 49 MHz apart | 10.57 / 10.46 | -11.4 / -11.8 | -21.8 | -22.2 |
+| -16 dBm each, 49 MHz apart | 5.32 / 5.25 | -24.7 / -31.2 | -29.9 | -34.6 |
+| -16 dBm each, 4.9 MHz apart | 5.36 / 5.35 | -26.9 / -29.2 | -32.2 | -34.6 |
+| -10 dBm each, 49 MHz apart | 10.32 / 10.23 | -12.2 / -12.8 | -22.5 | -23.6 |
 
-At -10 dBm a tone, where the two-tone peak lies 1.5 dB past the input 1 dB point, the model's IM3 is 0.4 dB from the transistors'. At -16 dBm the model sits in a shallow dip where the units' expansion cancels the splitters' compression, and reads 6.2 dB below the transistors with the tones 49 MHz apart and 4.0 dB below with them 4.9 MHz apart. The transistors' lower and upper IM3 differ by 7.2 and 5.6 dB there. We read that asymmetry as memory in the AC-coupled bias networks, whose 11 to 16 ns time constants a memoryless model cannot hold. The gap narrows as the tones close in, as memory would make it, but 5.6 dB of asymmetry remains at 4.9 MHz, so these runs do not settle the cause.
+At -10 dBm a tone, where the two-tone peak lies 1.5 dB past the input 1 dB point, the model's IM3 is 1.2 dB below the transistors'. At -16 dBm the model sits in a shallow dip where the units' expansion cancels the splitters' compression, and reads 4.7 dB below the transistors with the tones 49 MHz apart and 2.4 dB below with them 4.9 MHz apart. The transistors' lower and upper IM3 differ by 6.5 and 2.3 dB there. We read that asymmetry as memory in the AC-coupled bias networks, whose 7 to 17 ns time constants a memoryless model cannot hold. The gap and the asymmetry both shrink as the tones close in, as memory would make them, but these runs do not settle the cause.
 
 ![Two-tone spectra and IM3](plots/twotone.png)
 

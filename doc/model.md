@@ -47,7 +47,7 @@ ngspice devices are silent in a transient, so the output noise is an estimate fr
 ## Limits
 
 - The block runs feed their active blocks from an ideal supply at the corner's voltage, so they leave out the package's drop of about 10 mV. The model reads 0.05 to 0.11 dB above the chain's .ac at every corner.
-- The laws are memoryless. At -16 dBm a tone the transistors' two-tone IM3 lies 6.2 dB above the model's with the tones 49 MHz apart and 4.0 dB with them 4.9 MHz apart, lopsided by 7.2 and 5.6 dB between its products, which we read as memory in the bias networks (doc/design_review.rst, row 20). At -10 dBm a tone the two agree within 0.4 dB.
+- The laws are memoryless. At -16 dBm a tone the transistors' two-tone IM3 lies 4.7 dB above the model's with the tones 49 MHz apart and 2.4 dB with them 4.9 MHz apart, lopsided by 6.5 and 2.3 dB between its products, which we read as memory in the bias networks (design review, row 20). At -10 dBm a tone the two agree within 1.2 dB. These figures come from `make twotone` at reltol 1e-6.
 - SP1's phase stays within 0.25 degrees over its fit run, so its fitted AM-PM parameters are poorly determined (alpha of 2.4e6 with q of 15 at tt). Its share of the chain's AM-PM is small inside the fitted range, and the law should not be used past it.
 - The branch run drives SP2 from ideal sine currents, so SP1's output capacitance and filtered supply are not in it, and the 15 nH coils return to vdd.
 - The cascade and the noise estimate cover the differential mode only.

@@ -1,10 +1,10 @@
 # Two tones of -16 dBm at tt
 
-Written by sweeps/record.sh, which ran `env HQ_TONE_DBM=-16 HQ_PARALLEL_RUNS=3 signoff sim sweeps/model.toml twotone --corner tt --out build/twotone_m16dbm` (exit status 0).
+Written by sweeps/record.sh, which ran `env HQ_TONE_DBM=-16 HQ_PARALLEL_RUNS=3 signoff sim sweeps/model.toml twotone --corner tt -D reltol=1e-6 --out build/twotone_m16dbm` (exit status 0).
 
 No row of the configuration judges these figures. Each run's figures are in the log below.
 
 ```
-twotone tt: transistors_tone_dbm=-16, transistors_im3_lower_dbm=-24.685, transistors_pout_lower_dbm=5.3235, transistors_pout_upper_dbm=5.2453, transistors_im3_upper_dbm=-31.192, transistors_im3_dbc=-29.93, model_pout_lower_dbm=5.46, model_pout_upper_dbm=5.46, model_im3_lower_dbm=-29.137, model_im3_upper_dbm=-29.137, model_im3_dbc=-34.597, model_im3_difference_db=-4.6666
+twotone tt: transistors_tone_dbm=-16, transistors_im3_lower_dbm=-24.679, transistors_pout_lower_dbm=5.323, transistors_pout_upper_dbm=5.246, transistors_im3_upper_dbm=-31.182, transistors_im3_dbc=-29.925, model_pout_lower_dbm=5.4599, model_pout_upper_dbm=5.4599, model_im3_lower_dbm=-29.14, model_im3_upper_dbm=-29.14, model_im3_dbc=-34.6, model_im3_difference_db=-4.6745
 Not a sign-off. Schematic of hq_inductor, hq_input_match, hq_splitter, hq_interstage, hq_combiner and 1 more; runs in build/twotone_m16dbm/spec
 ```
