@@ -260,8 +260,9 @@ for the slowest bias node, with the benches that show both.
      - high
      - Every configuration sets reltol through [vars] and [spice]: 1e-5 for the models
        configuration, which the sweeps include, and 1e-5 for signoff/hq_unit.toml. Every record,
-       table and plot was remade at the new tolerance. The failure note on the transient
-       tolerance keeps the runs.
+       table and plot was remade at the new tolerance. The curve and two-tone records run at
+       1e-6, because their 1 dB points and third-order products moved up to 0.015 dB with half
+       the step at 1e-5. The failure note on the transient tolerance keeps the runs.
      - `make convergence` reruns the drive, start-up, unit, curve and two-tone benches at tt
        with a tenfold tighter reltol and with half the step, and doc/records/convergence.md
        holds the change of each figure. tests/test_convergence.py tests its comparison.

@@ -60,8 +60,8 @@ signoff/pending is empty, so `signoff run signoff/horizon_quad.toml` ends SIGNOF
 | `make sim` | runs the sparams, drive and startup benches at tt through `signoff sim` and prints their figures (`CORNER=ss_hot make sim` for another corner) |
 | `make crossings` | runs the sparams and drive benches at every crossing of the specification's ranges at both supply ends, and writes doc/records/crossings.md |
 | `make mismatch` | runs 30 mismatch samples at tt of the bias copy and unit quiescent currents, and writes doc/records/mismatch.md |
-| `make curve` | runs the transistors' drive sweep, the model's fit runs and the model's curve at tt and at ff_hot_high with 1.89 V, and writes doc/records/curve_tt.md and curve_ff_hot_high.md |
-| `make twotone` | runs two tones through the transistors at tt (-16 and -10 dBm a tone 49 MHz apart, and -16 dBm 4.9 MHz apart) beside the model's two-tone sweep, and writes doc/records/twotone_tt_*.md |
+| `make curve` | runs the transistors' drive sweep, the model's fit runs and the model's curve at tt and at ff_hot_high with 1.89 V, at reltol 1e-6, and writes doc/records/curve_tt.md and curve_ff_hot_high.md |
+| `make twotone` | runs two tones through the transistors at tt (-16 and -10 dBm a tone 49 MHz apart, and -16 dBm 4.9 MHz apart) beside the model's two-tone sweep, at reltol 1e-6, and writes doc/records/twotone_tt_*.md |
 | `make noise` | runs the model's output noise estimate beside .noise of the whole chain at four corners, and writes doc/records/noise.md |
 | `make convergence` | reruns the drive, startup, unit, curve and twotone benches at tt with a tenfold tighter reltol and with half the step, and writes the change of every figure to doc/records/convergence.md |
 | `make plots` | reruns the sparams and model benches at the locked corners and draws the datasheet's plots from them and from the curve, twotone and noise runs |
@@ -73,7 +73,7 @@ CI runs `.ci/run`, which checks the tools and calls `make test`.
 
 The project needs `signoff`, the machine's sign-off command, together with ngspice, Magic, netgen, KLayout and the SKY130 kit under `$PDK_ROOT`. The last line of `signoff run` is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in signoff/pending.
 
-Every configuration sets ngspice's reltol in its [vars], and the transient benches scale their step by the corner parameter step_scale (1 when it is not given). `make convergence` uses both to show that each transient figure is converged: it reruns every transient bench at tt with `-D reltol=` a tenth of the configuration's and with `--at step_scale=0.5`. The command benches read the parameter as SIGNOFF_STEP_SCALE and the start-up deck as a .param, and a value that is not a positive finite number fails the run.
+Every configuration sets ngspice's reltol in its [vars], and the transient benches scale their step by the corner parameter step_scale (1 when it is not given). `make convergence` uses both to show that each transient figure is converged: it reruns every transient bench at tt with `-D reltol=` a tenth of its own and with `--at step_scale=0.5`. The curve and twotone records run at 1e-6, a tenth of the configuration's, because their 1 dB points and third-order products magnify a gain error about threefold. The command benches read the parameter as SIGNOFF_STEP_SCALE and the start-up deck as a .param, and a value that is not a positive finite number fails the run.
 
 ## Layout of the repository
 

@@ -11,13 +11,14 @@ We read these times from the logs of one `signoff run signoff/horizon_quad.toml`
 | DRC, LVS and extraction of the unit | both DRC decks, Magic and netgen | 10 s, 5 s and 5 s of wall time | a few minutes |
 | model | twelve block .sp runs (the combiner in six groups) and the chain's .ac | 5.6 to 7.2 s over the twelve corners (`signoff sim signoff/horizon_quad.toml model -j 3`) | under 5 min |
 
-The make targets that hold the model's long records run outside CI. Their ngspice CPU, summed from each run's log:
+The make targets that hold the long records run outside CI, curve and twotone at reltol 1e-6. Their ngspice CPU, summed from each run's log, on a machine that ran several targets at once:
 
 | Target | What one run holds | CPU |
 |---|---|---|
-| `make curve` | the drive sweep to 3 dB of compression (27 or 28 transients of 120 cycles), 28 fit runs and their .ac runs | 595 s at ff_hot_high and 1.89 V, 658 s at tt |
-| `make twotone` | one two-tone transient of 200 cycles and the 28 fit runs, at each tone level | 226 s at -10 dBm |
-| `make noise` | the noise runs of every block and the whole chain's .noise | 11 s a corner |
+| `make curve` | the drive sweep to 3 dB of compression (27 or 28 transients of 120 cycles), 28 fit runs and their .ac runs | 1,357 s at ff_hot_high and 1.89 V, 1,536 s at tt |
+| `make twotone` | one two-tone transient and the 28 fit runs, at each tone level | 575 s at -10 dBm, 642 s at -16 dBm, 962 s at -16 dBm with the tones 4.9 MHz apart |
+| `make noise` | the noise runs of every block and the whole chain's .noise | about 6 s a corner |
+| `make convergence` | each transient bench at tt three times, curve and twotone at 1e-6 and 1e-7 | the curve run at 1e-7 passed signoff's 30 minutes on a busy machine, so those benches allow 90 |
 
 The drive bench prints its own CPU time for each ngspice run in its log. The decks print ngspice's `rusage time` at the end of their control block.
 

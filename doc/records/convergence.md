@@ -3,7 +3,7 @@
 Written by sweeps/convergence.py, which reran each transient bench at tt with a reltol 10 times tighter and with the transient step scaled by 0.5.
 A level may move by 0.01 dB, a power or efficiency by 0.231 %, a voltage by 0.115 %, a bias error by 0.1 mV, and any other figure not at all. A start-up residual within 10 dB of the solver floor is round-off and is not judged.
 
-4 figures or benches are not converged or not compared.
+1 figures or benches are not converged or not compared.
 
 ## drive
 
@@ -111,42 +111,33 @@ From signoff/hq_unit.toml, base reltol 1e-05, tighter reltol 1e-06, step scaled 
 
 ## curve
 
-From sweeps/model.toml, base reltol 1e-05, tighter reltol 1e-06, step scaled by 0.5.
+From sweeps/model.toml, base reltol 1e-06, tighter reltol 1e-07, step scaled by 0.5.
 
-- base: `signoff sim sweeps/model.toml curve --corner tt --samples 0 -j 1 --out build/convergence/curve/base` (exit status 0)
-- reltol: `signoff sim sweeps/model.toml curve --corner tt --samples 0 -j 1 -D reltol=1e-06 --out build/convergence/curve/reltol` (exit status 0)
-- step: `signoff sim sweeps/model.toml curve --corner tt --samples 0 -j 1 --at step_scale=0.5 --out build/convergence/curve/step` (exit status 0)
+- base: `signoff sim sweeps/model.toml curve --corner tt --samples 0 -j 1 -D reltol=1e-06 --out build/convergence/curve/base` (exit status 0)
+- reltol: `signoff sim sweeps/model.toml curve --corner tt --samples 0 -j 1 -D reltol=1e-07 --out build/convergence/curve/reltol` (exit status 1)
+- step: `signoff sim sweeps/model.toml curve --corner tt --samples 0 -j 1 -D reltol=1e-06 --at step_scale=0.5 --out build/convergence/curve/step` (exit status 0)
 
-| Point | Figure | Base | Tighter reltol | Change | Half step | Change | Allowed | Converged |
-|---|---|---|---|---|---|---|---|---|
-| tt | transistors_gain_ss_db | 21.4168 | 21.4168 | +0 | 21.4168 | +0 | 0.01 | yes |
-| tt | transistors_ip1db_dbm | -5.394 | -5.3977 | -0.0037 | -5.399 | -0.005 | 0.01 | yes |
-| tt | transistors_op1db_dbm | 15.0228 | 15.019 | -0.0038 | 15.0177 | -0.0051 | 0.01 | yes |
-| tt | model_gain_ss_db | 21.4728 | 21.4728 | +0 | 21.4728 | +0 | 0.01 | yes |
-| tt | model_ip1db_dbm | -5.3299 | -5.3333 | -0.0034 | -5.3431 | -0.0132 | 0.01 | no |
-| tt | model_op1db_dbm | 15.1429 | 15.1394 | -0.0035 | 15.1296 | -0.0133 | 0.01 | no |
-| tt | model_output_difference_db | 0.1426 | 0.1418 | -0.0008 | 0.141 | -0.0016 | 0.01 | yes |
-| tt | model_compression_difference_db | -0.0866 | -0.0858 | +0.0008 | -0.085 | +0.0016 | 0.01 | yes |
+Not compared: signoff sim failed for reltol, see build/convergence/curve
 
 ## twotone
 
-From sweeps/model.toml, base reltol 1e-05, tighter reltol 1e-06, step scaled by 0.5.
+From sweeps/model.toml, base reltol 1e-06, tighter reltol 1e-07, step scaled by 0.5.
 
-- base: `signoff sim sweeps/model.toml twotone --corner tt --samples 0 -j 1 --out build/convergence/twotone/base` (exit status 0)
-- reltol: `signoff sim sweeps/model.toml twotone --corner tt --samples 0 -j 1 -D reltol=1e-06 --out build/convergence/twotone/reltol` (exit status 0)
-- step: `signoff sim sweeps/model.toml twotone --corner tt --samples 0 -j 1 --at step_scale=0.5 --out build/convergence/twotone/step` (exit status 0)
+- base: `signoff sim sweeps/model.toml twotone --corner tt --samples 0 -j 1 -D reltol=1e-06 --out build/convergence/twotone/base` (exit status 0)
+- reltol: `signoff sim sweeps/model.toml twotone --corner tt --samples 0 -j 1 -D reltol=1e-07 --out build/convergence/twotone/reltol` (exit status 0)
+- step: `signoff sim sweeps/model.toml twotone --corner tt --samples 0 -j 1 -D reltol=1e-06 --at step_scale=0.5 --out build/convergence/twotone/step` (exit status 0)
 
 | Point | Figure | Base | Tighter reltol | Change | Half step | Change | Allowed | Converged |
 |---|---|---|---|---|---|---|---|---|
 | tt | transistors_tone_dbm | -10 | -10 | +0 | -10 | +0 | 0.01 | yes |
-| tt | transistors_im3_lower_dbm | -12.2364 | -12.243 | -0.0066 | -12.2467 | -0.0103 | 0.01 | no |
-| tt | transistors_pout_lower_dbm | 10.3166 | 10.3146 | -0.002 | 10.3154 | -0.0012 | 0.01 | yes |
-| tt | transistors_pout_upper_dbm | 10.2317 | 10.2309 | -0.0008 | 10.2312 | -0.0005 | 0.01 | yes |
-| tt | transistors_im3_upper_dbm | -12.8342 | -12.833 | +0.0012 | -12.8343 | -0.0001 | 0.01 | yes |
-| tt | transistors_im3_dbc | -22.4681 | -22.4738 | -0.0057 | -22.4779 | -0.0098 | 0.01 | yes |
-| tt | model_pout_lower_dbm | 10.3992 | 10.3979 | -0.0013 | 10.3942 | -0.005 | 0.01 | yes |
-| tt | model_pout_upper_dbm | 10.3992 | 10.3979 | -0.0013 | 10.3942 | -0.005 | 0.01 | yes |
-| tt | model_im3_lower_dbm | -13.2477 | -13.2441 | +0.0036 | -13.2474 | +0.0003 | 0.01 | yes |
-| tt | model_im3_upper_dbm | -13.2477 | -13.2441 | +0.0036 | -13.2474 | +0.0003 | 0.01 | yes |
-| tt | model_im3_dbc | -23.6469 | -23.642 | +0.0049 | -23.6416 | +0.0053 | 0.01 | yes |
-| tt | model_im3_difference_db | -1.1789 | -1.1682 | +0.0107 | -1.1637 | +0.0152 | 0.01 | no |
+| tt | transistors_im3_lower_dbm | -12.243 | -12.2493 | -0.0063 | -12.2448 | -0.0018 | 0.01 | yes |
+| tt | transistors_pout_lower_dbm | 10.3146 | 10.3136 | -0.001 | 10.3146 | +0 | 0.01 | yes |
+| tt | transistors_pout_upper_dbm | 10.2309 | 10.2299 | -0.001 | 10.2307 | -0.0002 | 0.01 | yes |
+| tt | transistors_im3_upper_dbm | -12.833 | -12.8367 | -0.0037 | -12.8345 | -0.0015 | 0.01 | yes |
+| tt | transistors_im3_dbc | -22.4738 | -22.4792 | -0.0054 | -22.4754 | -0.0016 | 0.01 | yes |
+| tt | model_pout_lower_dbm | 10.3979 | 10.3979 | +0 | 10.3957 | -0.0022 | 0.01 | yes |
+| tt | model_pout_upper_dbm | 10.3979 | 10.3979 | +0 | 10.3957 | -0.0022 | 0.01 | yes |
+| tt | model_im3_lower_dbm | -13.2441 | -13.2449 | -0.0008 | -13.2528 | -0.0087 | 0.01 | yes |
+| tt | model_im3_upper_dbm | -13.2441 | -13.2449 | -0.0008 | -13.2528 | -0.0087 | 0.01 | yes |
+| tt | model_im3_dbc | -23.642 | -23.6428 | -0.0008 | -23.6486 | -0.0066 | 0.01 | yes |
+| tt | model_im3_difference_db | -1.1682 | -1.1637 | +0.0045 | -1.1731 | -0.0049 | 0.01 | yes |
