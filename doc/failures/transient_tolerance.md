@@ -30,4 +30,4 @@ At 1e-4 a finer step does not approach one answer. It wanders by 0.15 dB, with e
 
 The models configuration sets reltol to 1e-5 and keeps 80 steps a cycle. `make convergence` reruns each transient bench at 1e-6 and at half the step, and doc/records/convergence.md holds the change of every figure. A drive run takes about 10 s of CPU at 1e-5, against 7 s at 1e-4. signoff/hq_unit.toml already ran Magic's own netlist at 1e-5.
 
-The first `make convergence` at 1e-5 passed every drive, start-up and unit figure, but four figures of the long records moved by more than 0.01 dB with half the step: the model's input and output 1 dB points (0.013 dB), the transistors' lower IM3 product at -10 dBm a tone (0.010 dB) and the model's IM3 against the transistors' (0.015 dB). A 1 dB point or a third-order product moves about three times as far as the gain error behind it. The curve and two-tone records therefore run at 1e-6, where the same checks move them by 0.006 dB or less (doc/records/convergence.md).
+The first `make convergence` at 1e-5 passed every drive, start-up and unit figure, but four figures of the long records moved by more than 0.01 dB with half the step: the model's input and output 1 dB points (0.013 dB), the transistors' lower IM3 product at -10 dBm a tone (0.010 dB) and the model's IM3 against the transistors' (0.015 dB). A 1 dB point or a third-order product moves about three times as far as the gain error behind it. The curve and two-tone records therefore run at 1e-6, where the same checks move them by 0.009 dB or less, and the drive figures at 1e-5 by 0.002 dB or less (doc/records/convergence.md).

@@ -3,7 +3,7 @@
 Written by sweeps/convergence.py, which reran each transient bench at tt with a reltol 10 times tighter and with the transient step scaled by 0.5.
 A level may move by 0.01 dB, a power or efficiency by 0.231 %, a voltage by 0.115 %, a bias error by 0.1 mV, and any other figure not at all. A start-up residual within 10 dB of the solver floor is round-off and is not judged.
 
-1 figures or benches are not converged or not compared.
+Every judged figure moves by no more than it is allowed.
 
 ## drive
 
@@ -114,10 +114,19 @@ From signoff/hq_unit.toml, base reltol 1e-05, tighter reltol 1e-06, step scaled 
 From sweeps/model.toml, base reltol 1e-06, tighter reltol 1e-07, step scaled by 0.5.
 
 - base: `signoff sim sweeps/model.toml curve --corner tt --samples 0 -j 1 -D reltol=1e-06 --out build/convergence/curve/base` (exit status 0)
-- reltol: `signoff sim sweeps/model.toml curve --corner tt --samples 0 -j 1 -D reltol=1e-07 --out build/convergence/curve/reltol` (exit status 1)
+- reltol: `signoff sim sweeps/model.toml curve --corner tt --samples 0 -j 1 -D reltol=1e-07 --out build/convergence/curve/reltol` (exit status 0)
 - step: `signoff sim sweeps/model.toml curve --corner tt --samples 0 -j 1 -D reltol=1e-06 --at step_scale=0.5 --out build/convergence/curve/step` (exit status 0)
 
-Not compared: signoff sim failed for reltol, see build/convergence/curve
+| Point | Figure | Base | Tighter reltol | Change | Half step | Change | Allowed | Converged |
+|---|---|---|---|---|---|---|---|---|
+| tt | transistors_gain_ss_db | 21.4168 | 21.4168 | +0 | 21.4168 | +0 | 0.01 | yes |
+| tt | transistors_ip1db_dbm | -5.3977 | -5.3997 | -0.002 | -5.3979 | -0.0002 | 0.01 | yes |
+| tt | transistors_op1db_dbm | 15.019 | 15.017 | -0.002 | 15.0189 | -0.0001 | 0.01 | yes |
+| tt | model_gain_ss_db | 21.4728 | 21.4728 | +0 | 21.4728 | +0 | 0.01 | yes |
+| tt | model_ip1db_dbm | -5.3333 | -5.3336 | -0.0003 | -5.3389 | -0.0056 | 0.01 | yes |
+| tt | model_op1db_dbm | 15.1394 | 15.1391 | -0.0003 | 15.1339 | -0.0055 | 0.01 | yes |
+| tt | model_output_difference_db | 0.1418 | 0.1444 | +0.0026 | 0.141 | -0.0008 | 0.01 | yes |
+| tt | model_compression_difference_db | -0.0858 | -0.0884 | -0.0026 | -0.085 | +0.0008 | 0.01 | yes |
 
 ## twotone
 
