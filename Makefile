@@ -11,9 +11,12 @@ install:
 	$(PYTHON) -m pip install --quiet --no-cache-dir -r requirements.txt
 	$(PYTHON) -m pip install --quiet --no-cache-dir --no-build-isolation --check-build-dependencies -e .
 
+# signoff shares its cores evenly among the fault entries, and the start-up fault's oscillating runs
+# take most of the faults' CPU. Three times the cores lets that fault use the whole machine once the
+# short entries are done.
 test: pytest extract
 	@for config in $(filter-out %.limits.toml,$(CONFIGS)); do \
-		signoff run $$config || exit 1; \
+		signoff run -j $$(( 3 * $(JOBS) )) $$config || exit 1; \
 	done
 	@echo "PENDING (signoff/pending)"
 	@cat signoff/pending
