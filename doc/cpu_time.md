@@ -1,15 +1,17 @@
 # CPU time of the benches
 
-We read these times from the logs of one `signoff run signoff/horizon_quad.toml` and one `signoff run signoff/hq_unit.toml` on this machine (8 cores), with the drawn unit extracted and its parallel fingers merged (layout/merge_fingers.py). ngspice runs on one thread in every bench.
+We read these times from the logs of the `.ci/run` below, on this machine (8 cores), with the drawn unit extracted and its parallel fingers merged (layout/merge_fingers.py). ngspice runs on one thread in every bench, at reltol 1e-5. `make test` gives `signoff run` 24 cores on this machine (three times nproc), so 24 runs shared the 8 cores and each run's CPU reads higher than it does alone. A drive run at tt alone took 9.4 to 10.0 s.
 
-| Bench | What one corner runs | CPU at one corner | Planned |
+| Bench | What one corner runs | CPU at one corner in the CI run | Planned |
 |---|---|---|---|
-| sparams | .op and two .sp sweeps | about 3 s, mostly loading the kit (the analyses take 0.2 s) | under 1 min |
-| drive | .ac, then two or three runs of 120 cycles | 8.5 s a run on average over 82 runs, 25 to 27 s at one corner and supply | 10 s at one corner and supply |
-| startup | one transient of 250 ns at 5 ps | 48 to 50 s of analysis | under 4 min |
-| unit (signoff/hq_unit.toml) | .ac, then two or three runs of 120 cycles on Magic's own extraction | about 60 s | not planned |
-| DRC, LVS and extraction of the unit | both DRC decks, Magic and netgen | 10 s, 5 s and 5 s of wall time | a few minutes |
-| model | twelve block .sp runs (the combiner in six groups) and the chain's .ac | 5.6 to 7.2 s over the twelve corners (`signoff sim signoff/horizon_quad.toml model -j 3`) | under 5 min |
+| sparams | .op and two .sp sweeps | 0.2 to 0.6 s of analysis, plus about 3 s of loading the kit | under 1 min |
+| drive | .ac, then two or three runs of 120 cycles | 17.4 s a run on average over 58 runs, 17 to 51 s at one corner and supply | 10 s at one corner and supply |
+| startup | an .op, then one transient of 250 ns at 5 ps | 84 to 93 s of analysis | under 4 min |
+| model | twelve block .sp runs (the combiner in six groups) and the chain's .ac | 4.0 to 4.8 s | under 5 min |
+| unit (signoff/hq_unit.toml) | .ac, then two or three runs of 120 cycles on Magic's own extraction | 37 to 41 s | not planned |
+| DRC, LVS and extraction of the unit | both DRC decks, Magic and netgen | 6 s, 3 s and 3 s of wall time | a few minutes |
+
+The start-up fault makes the circuit oscillate at about +22 dBm, and its start-up runs take 190 to 226 s of analysis a corner, 2,494 s over the twelve. That is most of the CPU of the faults, which is why `make test` gives signoff three times the cores: signoff shares them evenly among the three fault entries.
 
 The make targets that hold the long records run outside CI, curve and twotone at reltol 1e-6. Their ngspice CPU, summed from each run's log, on a machine that ran several targets at once:
 
@@ -24,17 +26,17 @@ The drive bench prints its own CPU time for each ngspice run in its log. The dec
 
 ## Whole runs
 
-The last `.ci/run` on a fresh clone with an empty HOME (762 tests, drawing and extraction, both configurations) took 10 min 37 s of wall time on 8 cores. We timed its checks from signoff's reports, and did not measure its CPU.
+The last `.ci/run` on a fresh clone with an empty HOME (862 tests, drawing and extraction, both configurations) took 12 min 24 s of wall time and 76 CPU minutes on 8 cores. We timed its checks from signoff's reports.
 
 | Check | What it runs | Wall time |
 |---|---|---|
-| horizon_quad spec | 12 corners of sparams, model and startup, 24 drive points and 5 mismatch samples | 189 s |
-| horizon_quad faults | the start-up fault and both entries of the model fault, each at all twelve corners | 345 s |
-| hq_unit DRC, LVS and extraction | both DRC decks, Magic and netgen | 12 s, 6 s and 6 s |
-| hq_unit spec | the unit row at four corners on Magic's own extraction | 54 s |
-| hq_unit faults | the layout fault | 6 s |
+| horizon_quad spec | 12 corners of sparams, model and startup, 24 drive points and 5 mismatch samples | 218 s |
+| horizon_quad faults | the start-up fault and both entries of the model fault, each at all twelve corners | 435 s |
+| hq_unit DRC, LVS and extraction | both DRC decks, Magic and netgen | 6 s, 3 s and 3 s |
+| hq_unit spec | the unit row at four corners on Magic's own extraction | 45 s |
+| hq_unit faults | the layout fault | 3 s |
 
-An earlier whole run, before the model bench and its fault, took 8 min 14 s and 44 CPU minutes. The run stays inside the 30 minute aim on 8 cores, so the crossings stay in signoff/horizon_quad.toml rather than in a configuration of their own.
+At ngspice's default reltol of 1e-3 and before the start-up path, a whole run took 10 min 37 s. The tighter tolerance costs about 40 % more CPU in each drive run alone and more in the oscillating start-up runs of the fault. The run stays inside the 30 minute aim on 8 cores, so the crossings stay in signoff/horizon_quad.toml rather than in a configuration of their own.
 
 ## Magic's netlist against the merged one
 
