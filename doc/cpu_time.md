@@ -36,7 +36,7 @@ The last `.ci/run` on a fresh clone with an empty HOME (862 tests, drawing and e
 | hq_unit spec | the unit row at four corners on Magic's own extraction | 45 s |
 | hq_unit faults | the layout fault | 3 s |
 
-At ngspice's default reltol of 1e-3 and before the start-up path, a whole run took 10 min 37 s. A drive run at tt alone takes 9.4 to 10.0 s of CPU at 1e-5 against 6.7 to 7.1 s at 1e-4, and the oscillating start-up runs of the fault grew most. The run stays inside the 30 minute aim on 8 cores, so the crossings stay in signoff/horizon_quad.toml rather than in a configuration of their own.
+At ngspice's default reltol of 1e-3 and before the start-up path, a whole run took 10 min 37 s. A drive run at tt alone takes 9.4 to 10.0 s of CPU at 1e-5 against 6.7 to 7.1 s at 1e-4. The start-up fault's oscillating runs take 190 to 226 s each. The run stays inside the 30 minute aim on 8 cores, so the crossings stay in signoff/horizon_quad.toml rather than in a configuration of their own.
 
 ## Magic's netlist against the merged one
 
