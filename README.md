@@ -12,7 +12,7 @@ inp/inn ---->| match |-->| SP1 |-+>| IS x2 |-->| SP2a|-+>| IS   |--> U1 --+
 iref --> hq_bias --> own mirror of each stage (SP1, SP2a, SP2b, U1..U4)
 ```
 
-SP is an active splitter (hq_splitter), IS an interstage (hq_interstage) and U a PA unit (hq_unit). Each splitter and its output interstages run from their own RC-filtered supply.
+SP is an active splitter (hq_splitter), IS an interstage (hq_interstage) and U a PA unit (hq_unit). Each splitter and its output interstages run from their own RC-filtered supply, and a buffer in each splitter copies its gate bias replica onto the heavily loaded bias node.
 
 ## Results
 
