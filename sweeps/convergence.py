@@ -160,8 +160,15 @@ def compare(base, other, label):
     return rows
 
 
+def figure_converged(tight, step):
+    """True or False for one figure's rows of the two comparisons, None where neither is judged."""
+    if not (tight[5] or step[5]):
+        return None
+    return max(abs(tight[3]), abs(step[3])) <= tight[4]
+
+
 def converged(rows):
-    return all(abs(change) <= allowed for _, _, _, change, allowed, judged in rows if judged)
+    return all(figure_converged(row, row) is not False for row in rows)
 
 
 # RUNS
@@ -223,12 +230,9 @@ def record_lines(results):
         ]
         for point, (tight_rows, step_rows) in comparison.items():
             for tight, step in zip(tight_rows, step_rows):
-                name, base, tight_value, tight_change, allowed, judged = tight
-                _, _, step_value, step_change, _, step_judged = step
-                if judged or step_judged:
-                    verdict = "yes" if max(abs(tight_change), abs(step_change)) <= allowed else "no"
-                else:
-                    verdict = "round-off, not judged"
+                name, base, tight_value, tight_change, allowed, _ = tight
+                _, _, step_value, step_change, _, _ = step
+                verdict = {None: "round-off, not judged", True: "yes", False: "no"}[figure_converged(tight, step)]
                 if verdict == "no":
                     failures += 1
                 lines.append(f"| {point} | {name} | {number(base)} | {number(tight_value)} | "

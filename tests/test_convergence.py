@@ -162,3 +162,22 @@ def test_a_given_reltol_reaches_every_run_of_its_bench(tmp_path):
 def test_a_garbled_given_reltol_fails(text):
     with pytest.raises(convergence.ConvergenceError):
         convergence.parse_reltol(text)
+
+
+def test_a_figure_fails_when_either_check_moves_it_too_far():
+    base = {"gain_db": 21.5}
+    tight = convergence.compare(base, {"gain_db": 21.505}, "drive")[0]
+    step = convergence.compare(base, {"gain_db": 21.52}, "drive")[0]
+    assert convergence.figure_converged(tight, step) is False
+    assert convergence.figure_converged(step, tight) is False
+    assert convergence.figure_converged(tight, tight) is True
+
+
+def test_a_residual_judged_in_one_check_holds_both_changes():
+    base = {"floor_dbm": -130.0, "residual_cm_dbm": -125.0}
+    tight = convergence.compare(base, {"floor_dbm": -130.0, "residual_cm_dbm": -124.0}, "startup")[0:2]
+    step = convergence.compare(base, {"floor_dbm": -130.0, "residual_cm_dbm": -115.0}, "startup")[0:2]
+    assert tight[1][5] is False and step[1][5] is True
+    assert convergence.figure_converged(tight[1], step[1]) is False
+    below = convergence.compare(base, {"floor_dbm": -130.0, "residual_cm_dbm": -126.0}, "startup")[1]
+    assert convergence.figure_converged(below, below) is None
