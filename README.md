@@ -45,7 +45,7 @@ The model (model/, doc/model.md) cascades block runs made at each corner. Its sm
 
 `signoff run signoff/hq_unit.toml` ends SIGNOFF PASS on the drawn unit alone: zero DRC errors in KLayout's and Magic's decks, LVS matched, 17,519 um2, the planted layout fault caught by LVS, and the unit row met at the four locked corners (worst 0.26 dB at ss_cold against the plan's 0.6 dB, on Magic's extraction at reltol 1e-5).
 
-signoff/pending is empty, so `signoff run signoff/horizon_quad.toml` ends SIGNOFF PASS. doc/datasheet.md gives the figures by corner and the model's records, and doc/cpu_time.md the CPU time of each bench.
+Every row of both configurations is met, so `signoff run signoff/horizon_quad.toml` ends SIGNOFF PASS. signoff/pending lists only the parts that the specification says follow later, the power-control ladder and the output balun, which are not built yet. doc/datasheet.md gives the figures by corner and the model's records, and doc/cpu_time.md the CPU time of each bench.
 
 ## Commands
 
