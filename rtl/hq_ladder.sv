@@ -2,7 +2,7 @@
 `timescale 1ns / 1ps
 
 module hq_ladder #(
-    parameter int BIAS_WAIT = 4,  // clocks from bias_en to the first unit
+    parameter int BIAS_WAIT = 6,  // clocks from bias_en to the first unit
     parameter int RAMP_STEP = 4   // clocks that each level holds
 ) (
     input  logic       clk,
@@ -59,21 +59,21 @@ module hq_ladder #(
             state   <= OFF;
             bias_on <= 1'b0;
             timer   <= '0;
-        end else if (timer != 0) begin
-            timer <= timer - 1'b1;
-        end else if (!bias_on) begin
-            if (request) begin
-                bias_on <= 1'b1;
-                timer   <= TIMER_BITS'(BIAS_WAIT - 1);
+        end else begin
+            if (timer != 0)
+                timer <= timer - 1'b1;
+
+            if (!bias_on) begin
+                if (request && timer == 0) begin
+                    bias_on <= 1'b1;
+                    timer   <= TIMER_BITS'(BIAS_WAIT - 1);
+                end
+            end else if (state == OFF && !request) begin
+                bias_on <= 1'b0;
+            end else if (timer == 0 && state != goal) begin
+                state <= state < goal ? state + 1'b1 : state - 1'b1;
+                timer <= TIMER_BITS'(RAMP_STEP - 1);
             end
-        end else if (state == OFF && !request) begin
-            bias_on <= 1'b0;
-        end else if (state < goal) begin
-            state <= state + 1'b1;
-            timer <= TIMER_BITS'(RAMP_STEP - 1);
-        end else if (state > goal) begin
-            state <= state - 1'b1;
-            timer <= TIMER_BITS'(RAMP_STEP - 1);
         end
 
     // ENABLES
