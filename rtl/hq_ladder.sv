@@ -34,16 +34,21 @@ module hq_ladder #(
     assign reset_n = reset_sync[1];
 
     // INPUTS
+    // request_taken holds ready low until the first request after reset is registered, because the
+    // reset value of request is no request of the transceiver's.
     logic       request;
     logic [1:0] request_level;
+    logic       request_taken;
 
     always_ff @(posedge clk or negedge reset_n)
         if (!reset_n) begin
             request       <= 1'b0;
             request_level <= 2'd0;
+            request_taken <= 1'b0;
         end else begin
             request       <= tx_en;
             request_level <= level;
+            request_taken <= 1'b1;
         end
 
     // RAMP
@@ -89,7 +94,7 @@ module hq_ladder #(
             bias_en     <= bias_on;
             branch_b_en <= state == TOP;
             unit_1_low  <= state == 3'd1;
-            ready       <= request ? state == goal : !bias_on && state == OFF;
+            ready       <= request_taken && (request ? state == goal : !bias_on && state == OFF);
             case (state)
                 3'd1, 3'd2: unit_en <= 4'b0001;
                 3'd3:       unit_en <= 4'b0011;

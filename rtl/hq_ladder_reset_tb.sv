@@ -103,10 +103,13 @@ module hq_ladder_reset_tb;
     endtask
 
     initial begin
-        // A request stands through the first reset, which must still hold every output at 0.
-        rst_n = 1'b0;
+        // A request stands through the first reset, which must still hold every output at 0. The
+        // reset falls from X at time 0 only after every process has started, so that the flops see
+        // its edge whatever order the simulator starts them in. A reset low from its declaration has
+        // no edge, and the outputs would stay X until the first clock.
         tx_en = 1'b1;
         level = 2'd3;
+        #0 rst_n = 1'b0;
 
         // FIRST RESET AND RELEASE
         repeat (RESET_CLOCKS) @(negedge clk);

@@ -6,6 +6,7 @@ module hq_ladder_tb;
     localparam real HALF_PERIOD_NS = 15.625;
     localparam int  STATES         = 5;
     localparam int  OFF            = 0;
+    localparam int  NONE           = -1;
     localparam int  NEVER          = -1000000;
     localparam int  RUN_CLOCKS     = 20000;
 
@@ -84,6 +85,11 @@ module hq_ladder_tb;
         return value > 0 ? 1 : value < 0 ? -1 : 0;
     endfunction
 
+    function automatic string target_text(int state);
+        if (state == NONE) return "none";
+        return $sformatf("%0d", state);
+    endfunction
+
     function automatic string row_text(logic [6:0] row);
         return $sformatf("bias_en %b branch_b_en %b unit_en %b unit_1_low %b",
                          row[6], row[5], row[4:1], row[0]);
@@ -157,10 +163,11 @@ module hq_ladder_tb;
 
     // CHECKS
     // Every check samples the outputs at the rising edge, before the edge updates them. The target
-    // that the outputs follow is the request held by the input register. It is off until the
-    // third edge after the reset is released, because the reset is released on the second edge.
+    // that the outputs follow is the request held by the input register. There is none until the
+    // third edge after the reset is released, because the reset is released on the second edge. The
+    // ramp takes none for off, and ready must stay low.
     int   released = 0;
-    int   target_history [4] = '{OFF, OFF, OFF, OFF};
+    int   target_history [4] = '{NONE, NONE, NONE, NONE};
     int   previous_state     = OFF;
     bit   previous_bias      = 1'b0;
     bit   previous_units     = 1'b0;
@@ -189,7 +196,7 @@ module hq_ladder_tb;
         released = rst_n === 1'b1 ? released + 1 : 0;
 
         for (int index = 3; index > 0; index--) target_history[index] = target_history[index - 1];
-        target_history[0] = released >= 3 && tx_en ? int'(level) + 1 : OFF;
+        target_history[0] = released < 3 ? NONE : tx_en ? int'(level) + 1 : OFF;
         if (unknown({tx_en, level})) fail("stimulus drives an unknown input");
 
         // Unknown outputs
@@ -239,7 +246,7 @@ module hq_ladder_tb;
             // The ramp's timing
             // A move shown at this edge was made two edges ago, against the request held one edge
             // before that. Each move loads a hold of RAMP_STEP, and the bias coming on one of BIAS_WAIT.
-            decided        = target_history[3];
+            decided        = target_history[3] == NONE ? OFF : target_history[3];
             expected_state = previous_state;
             expected_bias  = previous_bias;
             if (clock - last_load >= hold) begin
@@ -274,13 +281,13 @@ module hq_ladder_tb;
         // Ready
         // ready is registered beside the enables from the ramp's state and the request held with it,
         // so it answers for the request taken two edges back.
-        if (released >= 4) begin
-            shown          = target_history[2];
-            expected_ready = shown == OFF ? state == OFF && !bias : state == shown;
-            if (ready !== expected_ready)
-                fail($sformatf("ready %b at state %0d with bias_en %b, target state %0d",
-                               ready, state, bias, shown));
-        end
+        shown = target_history[2];
+        if (shown == NONE)     expected_ready = 1'b0;
+        else if (shown == OFF) expected_ready = state == OFF && !bias;
+        else                   expected_ready = state == shown;
+        if (ready !== expected_ready)
+            fail($sformatf("ready %b at state %0d with bias_en %b, target state %s",
+                           ready, state, bias, target_text(shown)));
 
         if (state != previous_state) begin
             last_change = clock;
@@ -392,9 +399,9 @@ module hq_ladder_tb;
     endtask
 
     initial begin
-        rst_n = 1'b0;
         tx_en = 1'b0;
         level = 2'd0;
+        #0 rst_n = 1'b0;
         bias_wait = dut.BIAS_WAIT;
         ramp_step = dut.RAMP_STEP;
         read_table();

@@ -126,6 +126,19 @@ def test_ramp_jump_counts_failures(tmp_path):
     assert "in one clock" in log
 
 
+# Without request_taken, ready rose for a clock after each reset release, before any request was registered.
+def test_ready_before_the_first_request_counts(tmp_path):
+    rtl = rtl_copy(tmp_path)
+    source = (rtl / "hq_ladder.sv").read_text()
+    taken = "ready       <= request_taken && (request ? state == goal : !bias_on && state == OFF);"
+    assert taken in source
+    (rtl / "hq_ladder.sv").write_text(source.replace(taken, "ready <= request ? state == goal : !bias_on && state == OFF;"))
+
+    log, value = controller.simulate("testbench", work(tmp_path), LEVELS, rtl=rtl)
+    assert value == 2
+    assert log.count("ready 1 at state 0 with bias_en 0, target state none") == 2
+
+
 # LEVEL TABLE
 # A table that can't be read counts, and the run still ends with its count.
 
