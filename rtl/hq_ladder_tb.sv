@@ -246,19 +246,17 @@ module hq_ladder_tb;
             // The ramp's timing
             // A move shown at this edge was made two edges ago, against the request held one edge
             // before that. Each move loads a hold of RAMP_STEP, and the bias coming on one of BIAS_WAIT.
+            // The bias drops on the clock after the last unit, whatever the hold.
             decided        = target_history[3] == NONE ? OFF : target_history[3];
             expected_state = previous_state;
             expected_bias  = previous_bias;
-            if (clock - last_load >= hold) begin
-                if (!previous_bias) begin
-                    if (decided != OFF) expected_bias = 1'b1;
-                end else if (previous_state == OFF && decided == OFF) begin
-                    expected_bias = 1'b0;
-                end else if (previous_state < decided) begin
-                    expected_state = previous_state + 1;
-                end else if (previous_state > decided) begin
-                    expected_state = previous_state - 1;
-                end
+            if (!previous_bias) begin
+                if (decided != OFF && clock - last_load >= hold) expected_bias = 1'b1;
+            end else if (previous_state == OFF && decided == OFF) begin
+                expected_bias = 1'b0;
+            end else if (clock - last_load >= hold) begin
+                if (previous_state < decided)      expected_state = previous_state + 1;
+                else if (previous_state > decided) expected_state = previous_state - 1;
             end
             if (state != expected_state || bias != expected_bias)
                 fail($sformatf("state %0d with bias_en %b where the ramp gives state %0d with bias_en %b, target state %0d",
@@ -368,7 +366,7 @@ module hq_ladder_tb;
 
     // A request from a settled output reaches its target a fixed number of clocks after the edge that
     // registers it: two for the ramp's register and the output register, the bias wait when the bias
-    // was off, a ramp step for each further level, and on the way to off a ramp step before the bias drops.
+    // was off, a ramp step for each further level, and on the way to off one clock more for the bias.
     task automatic request(bit enable, int target_level, string what);
         int from;
         int to;
@@ -382,7 +380,7 @@ module hq_ladder_tb;
             return;
         end
         if (from == OFF)     expected = 2 + bias_wait + (to - 1) * ramp_step;
-        else if (to == OFF)  expected = 2 + from * ramp_step;
+        else if (to == OFF)  expected = 3 + (from - 1) * ramp_step;
         else if (to > from)  expected = 2 + (to - from - 1) * ramp_step;
         else                 expected = 2 + (from - to - 1) * ramp_step;
 
