@@ -75,16 +75,8 @@ def lower_level(settings, fixture, devices, pin_dbm, level):
     return measure_level(settings, table, start, pin_dbm, devices)
 
 
-# MAIN
-
-def run():
-    settings = hqspice.read_environment()
-    fixture, included = hqspice.read_fixture()
-    devices = drive.read_devices(settings, fixture, included)
-    print(f"corner {settings['SIGNOFF_CORNER']} at {settings['SIGNOFF_TEMP']} C and "
-          f"{settings['vdd']:g} V, seed {settings['SIGNOFF_SEED']}, {len(devices)} MOSFETs checked for stress")
-
-    # Drive for 10 dBm at the top level
+def top_level(settings, fixture, devices):
+    """The drive for 10 dBm at the top level, with that run's figures and the place of its stress."""
     gain_ss_db = hqspice.small_signal_gain(settings, fixture, level=TOP_LEVEL)
     print(f"ac: small-signal gain {gain_ss_db:.3f} dB at level {TOP_LEVEL}")
 
@@ -96,22 +88,15 @@ def run():
     name, pin_dbm, pout_dbm, table, start = drive.search_drive(
         measure, f"level{TOP_LEVEL}_drive", drive.TARGET_DBM - gain_ss_db, drive.TARGET_DBM)
     if not drive.landed(name, pout_dbm, drive.TARGET_DBM):
-        return 1
+        raise hqspice.BenchError("the drive search did not land, so no level is measured")
+    figures, place = measure_level(settings, table, start, pin_dbm, devices)
+    return pin_dbm, {TOP_LEVEL: figures}, {TOP_LEVEL: place}
 
-    # Every level at that drive
-    figures = {}
-    places = {}
-    figures[TOP_LEVEL], places[TOP_LEVEL] = measure_level(settings, table, start, pin_dbm, devices)
-    # The lower levels run side by side, which shortens a corner's run in a busy signoff run.
-    tasks = [(settings, fixture, devices, pin_dbm, level) for level in LOWER_LEVELS]
-    for level, (level_figures, place) in zip(LOWER_LEVELS, fits.run_parallel(lower_level, tasks, len(tasks))):
-        figures[level], places[level] = level_figures, place
-        print(f"level{level}: {pin_dbm:.3f} dBm in gives {figures[level]['pout_dbm']:.3f} dBm out")
 
+def report(pin_dbm, figures, places):
     steps = level_steps({level: figures[level]["pout_dbm"] for level in LEVELS})
     stress_v, stress_level = worst({level: figures[level]["stress_v"] for level in LEVELS})
 
-    # Figures
     print(f"pin_dbm = {pin_dbm:.4f}")
     for level in LEVELS:
         print(f"pout_level{level}_dbm = {figures[level]['pout_dbm']:.4f}")
@@ -131,6 +116,26 @@ def run():
     for level in LEVELS:
         print(f"level{level}: worst stress {figures[level]['stress_v']:.3f} V on {places[level]}")
     print(f"worst stress {stress_v:.3f} V at level {stress_level}, on {places[stress_level]}")
+
+
+# MAIN
+
+def run():
+    settings = hqspice.read_environment()
+    fixture, included = hqspice.read_fixture()
+    devices = drive.read_devices(settings, fixture, included)
+    print(f"corner {settings['SIGNOFF_CORNER']} at {settings['SIGNOFF_TEMP']} C and "
+          f"{settings['vdd']:g} V, seed {settings['SIGNOFF_SEED']}, {len(devices)} MOSFETs checked for stress")
+
+    # Drive for 10 dBm at the top level, then every lower level at that drive
+    pin_dbm, figures, places = top_level(settings, fixture, devices)
+    # The lower levels run side by side, which shortens a corner's run in a busy signoff run.
+    tasks = [(settings, fixture, devices, pin_dbm, level) for level in LOWER_LEVELS]
+    for level, (level_figures, place) in zip(LOWER_LEVELS, fits.run_parallel(lower_level, tasks, len(tasks))):
+        figures[level], places[level] = level_figures, place
+        print(f"level{level}: {pin_dbm:.3f} dBm in gives {figures[level]['pout_dbm']:.3f} dBm out")
+
+    report(pin_dbm, figures, places)
     return 0
 
 

@@ -1,3 +1,4 @@
+import math
 import re
 from dataclasses import dataclass
 
@@ -216,3 +217,44 @@ def worst_in_table(table, devices, start=None):
     for node in nodes(devices):
         waveforms[node] = table[f"v({node})"]
     return worst_pair(waveforms, devices, start)
+
+
+# STRESS FROM PAIR MAXIMA
+# A long run keeps its waveforms in the simulator, which hands back the largest voltage of each
+# node pair instead.
+
+def node_pairs(devices):
+    """Every distinct pair of nodes that some terminal pair of a device spans, ground last in a pair."""
+    pairs = set()
+    for device in devices:
+        for pair in PAIRS:
+            first, second = (device.node(terminal) for terminal in pair.split("-"))
+            if first == second:
+                continue
+            if first == "0" or (second != "0" and second < first):
+                first, second = second, first
+            pairs.add((first, second))
+    return sorted(pairs)
+
+
+def worst_from_maxima(devices, maxima):
+    """worst_pair from the largest voltage of each node pair over a run, keyed as node_pairs gives them."""
+    if not devices:
+        raise ValueError("no devices to check")
+    worst = (-1.0, None, None)
+    for device in devices:
+        for pair in PAIRS:
+            first, second = (device.node(terminal) for terminal in pair.split("-"))
+            if first == second:
+                volts = 0.0
+            else:
+                if first == "0" or (second != "0" and second < first):
+                    first, second = second, first
+                if (first, second) not in maxima:
+                    raise ValueError(f"no maximum for the nodes {first} and {second} of {device.path}")
+                volts = float(maxima[(first, second)])
+                if not math.isfinite(volts) or volts < 0:
+                    raise ValueError(f"the maximum across {first} and {second} is {volts!r}, not a voltage")
+            if volts > worst[0]:
+                worst = (volts, device.path, pair)
+    return worst
