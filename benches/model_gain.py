@@ -13,6 +13,8 @@ NODES = {
     "output": ("outp", "outn"),
 }
 BAND_NAME = "model_band.csv"
+LEVELS_NAME = "model_levels.csv"
+TOP_LEVEL = 3
 
 
 # TRANSISTORS
@@ -41,6 +43,12 @@ def gain_error_db(model_db, transistors_db):
     return abs(model_db - transistors_db)
 
 
+def level_errors(model_db, transistors_db):
+    if sorted(model_db) != sorted(transistors_db):
+        raise ValueError(f"the model holds levels {sorted(model_db)} and the transistors {sorted(transistors_db)}")
+    return {level: gain_error_db(model_db[level], transistors_db[level]) for level in sorted(model_db)}
+
+
 def describe(ratio):
     return f"{20 * math.log10(abs(ratio)):+7.2f} dB {math.degrees(cmath.phase(ratio)):+7.1f} deg"
 
@@ -56,6 +64,15 @@ def write_band(path, model):
     return path
 
 
+def write_levels(path, model_db, transistors_db, errors):
+    with open(path, "w", newline="") as handle:
+        writer = csv.writer(handle)
+        writer.writerow(("level", "model_gain_db", "transistors_gain_db", "error_db"))
+        for level in sorted(errors):
+            writer.writerow((level, f"{model_db[level]:.4f}", f"{transistors_db[level]:.4f}", f"{errors[level]:.4f}"))
+    return path
+
+
 # MAIN
 
 def run():
@@ -63,7 +80,7 @@ def run():
     fixture, _ = hqspice.read_fixture()
     print(f"corner {settings['SIGNOFF_CORNER']} at {settings['SIGNOFF_TEMP']} C and {settings['vdd']:g} V")
 
-    model = chain.build(settings)
+    model = chain.build(settings, lower_levels=True)
     transistors = chain_ac(settings, fixture)
     transistors_db = hqspice.transducer_gain_db(transistors["output"])
 
@@ -84,6 +101,25 @@ def run():
     print("gain_db is the model's small-signal gain, transistors_gain_db the chain .ac on the transistors")
     for name, value in figures.items():
         print(f"{name} = {value:.4f}")
+
+    # POWER LADDER
+    # The chain .ac above runs at level 3, so only the lower levels run again on the transistors.
+    model_levels = chain.level_gains_db(model.networks)
+    transistor_levels = {level: hqspice.small_signal_gain(settings, fixture, level=level, name=f"ac_level{level}")
+                         for level in model_levels if level != TOP_LEVEL}
+    transistor_levels[TOP_LEVEL] = transistors_db
+    errors = level_errors(model_levels, transistor_levels)
+
+    print("gain at 2.45 GHz at each level, the model's whole chain against the transistors' .ac")
+    print("  level  model (dB)  transistors (dB)  error (dB)")
+    for level, error in errors.items():
+        print(f"  {level:5d}  {model_levels[level]:10.4f}  {transistor_levels[level]:16.4f}  {error:9.4f}")
+    print(f"level {TOP_LEVEL} in the model: {model_levels[TOP_LEVEL]:.4f} dB with every block in its place, "
+          f"{model.gain_db:.4f} dB by the even share, {abs(model_levels[TOP_LEVEL] - model.gain_db):.1e} dB apart")
+    path = write_levels(settings["work"] / LEVELS_NAME, model_levels, transistor_levels, errors)
+    print(f"model: gain at each level written to {path}")
+    for error in errors.values():
+        print(f"level_gain_error_db = {error:.4f}")
     return 0
 
 

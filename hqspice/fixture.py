@@ -100,9 +100,9 @@ def write_deck(settings, fixture, name, sources, analysis, saved, level=None):
 
 # RUNS
 
-def small_signal_gain(settings, fixture, level=None):
+def small_signal_gain(settings, fixture, level=None, name="ac"):
     saved = ["v(outp)", "v(outn)"]
-    deck = write_deck(settings, fixture, "ac", AC_SOURCES, AC_ANALYSIS, saved, level)
+    deck = write_deck(settings, fixture, name, AC_SOURCES, AC_ANALYSIS, saved, level)
     table = simulate(settings, deck, "frequency", saved)
     return transducer_gain_db(complex(table["v(outp)"][0] - table["v(outn)"][0]))
 

@@ -31,6 +31,7 @@ class Block:
     biased: bool = False
     feeds: dict = None
     wired: tuple = ()
+    level: int = None
 
 
 # BLOCK RUNS
@@ -40,35 +41,51 @@ class Block:
 # ports, so that its operating point is its own. A net's wire load goes with the block whose
 # input it is.
 
+def pair(instance, first):
+    return (instance.nodes[first], instance.nodes[first + 1])
+
+
+def splitter(top, name, instance, level=None):
+    found = top.instance(instance)
+    return Block(name, instance, [pair(found, 0), pair(found, 2), pair(found, 4)], biased=True,
+                 feeds={node: found.nodes[8] for node in found.nodes[2:6]}, wired=found.nodes[0:2], level=level)
+
+
+def unit(top, name, instance, level=None):
+    found = top.instance(instance)
+    return Block(name, instance, [pair(found, 0), pair(found, 2)], biased=True,
+                 feeds={node: found.nodes[5] for node in found.nodes[2:4]}, wired=found.nodes[0:2], level=level)
+
+
 def blocks(top):
     match = top.instance("xmatch")
-    split_1 = top.instance("xsplit_1")
     stage_1a = top.instance("xstage_1a")
-    split_2a = top.instance("xsplit_2a")
     stage_1 = top.instance("xstage_1")
-    unit = top.instance("xu1")
     combine = top.instance("xcombine")
-
-    def pair(instance, first):
-        return (instance.nodes[first], instance.nodes[first + 1])
-
     return {
         "match": Block("match", "xmatch", [pair(match, 0), pair(match, 2)], grounded=(match.nodes[4],)),
-        "splitter_1": Block("splitter_1", "xsplit_1", [pair(split_1, 0), pair(split_1, 2), pair(split_1, 4)],
-                            biased=True, feeds={node: split_1.nodes[8] for node in split_1.nodes[2:6]},
-                            wired=split_1.nodes[0:2]),
+        "splitter_1": splitter(top, "splitter_1", "xsplit_1"),
         "stage_1a": Block("stage_1a", "xstage_1a", [pair(stage_1a, 0), pair(stage_1a, 2)],
                           grounded=(stage_1a.nodes[4],), wired=stage_1a.nodes[0:2]),
-        "splitter_2a": Block("splitter_2a", "xsplit_2a", [pair(split_2a, 0), pair(split_2a, 2), pair(split_2a, 4)],
-                             biased=True, feeds={node: split_2a.nodes[8] for node in split_2a.nodes[2:6]},
-                             wired=split_2a.nodes[0:2]),
+        "splitter_2a": splitter(top, "splitter_2a", "xsplit_2a"),
         "stage_1": Block("stage_1", "xstage_1", [pair(stage_1, 0), pair(stage_1, 2)],
                          grounded=(stage_1.nodes[4],), wired=stage_1.nodes[0:2]),
-        "unit_1": Block("unit_1", "xu1", [pair(unit, 0), pair(unit, 2)],
-                        biased=True, feeds={node: unit.nodes[5] for node in unit.nodes[2:4]},
-                        wired=unit.nodes[0:2]),
+        "unit_1": unit(top, "unit_1", "xu1"),
         "combiner": Block("combiner", "xcombine", [pair(combine, index) for index in range(0, 10, 2)],
                           grounded=(combine.nodes[10],), wired=combine.nodes[0:10]),
+    }
+
+
+# LOWER LEVELS
+# The power ladder switches three kinds of block. U3 at level 2 stands for every unit that is off,
+# U1 at level 0 for U1 at its lower bias, and SP2b at level 2 for SP2b with its tail off. Every
+# other block runs as at level 3.
+
+def level_blocks(top):
+    return {
+        "unit_off": unit(top, "unit_off", "xu3", level=2),
+        "unit_low": unit(top, "unit_low", "xu1", level=0),
+        "splitter_2b_off": splitter(top, "splitter_2b_off", "xsplit_2b", level=2),
     }
 
 
@@ -101,6 +118,7 @@ def bias_lines(top, block, instance):
         "vsupply vdd 0 dc {vdd}",
         *hqspice.REFERENCE,
         *hqspice.enable_lines("vdd", "0"),
+        *hqspice.level_lines(block.level),
         bias.line(rename),
     ]
 
@@ -201,7 +219,10 @@ def run(settings, top, block):
     return network.assemble(parts, pairs)
 
 
-def run_all(settings, top_level=TOP_LEVEL):
+def run_all(settings, top_level=TOP_LEVEL, lower_levels=False):
     top = netlist.read_top_level(top_level)
     check_symmetry(top)
-    return {name: run(settings, top, block) for name, block in blocks(top).items()}
+    chosen = blocks(top)
+    if lower_levels:
+        chosen.update(level_blocks(top))
+    return {name: run(settings, top, block) for name, block in chosen.items()}

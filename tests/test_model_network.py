@@ -5,6 +5,7 @@ import numpy
 import pytest
 import skrf
 
+import hqspice
 from model import blocks, chain, netlist, network
 
 CASES = __import__("pathlib").Path(__file__).resolve().parent / "cases"
@@ -280,3 +281,155 @@ def test_stage_transfers_multiply_back_to_each_node():
     assert first * second * third * last == pytest.approx(node["output"])
     with pytest.raises(ValueError, match="no signal at gate_2"):
         chain.stage_transfers({**node, "gate_2": 0.0})
+
+
+# LEVELS
+
+def divider():
+    """Matched and isolated two-way divider, lossless for in-phase outputs."""
+    half = 1 / math.sqrt(2)
+    return constant([[0, half, half], [half, 0, 0], [half, 0, 0]])
+
+
+def four_way_combiner():
+    """Matched and isolated four-way combiner, lossless for in-phase inputs."""
+    s = numpy.zeros((5, 5), dtype=complex)
+    s[4, :4] = s[:4, 4] = 0.5
+    return constant(s)
+
+
+def amplifier(gain, output_reflection=0.0):
+    return constant([[0, 0], [gain, output_reflection]])
+
+
+def ladder_networks(gain=4.0j, combiner=None, off_reflection=0.0, off_branch_reflection=0.0, first=None):
+    through = series(0.0)
+    return {"match": through, "splitter_1": first or divider(), "stage_1a": through, "splitter_2a": divider(),
+            "stage_1": through, "unit_1": amplifier(gain), "combiner": combiner or four_way_combiner(),
+            "unit_off": amplifier(0.0, off_reflection), "unit_low": amplifier(gain / 2),
+            "splitter_2b_off": constant([[off_branch_reflection, 0, 0], [0, 0, 0], [0, 0, 0]])}
+
+
+def through_gain(whole):
+    return whole.s[:, 1, 0]
+
+
+def test_levels_of_matched_units_into_a_matched_combiner_step_by_6_02_db():
+    gain = 4.0j
+    gains = chain.level_gains_db(ladder_networks(gain))
+    # Each on unit takes a quarter of the input wave's power and its combiner input passes half
+    # its wave to the load, so level 3 gives the unit's gain and each lower level half the wave.
+    top = 20 * math.log10(abs(gain))
+    step = 20 * math.log10(2)
+    assert step == pytest.approx(6.0206, abs=1e-4)
+    for level, below in ((3, 0), (2, 1), (1, 2), (0, 3)):
+        assert gains[level] == pytest.approx(top - below * step, abs=1e-9)
+
+
+def test_each_unit_takes_its_own_splitter_output_and_combiner_input():
+    # Unequal splitter outputs and combiner inputs, so that a unit in the wrong place shows
+    gain = 4.0j
+    splitter = constant([[0, 0, 0], [0.8, 0, 0], [0.3, 0, 0]])
+    combiner = numpy.zeros((5, 5), dtype=complex)
+    combiner[4, :4] = [0.5, 0.4, 0.3, 0.2]
+    networks = ladder_networks(gain, combiner=constant(combiner), first=splitter)
+    networks["splitter_2a"] = splitter
+    expected = {
+        0: 0.8 * 0.8 * gain / 2 * 0.5,
+        1: 0.8 * 0.8 * gain * 0.5,
+        2: 0.8 * (0.8 * 0.5 + 0.3 * 0.4) * gain,
+        3: 0.8 * (0.8 * 0.5 + 0.3 * 0.4) * gain + 0.3 * (0.8 * 0.3 + 0.3 * 0.2) * gain,
+    }
+    for level, value in expected.items():
+        assert through_gain(chain.level_cascade(networks, level)) == pytest.approx(numpy.full(3, value), rel=1e-9)
+
+
+def test_level_3_with_every_block_in_place_is_the_even_share_cascade():
+    # A star combiner and reflective units make the branches interact, which the even share
+    # accounts for only while the branches are equal.
+    networks = ladder_networks(combiner=star([15 + 25j] * 4 + [0.0]))
+    networks["unit_1"] = constant([[0.2, 0.01], [3.0 - 1.0j, 0.4j]])
+    networks["stage_1"] = series(10 - 30j)
+    networks["stage_1a"] = shunt(40 + 60j)
+    whole, _ = chain.cascade(networks)
+    placed = chain.level_cascade(networks, 3)
+    assert through_gain(placed) == pytest.approx(through_gain(whole), rel=1e-9)
+    assert placed.s[:, 0, 0] == pytest.approx(whole.s[:, 0, 0], rel=1e-9, abs=1e-12)
+
+
+def test_off_units_load_the_combiner_with_their_output_reflection():
+    # Five 50 ohm ports meeting at one node. The two on units are matched sources of EMF
+    # 2 sqrt(Z0) a behind Z0, each off unit an impedance Z0 (1 + G) / (1 - G), and the load's wave
+    # is the node voltage over sqrt(Z0).
+    gain = 4.0j
+    reflection = 0.6j
+    networks = ladder_networks(gain, combiner=star([0.0] * 5), off_reflection=reflection)
+    wave = gain / 2
+    off_admittance = (1 - reflection) / (1 + reflection)
+    expected = 2 * 2 * wave / (3 + 2 * off_admittance)
+    placed = chain.level_cascade(networks, 2)
+    assert through_gain(placed) == pytest.approx(numpy.full(3, expected), rel=1e-9)
+
+    matched = chain.level_cascade(ladder_networks(gain, combiner=star([0.0] * 5)), 2)
+    assert abs(through_gain(matched)[1] - expected) > 0.1 * abs(expected)
+
+
+def test_the_off_branch_closes_the_first_splitter():
+    # splitter_1 is a junction of three 50 ohm ports, so branch b's input reflection G moves the
+    # node that drives branch a: V / sqrt(Z0) = 2 / (2 + (1 - G) / (1 + G)).
+    gain = 4.0j
+    reflection = -0.5
+    networks = ladder_networks(gain, off_branch_reflection=reflection, first=star([0.0] * 3))
+    node_wave = 2 / (2 + (1 - reflection) / (1 + reflection))
+    expected = node_wave / math.sqrt(2) * gain * 0.5
+    assert node_wave == pytest.approx(0.4)
+    placed = chain.level_cascade(networks, 1)
+    assert through_gain(placed) == pytest.approx(numpy.full(3, expected), rel=1e-9)
+
+
+def test_level_cascade_fails_on_a_missing_block_run_or_level():
+    networks = ladder_networks()
+    del networks["unit_off"]
+    with pytest.raises(ValueError, match="no block run for unit_off"):
+        chain.level_cascade(networks, 2)
+    with pytest.raises(ValueError, match="no block run for unit_off"):
+        chain.level_gains_db(networks)
+    assert chain.level_cascade(networks, 3).nports == 2
+
+    networks = ladder_networks()
+    networks["splitter_2b_off"] = amplifier(0.0)
+    with pytest.raises(ValueError, match="splitter_2b_off has 2"):
+        chain.level_cascade(networks, 0)
+    with pytest.raises(ValueError, match="not one of the power ladder's levels"):
+        chain.level_cascade(ladder_networks(), 4)
+
+
+def test_level_gains_refuse_a_chain_without_signal():
+    networks = ladder_networks()
+    networks["unit_low"] = amplifier(0.0)
+    with pytest.raises(ValueError, match="not a finite nonzero value"):
+        chain.level_gains_db(networks)
+
+
+def test_levels_follow_the_enables_of_the_fixture():
+    for level in chain.LEVEL_UNITS:
+        enables = {port: bool(eval(value.strip("{}"), {}, {"level": level})) for port, value in hqspice.ENABLES}
+        on = [enables[f"unit_en_{index}"] for index in range(4)]
+        assert [run != "unit_off" for run in chain.LEVEL_UNITS[level]] == on
+        assert (chain.LEVEL_UNITS[level][0] == "unit_low") == enables["unit_1_low"]
+        assert (chain.LEVEL_SPLITTER_2B[level] != "splitter_2b_off") == enables["branch_b_en"]
+
+
+def test_a_block_run_at_a_level_sets_it_after_the_enables():
+    top = netlist.read_top_level(blocks.TOP_LEVEL)
+    settings = {"SIGNOFF_HEADER": "header.spice", "SIGNOFF_NETLIST": "cells.spice"}
+    for name, block in blocks.level_blocks(top).items():
+        lines = blocks.circuit_lines(settings, top, block, name)
+        levels = [index for index, line in enumerate(lines) if line.startswith(".param level=")]
+        assert [lines[index] for index in levels] == [".param level=3", f".param level={block.level}"]
+        assert levels[1] < lines.index(next(line for line in lines if line.startswith("xbias ")))
+    assert {name: (block.instance, block.level) for name, block in blocks.level_blocks(top).items()} == {
+        "unit_off": ("xu3", 2), "unit_low": ("xu1", 0), "splitter_2b_off": ("xsplit_2b", 2)}
+    for name, block in blocks.blocks(top).items():
+        lines = blocks.circuit_lines(settings, top, block, name)
+        assert [line for line in lines if line.startswith(".param level=")] == ([".param level=3"] if block.biased else [])
