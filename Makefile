@@ -4,7 +4,7 @@ CONFIGS := $(wildcard signoff/*.toml)
 CORNER ?= tt
 JOBS ?= $(shell nproc)
 
-.PHONY: install test pytest layout extract layout-plot sim gmid crossings mismatch noise curve twotone convergence convergence-ladder ladder plots clean
+.PHONY: install test pytest layout extract layout-plot sim gmid crossings mismatch noise curve twotone convergence convergence-ladder ladder level-table plots clean
 
 # The project's own packages install in place, built by the backend pinned in requirements.txt.
 install:
@@ -130,6 +130,15 @@ ladder: install extract
 		--out build/ladder_supply_ends || status=1; \
 	$(PYTHON) doc/plots/make_plots.py ladder || status=1; \
 	exit $$status
+
+# The level controller's testbench reads the output of each level from a table that the model
+# gives at tt. The table is committed, and this target writes it again.
+LEVEL_TABLE_RUN := signoff sim signoff/horizon_quad.toml model --corner tt --out build/level_table
+level-table: install extract
+	rm -rf build/level_table
+	$(LEVEL_TABLE_RUN)
+	$(PYTHON) model/level_table.py build/level_table/spec/model/tt/model_levels.csv rtl/hq_ladder_levels.txt \
+		--run "$(LEVEL_TABLE_RUN)"
 
 # The plots read the small-signal runs made here, the run folders of noise, curve and twotone, and
 # the ladder record.

@@ -115,6 +115,7 @@ Every row of the three configurations is met, and each ends SIGNOFF PASS. The la
 | `make curve` | runs the transistors' drive sweep, the model's fit runs and the model's curve at tt and at ff_hot_high with 1.89 V, at reltol 1e-6, and writes doc/records/curve_tt.md and curve_ff_hot_high.md |
 | `make twotone` | runs two tones through the transistors at tt (-16 and -10 dBm a tone 49 MHz apart, and -16 dBm 4.9 MHz apart) beside the model's two-tone sweep, at reltol 1e-6, and writes doc/records/twotone_tt_*.md |
 | `make ladder` | runs the ladder bench at the five ladder corners at both supply ends and at tt at 1.8 V, writes doc/records/ladder.md and draws doc/plots/ladder.png |
+| `make level-table` | runs the model bench at tt and writes the level controller's table of outputs, rtl/hq_ladder_levels.txt, with model/level_table.py |
 | `make noise` | runs the model's output noise estimate beside .noise of the whole chain at four corners, and writes doc/records/noise.md |
 | `make convergence` | reruns the drive, startup, unit, curve and twotone benches at tt with a tenfold tighter reltol and with half the step, and writes the change of every figure to doc/records/convergence.md |
 | `make convergence-ladder` | does the same for the ladder, step and level_startup benches, and writes doc/records/convergence_ladder.md |

@@ -28,6 +28,33 @@ with j over the four unit ports and o the output. A unit driven alone into the c
 
 The model bench (benches/model_gain.py, named model in signoff/horizon_quad.toml) runs the blocks, the cascade and the whole chain's .ac on the transistors at the same corner, and prints the stage ratios of both side by side. It prints gain_db (the model's gain, held to 12 dB by the project's row model_gain_ss) and gain_error_db (the locked row model_gain, at most 1 dB).
 
+## Levels of the power ladder
+
+At a lower level of the power ladder the branches are no longer equal, so the even share does not hold. Three more block runs stand for the blocks that the ladder switches. Each runs at a level that sets its block as every lower level uses it, with `.param level` after the enable sources, so that hq_bias switches its copies as in the fixture.
+
+| Block run | Instance | Level of its run | Stands for |
+|---|---|---|---|
+| unit_off | xu3 | 2 | every unit that is off |
+| unit_low | xu1 | 0 | U1 at a quarter of its bias |
+| splitter_2b_off | xsplit_2b | 2 | SP2b with its tail off |
+
+The other blocks run as at level 3. At each level model/chain.py (level_cascade) joins all fifteen blocks of the top level in their places with scikit-rf's Circuit, between a 50 ohm source and load. The combiner then sees the output reflection of each unit that is off, and splitter_1's second output sees the branch behind it, on or off, with its stages and units. At level 3 this gives the even share's gain. The model bench prints the two apart by 7e-15 dB at tt (`make level-table`), and the tests show the same to 1e-9 on synthetic networks whose branches interact through their reflections.
+
+The model bench runs the transistors' .ac at each lower level too, prints level_gain_error_db once for each level (the project's row model_level_error, at most 0.5 dB), and writes model_levels.csv with each level's gains and error. `signoff sim` of the model bench at the four locked corners and at the eight crossings read 0.029 to 0.113 dB, largest at level 3 at every corner.
+
+| Level | Model (dB) | Transistors (dB) | Error (dB) |
+|---|---|---|---|
+| 3 | 21.470 | 21.413 | 0.057 |
+| 2 | 15.371 | 15.334 | 0.038 |
+| 1 | 9.219 | 9.186 | 0.033 |
+| 0 | -1.223 | -1.255 | 0.032 |
+
+The table holds the run at tt of `make level-table`.
+
+## Level table
+
+`make level-table` runs the model bench at tt and writes rtl/hq_ladder_levels.txt with model/level_table.py, and the table is committed for the level controller's testbench. It holds one line for each state of the controller, which counts off as 0 and levels 0 to 3 as 1 to 4. A level's output is given in whole hundredths of a dBm at the drive that gives 10 dBm at level 3 in the model, 1000 + 100 (G - G3) rounded, with G the model's gain at that level and G3 at level 3. Off has no modelled output and stands at -20000.
+
 ## Large signal
 
 Each active stage gets a memoryless complex gain of its input amplitude A, normalised to 1 at small signal (model/laws.py):
@@ -51,3 +78,4 @@ ngspice devices are silent in a transient, so the output noise is an estimate fr
 - SP1's phase stays within 0.25 degrees over its fit run, so its fitted AM-PM parameters are poorly determined (alpha of 2.4e6 with q of 15 at tt). Its share of the chain's AM-PM is small inside the fitted range, and the law should not be used past it.
 - The branch run drives SP2 from ideal sine currents, so SP1's output capacitance and filtered supply are not in it, and the 15 nH coils return to vdd.
 - The cascade and the noise estimate cover the differential mode only.
+- The level table scales the output with the small-signal gain. At tt and 1.8 V the ladder record (doc/records/ladder.md) gives levels 2, 1 and 0 at 3.95, -2.14 and -8.38 dBm at the drive for 10 dBm, against 3.90, -2.25 and -12.69 dBm in the table. Level 0 thus stands 4.3 dB above its small-signal value at that drive, and its step below level 1 reads 10.4 dB in the table against 6.24 dB on the transistors.
