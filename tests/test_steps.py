@@ -4,7 +4,7 @@ import numpy
 import pytest
 
 import hqspice
-import step
+import ramp
 from hqmeasure import steps
 
 FREQUENCY = 2.45e9
@@ -220,84 +220,24 @@ def test_bias_error_input_fails():
     (0, (1, 0, 1, 0, 0, 0, 1)),
 ])
 def test_enable_state_follows_the_ladder(level, expected):
-    state = step.enable_state(level)
+    state = ramp.enable_state(level)
     assert tuple(state[port] for port in hqspice.ENABLE_PORTS) == expected
 
 
 def test_enable_state_refuses_an_unknown_level_or_gain(monkeypatch):
     with pytest.raises(ValueError, match="level 4"):
-        step.enable_state(4)
+        ramp.enable_state(4)
     monkeypatch.setattr(hqspice, "ENABLES", (("bias_en", "{level > 1}"),))
     with pytest.raises(ValueError, match="bias_en"):
-        step.enable_state(3)
-
-
-def test_enable_sources_step_only_the_ports_that_change():
-    lines = step.enable_sources((3, 2, 3), [1e-7, 2e-7])
-    sources = {line.split()[0]: line for line in lines if line[0] in "evb"}
-
-    assert sources["ebias_en"] == "ebias_en drive_bias_en vss vdd vss 1"
-    assert sources["eunit_1_low"] == "eunit_1_low drive_unit_1_low vss vdd vss 0"
-    assert sources["bbranch_b_en"] == "bbranch_b_en drive_branch_b_en vss v=v(control_branch_b_en)*v(vdd,vss)"
-    assert [line for line in lines if line.startswith("r")] == [
-        f"r{port} drive_{port} {port} 1k" for port, _ in step.hqspice.ENABLES]
-    words = sources["vcontrol_branch_b_en"].split("pwl(")[1].rstrip(")").split()
-    assert [float(word) for word in words] == pytest.approx([0, 1, 1e-7, 1, 1e-7 + 1e-10, 0, 2e-7, 0,
-                                                             2e-7 + 1e-10, 1])
-    assert "eunit_en_2" not in sources and "vcontrol_unit_en_2" in sources
-
-
-def test_enable_sources_need_one_change_between_levels():
-    with pytest.raises(ValueError, match="need 2 changes"):
-        step.enable_sources((3, 2, 3), [1e-7])
+        ramp.enable_state(3)
 
 
 def test_held_nodes_leave_out_what_a_change_switches():
-    down = set(step.startup_post.BIAS_NODES) - set(step.held_nodes(3, 2))
-    assert down == {"v(xdut.tail_2b)", "v(xdut.supply_2b)", *step.unit_nodes(3), *step.unit_nodes(4)}
-    assert set(step.held_nodes(2, 3)) == set(step.held_nodes(3, 2))
-    assert "v(xdut.bias_2b)" in step.held_nodes(3, 2)
-    assert "v(xdut.xsplit_2b.drive)" in step.held_nodes(3, 2)
-    low = set(step.startup_post.BIAS_NODES) - set(step.held_nodes(1, 0))
-    assert low == set(step.unit_nodes(1))
-
-
-# BENCH MEASUREMENT
-
-def test_measure_step_reads_each_change():
-    # Levels 3, 2, 3 at 1 V, 0.5 V and 1 V, each reached 5 ns after its change, and SP2b's bias node
-    # 20 mV off after the second change, settling with 10 ns
-    changes = [step.FIRST_CHANGE_CYCLES * PERIOD, (step.FIRST_CHANGE_CYCLES + step.HOLD_CYCLES) * PERIOD]
-    end = (step.FIRST_CHANGE_CYCLES + 2 * step.HOLD_CYCLES) * PERIOD
-    time = uneven_time(end + 2 * PERIOD)
-    angle = 2 * numpy.pi * FREQUENCY * time
-    amplitude = numpy.ones_like(time)
-    amplitude[(time > changes[0] + 5e-9) & (time <= changes[1] + 5e-9)] = 0.5
-    table = {"time": time, "v(outp)": 0.5 * amplitude * numpy.sin(angle),
-             "v(outn)": -0.5 * amplitude * numpy.sin(angle)}
-    for node in step.startup_post.BIAS_NODES:
-        table[node] = numpy.full(time.size, 0.7) + 0.02 * numpy.sin(angle)
-    after = numpy.clip(time - changes[1], 0, None)
-    table["v(xdut.bias_2b)"] = 1.28 + 0.02 * numpy.exp(-after / 10e-9) * (time >= changes[1])
-
-    results = step.measure_step(table, "A", (3, 2, 3), changes, end, {3: dbm(1.0), 2: dbm(0.5)})
-
-    assert [result["name"] for result in results] == ["A 3 to 2", "A 2 to 3"]
-    for result in results:
-        assert result["settle_db"] == pytest.approx(0.0, abs=1e-3)
-        assert result["output_within"] == pytest.approx(result["change"] + 5e-9, abs=2 * PERIOD)
-    assert results[0]["bias_v"] == pytest.approx(0.0, abs=1e-4)
-    assert results[1]["node"] == "v(xdut.bias_2b)"
-    assert results[1]["bias_v"] == pytest.approx(0.02 * math.exp(-2), rel=0.05)
-    assert results[1]["settled_v"] == pytest.approx(1.28, abs=1e-4)
-    assert "v(xdut.tail_2b)" not in results[1]["errors"]
-
-
-def test_measure_step_fails_on_a_missing_node():
-    changes = [step.FIRST_CHANGE_CYCLES * PERIOD, (step.FIRST_CHANGE_CYCLES + step.HOLD_CYCLES) * PERIOD]
-    end = (step.FIRST_CHANGE_CYCLES + 2 * step.HOLD_CYCLES) * PERIOD
-    time = uneven_time(end + 2 * PERIOD)
-    table = {"time": time, "v(outp)": numpy.sin(2 * numpy.pi * FREQUENCY * time),
-             "v(outn)": numpy.zeros(time.size)}
-    with pytest.raises(ValueError, match="lacks"):
-        step.measure_step(table, "B", (1, 0, 1), changes, end, {1: 0.0, 0: 0.0})
+    rows = ramp.enable_rows()
+    down = set(ramp.startup_post.BIAS_NODES) - set(ramp.held_nodes(3, 2, rows))
+    assert down == {"v(xdut.tail_2b)", "v(xdut.supply_2b)", *ramp.unit_nodes(3), *ramp.unit_nodes(4)}
+    assert set(ramp.held_nodes(2, 3, rows)) == set(ramp.held_nodes(3, 2, rows))
+    assert "v(xdut.bias_2b)" in ramp.held_nodes(3, 2, rows)
+    assert "v(xdut.xsplit_2b.drive)" in ramp.held_nodes(3, 2, rows)
+    low = set(ramp.startup_post.BIAS_NODES) - set(ramp.held_nodes(1, 0, rows))
+    assert low == set(ramp.unit_nodes(1))
