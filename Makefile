@@ -4,7 +4,7 @@ CONFIGS := $(wildcard signoff/*.toml)
 CORNER ?= tt
 JOBS ?= $(shell nproc)
 
-.PHONY: install test pytest layout extract layout-plot sim gmid crossings mismatch noise curve twotone convergence convergence-ladder ladder plots clean
+.PHONY: install test pytest layout extract layout-plot flow flow-plot sim gmid crossings mismatch noise curve twotone convergence convergence-ladder ladder plots clean
 
 # The project's own packages install in place, built by the backend pinned in requirements.txt.
 install:
@@ -53,6 +53,14 @@ extract: layout
 
 layout-plot: layout
 	$(PYTHON_EXE) doc/plots/hq_unit_layout.py
+
+# The level controller through the stock OpenROAD flow into build/flow, timed again at its slow and
+# fast corners. signoff runs the same script as the flow bench.
+flow:
+	$(PYTHON) flow/run.py build/flow
+
+flow-plot: flow
+	klayout -zz -r doc/plots/hq_ladder_layout.py
 
 gmid: install
 	$(PYTHON) design/gmid.py
