@@ -11,7 +11,6 @@ import drive
 import hqspice
 import ladder
 import startup_post
-import step
 from hqmeasure import bias, fourier, steps, stress, waveform
 from model import fits
 
@@ -246,12 +245,32 @@ def write_deck(settings, fixture, devices, vvp, times, amplitude, pdk_root):
 
 # LEVELS IN TIME
 
+ENABLE_GAIN = re.compile(r"^\{\s*level\s*(>=|==)\s*(\d+)\s*\}$")
+
+
+def enable_state(level):
+    """Each enable at one ladder level, 1 or 0, from the fixture's table in hqspice.ENABLES."""
+    if level not in LEVELS:
+        raise ValueError(f"level {level!r} is not one of the power ladder's levels 0 to 3")
+    state = {}
+    for port, gain in hqspice.ENABLES:
+        match = ENABLE_GAIN.match(gain.strip())
+        if gain.strip() in ("0", "1"):
+            state[port] = int(gain)
+        elif match:
+            operator, threshold = match.groups()
+            state[port] = int(level >= int(threshold) if operator == ">=" else level == int(threshold))
+        else:
+            raise ValueError(f"the enable gain {gain!r} of {port} is neither 0, 1 nor a comparison of the level")
+    return state
+
+
 def enable_rows():
     """Each state of the ramp as its controller outputs, ready aside."""
     rows = {OFF: {port: 0 for port in hqspice.ENABLE_PORTS}}
     rows[WAIT] = dict(rows[OFF], bias_en=1)
     for level in LEVELS:
-        rows[level] = step.enable_state(level)
+        rows[level] = enable_state(level)
     return rows
 
 
@@ -300,13 +319,34 @@ def check_timeline(timeline, expected_times, tolerance=2e-9):
             raise ValueError(f"state {state} came at {moment:.4e} s, not at {expected:.4e} s")
 
 
+# BIAS NODES
+# Those of the start-up bench, less the nodes that a change switches: SP2b's tail and its filtered
+# supply with branch_b_en, and a unit's mirror node, input gates and cascode gate with its enable or
+# U1's lower bias. SP2b's filtered supply carries SP2b's own current, so it drops about 95 mV
+# through its filter while the tail comes on.
+
+def unit_nodes(unit):
+    return [f"v(xdut.unit_{unit})", f"v(xdut.gate_u{unit}p)", f"v(xdut.gate_u{unit}n)",
+            f"v(xdut.xu{unit}.gate_cascode)"]
+
+
+SWITCHED = {
+    "branch_b_en": ["v(xdut.tail_2b)", "v(xdut.supply_2b)"],
+    "unit_en_0": unit_nodes(1),
+    "unit_en_1": unit_nodes(2),
+    "unit_en_2": unit_nodes(3),
+    "unit_en_3": unit_nodes(4),
+    "unit_1_low": unit_nodes(1),
+}
+
+
 def held_nodes(before, after, rows):
     switched = set()
     for port in hqspice.ENABLE_PORTS:
         if rows[before][port] != rows[after][port]:
-            if port not in step.SWITCHED:
+            if port not in SWITCHED:
                 raise ValueError(f"the enable {port} has no list of the nodes that it switches")
-            switched.update(step.SWITCHED[port])
+            switched.update(SWITCHED[port])
     return [node for node in startup_post.BIAS_NODES if node not in switched]
 
 
