@@ -124,10 +124,10 @@ convergence: install extract
 # conditions.
 convergence-ladder: install extract
 	$(PYTHON) sweeps/convergence.py --record doc/records/convergence_ladder.md --jobs $(JOBS) \
-		--out build/convergence_ladder --bench ladder --bench step --bench level_startup
+		--out build/convergence_ladder --bench ramp --bench level_startup
 
-# The ladder bench runs where its rows ask, the five ladder corners at their own supplies, and then
-# at both supply ends. The plot is drawn from both records, also when a row is missed.
+# The ladder bench, the ramp bench's static runs alone, runs at the five ladder corners at their own
+# supplies, and then at both supply ends. The plot is drawn from both records, also when a run fails.
 LADDER_CORNERS := tt,ss_hot,ss_cold,ff_cold,ff_hot_low
 ladder: install extract
 	sweeps/record.sh doc/records/ladder.md "Power ladder" \

@@ -76,7 +76,7 @@ def lower_level(settings, fixture, devices, pin_dbm, level):
 
 
 def top_level(settings, fixture, devices):
-    """The drive for 10 dBm at the top level, with that run's figures and the place of its stress."""
+    """The drive for 10 dBm at the top level, with that run's figures, the place of its stress and its table."""
     gain_ss_db = hqspice.small_signal_gain(settings, fixture, level=TOP_LEVEL)
     print(f"ac: small-signal gain {gain_ss_db:.3f} dB at level {TOP_LEVEL}")
 
@@ -90,7 +90,7 @@ def top_level(settings, fixture, devices):
     if not drive.landed(name, pout_dbm, drive.TARGET_DBM):
         raise hqspice.BenchError("the drive search did not land, so no level is measured")
     figures, place = measure_level(settings, table, start, pin_dbm, devices)
-    return pin_dbm, {TOP_LEVEL: figures}, {TOP_LEVEL: place}
+    return pin_dbm, {TOP_LEVEL: figures}, {TOP_LEVEL: place}, table
 
 
 def report(pin_dbm, figures, places):
@@ -128,7 +128,7 @@ def run():
           f"{settings['vdd']:g} V, seed {settings['SIGNOFF_SEED']}, {len(devices)} MOSFETs checked for stress")
 
     # Drive for 10 dBm at the top level, then every lower level at that drive
-    pin_dbm, figures, places = top_level(settings, fixture, devices)
+    pin_dbm, figures, places, _ = top_level(settings, fixture, devices)
     # The lower levels run side by side, which shortens a corner's run in a busy signoff run.
     tasks = [(settings, fixture, devices, pin_dbm, level) for level in LOWER_LEVELS]
     for level, (level_figures, place) in zip(LOWER_LEVELS, fits.run_parallel(lower_level, tasks, len(tasks))):

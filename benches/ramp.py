@@ -1,5 +1,4 @@
 import math
-import os
 import re
 import subprocess
 import sys
@@ -17,8 +16,6 @@ from model import fits
 ROOT = Path(__file__).resolve().parent.parent
 CONTROLLER = ROOT / "rtl" / "hq_ladder.sv"
 COSIM_WRAPPER = ROOT / "rtl" / "hq_ladder_cosim.sv"
-CELL_LIBRARY = Path("sky130A") / "libs.ref" / "sky130_fd_sc_hd" / "spice" / "sky130_fd_sc_hd.spice"
-BUFFER_CELL = "sky130_fd_sc_hd__buf_2"
 
 # CLOCK AND STIMULUS
 # The transceiver's 32 MHz reference rises first at half a period. Its power-on reset and tx_en come
@@ -38,13 +35,23 @@ BIAS_EDGE = 6
 DRIVE_LEAD = 10e-9
 TAIL = 20e-9
 
-# The output envelope is judged from 100 ns after each change and the bias nodes from 20 ns, as in
-# the architecture's power ladder. A bias node's settled value is its mean over the last 25 cycles
-# before the next change.
+# The output envelope is judged from 100 ns after each change between levels, as in the
+# architecture's power ladder, to the next change, and the first unit over the same last stretch of
+# its longer step. The bias nodes are judged from 20 ns after each change, and a bias node's settled
+# value is its mean over the last 25 cycles before the next change.
 SETTLE_AFTER = 100e-9
 BIAS_AFTER = 20e-9
 SETTLED_CYCLES = 25
 SETTLE_LIMIT_DB = 0.2
+
+# GROWTH
+# The output's differential and common mode, less the carrier and its first 15 harmonics, in the two
+# halves of each level's settled part. A mode is judged only 10 dB above what the same fit leaves of
+# the level's static run, which is the solver's floor at that level, and the figure is UNJUDGED_DB
+# where no mode is.
+HARMONICS = 15
+MARGIN_DB = 10.0
+UNJUDGED_DB = -999.0
 BIAS_LIMIT_V = 10e-3
 LISTED_NODES = 3
 
@@ -70,19 +77,20 @@ PARAMETER = re.compile(r"\bparameter\s+int\s+(\w+)\s*=\s*(\d+)")
 
 
 def controller_parameters(text):
-    """BIAS_WAIT and RAMP_STEP, in clocks, from the controller's source."""
+    """BIAS_WAIT, FIRST_STEP and RAMP_STEP, in clocks, from the controller's source."""
     found = {}
     for name, value in PARAMETER.findall(text):
         if name in found:
             raise ValueError(f"the controller declares {name} twice")
         found[name] = int(value)
-    missing = [name for name in ("BIAS_WAIT", "RAMP_STEP") if name not in found]
+    names = ("BIAS_WAIT", "FIRST_STEP", "RAMP_STEP")
+    missing = [name for name in names if name not in found]
     if missing:
         raise ValueError(f"the controller declares no {', '.join(missing)}")
-    for name in ("BIAS_WAIT", "RAMP_STEP"):
+    for name in names:
         if found[name] < 1:
             raise ValueError(f"{name} is {found[name]}, fewer than one clock")
-    return found["BIAS_WAIT"], found["RAMP_STEP"]
+    return tuple(found[name] for name in names)
 
 
 def compile_controller(work):
@@ -94,38 +102,22 @@ def compile_controller(work):
     return target
 
 
-def buffer_subcircuit(pdk_root):
-    """The kit's buffer cell, copied from its netlist at run time."""
-    path = Path(pdk_root) / CELL_LIBRARY
-    if not path.is_file():
-        raise hqspice.BenchError(f"{path} does not exist, so the enable buffers have no netlist")
-    lines = []
-    for line in path.read_text().splitlines():
-        words = line.split()
-        if not lines and words[:2] == [".subckt", BUFFER_CELL]:
-            lines.append(line)
-        elif lines:
-            lines.append(line)
-            if words[:1] == [".ends"]:
-                return lines
-    raise hqspice.BenchError(f"{path} holds no complete subcircuit {BUFFER_CELL}")
-
-
 # SCHEDULE
 
 def edge(index):
     return FIRST_EDGE + index * CLOCK_PERIOD
 
 
-def schedule(bias_wait, ramp_step):
+def schedule(bias_wait, first_step, ramp_step):
     """Times of the stimulus changes and of the controller's expected output changes.
 
     The target falls from level 3 to 1 half a clock after level 3 comes out, and tx_en falls half a
-    clock after level 1 comes out again, so that each level of the ramp holds one ramp step.
+    clock after level 1 comes out again, so that each level of the ramp holds one ramp step and the
+    first unit its first step.
     """
     first_unit = BIAS_EDGE + bias_wait
-    level_edges = [first_unit + ramp_step * index for index in range(7)]
-    last_unit = first_unit + 7 * ramp_step
+    level_edges = [first_unit] + [first_unit + first_step + ramp_step * index for index in range(6)]
+    last_unit = level_edges[-1] + ramp_step
     expected = [edge(BIAS_EDGE)] + [edge(index) for index in level_edges] + [edge(last_unit), edge(last_unit + 1)]
     drive_start = math.floor((edge(first_unit) - DRIVE_LEAD) / hqspice.PERIOD) * hqspice.PERIOD
     return {
@@ -143,7 +135,7 @@ def step_source(name, node, vdd, points):
     return f"v{name} {node} 0 dc 0 pwl({text})"
 
 
-def controller_lines(settings, vvp, times, pdk_root):
+def controller_lines(settings, vvp, times):
     vdd = settings["vdd"]
     release, target_low, tx_off = times["release"], times["target_low"], times["tx_off"]
     high = [(0.0, 0.0), (release, 0.0), (release + EDGE, vdd)]
@@ -163,15 +155,16 @@ def controller_lines(settings, vvp, times, pdk_root):
         f'.model controller d_cosim simulation="ivlng" sim_args=["{vvp}"]',
         f"abridge_out [{' '.join('digital_' + name for name in OUTPUTS)}] "
         f"[{' '.join('logic_' + name for name in OUTPUTS)}] bridge_out",
-        f".model bridge_out dac_bridge(out_low=0 out_high={vdd:.6g} t_rise={EDGE:.12e} t_fall={EDGE:.12e})",
+        f".model bridge_out dac_bridge(out_low=0 out_high=1 t_rise={EDGE:.12e} t_fall={EDGE:.12e})",
         "",
-        "* ENABLE BUFFERS",
-        "* The kit's buffer cell on the die's supply drives each enable, as the controller's own",
-        "* output buffers would.",
+        "* ENABLES",
+        "* Each output swings between the die's vss and vdd through the output resistance of a small",
+        "* logic gate, as in the fixture, and enters hq_bias through its own enable buffers.",
     ]
     for port in hqspice.ENABLE_PORTS:
-        lines.append(f"xbuffer_{port} logic_{port} vss vss vdd vdd {port} {BUFFER_CELL}")
-    return lines + buffer_subcircuit(pdk_root)
+        lines.append(f"b{port} drive_{port} vss v=v(logic_{port})*v(vdd,vss)")
+        lines.append(f"r{port} drive_{port} {port} {hqspice.ENABLE_OHMS}")
+    return lines
 
 
 # DECK
@@ -192,8 +185,8 @@ def stress_lines(devices):
     return lines, names
 
 
-def write_deck(settings, fixture, devices, vvp, times, amplitude, pdk_root):
-    ramp_fixture = hqspice.replace_enables(fixture, controller_lines(settings, vvp, times, pdk_root))
+def write_deck(settings, fixture, devices, vvp, times, amplitude):
+    ramp_fixture = hqspice.replace_enables(fixture, controller_lines(settings, vvp, times))
     output_saved = ["v(outp)", "v(outn)", "i(vsupply)"]
     grid_saved = [f"v(logic_{name})" for name in OUTPUTS] + list(startup_post.BIAS_NODES)
     stress_saved = [f"v({node})" for node in stress.nodes(devices)]
@@ -229,6 +222,9 @@ def write_deck(settings, fixture, devices, vvp, times, amplitude, pdk_root):
         "",
         ".control",
         "set num_threads=1",
+        # ngspice drops trtol from 7 to 1 when a circuit holds an XSPICE device, which took the
+        # ramp to 2.7 times the time points of the static runs. xtrtol keeps theirs.
+        "set xtrtol=7",
         "run",
         "set wr_singlescale",
         "set wr_vecnames",
@@ -274,10 +270,10 @@ def enable_rows():
     return rows
 
 
-def changes(time, logic, vdd, rows, settle=1e-9):
+def changes(time, logic, high, rows, settle=1e-9):
     """The states that the enables pass, each with the time that it starts.
 
-    logic maps each enable to its waveform. Crossings of vdd/2 within settle of each other make one
+    logic maps each enable to its waveform, which swings from 0 to high. Crossings of high/2 within settle of each other make one
     change, and the state is read settle after the last of them. A pattern that is no state fails.
     """
     time = numpy.asarray(time, dtype=float)
@@ -285,13 +281,13 @@ def changes(time, logic, vdd, rows, settle=1e-9):
     for port in hqspice.ENABLE_PORTS:
         if port not in logic:
             raise ValueError(f"no waveform for the enable {port}")
-        high = numpy.asarray(logic[port], dtype=float) > vdd / 2
-        crossings += [float(time[index + 1]) for index in numpy.nonzero(high[1:] != high[:-1])[0]]
+        above = numpy.asarray(logic[port], dtype=float) > high / 2
+        crossings += [float(time[index + 1]) for index in numpy.nonzero(above[1:] != above[:-1])[0]]
     crossings.sort()
 
     def state_at(moment):
         index = min(int(numpy.searchsorted(time, moment)), time.size - 1)
-        pattern = {port: int(logic[port][index] > vdd / 2) for port in hqspice.ENABLE_PORTS}
+        pattern = {port: int(logic[port][index] > high / 2) for port in hqspice.ENABLE_PORTS}
         for name, row in rows.items():
             if row == pattern:
                 return name
@@ -310,7 +306,9 @@ def changes(time, logic, vdd, rows, settle=1e-9):
     return timeline
 
 
-def check_timeline(timeline, expected_times, tolerance=2e-9):
+# The input bridge and the cosim each put 1 ns, XSPICE's default, between a clock edge and the
+# controller's output, so the changes come about 2 ns after the edges.
+def check_timeline(timeline, expected_times, tolerance=3e-9):
     states = [state for _, state in timeline]
     if states != list(RAMP):
         raise ValueError(f"the enables passed {states}, not the ramp {list(RAMP)}")
@@ -341,18 +339,43 @@ SWITCHED = {
 
 
 def held_nodes(before, after, rows):
+    """The bias nodes that hold their operating point through a change.
+
+    A node that the change switches is left out, and so are SP2b's tail and filtered supply while
+    its tail stays off, which then wait on the trickle and set nothing.
+    """
     switched = set()
     for port in hqspice.ENABLE_PORTS:
         if rows[before][port] != rows[after][port]:
             if port not in SWITCHED:
                 raise ValueError(f"the enable {port} has no list of the nodes that it switches")
             switched.update(SWITCHED[port])
+    if not rows[after]["branch_b_en"]:
+        switched.update(SWITCHED["branch_b_en"])
     return [node for node in startup_post.BIAS_NODES if node not in switched]
 
 
 # MEASUREMENT
 
-def measure_ramp(output_table, grid_table, timeline, end, static_dbm, rows):
+def modes(table):
+    outp, outn = table["v(outp)"], table["v(outn)"]
+    return {"dm": (outp - outn, hqspice.LOAD_OHMS), "cm": ((outp + outn) / 2, hqspice.LOAD_OHMS / 4)}
+
+
+def residuals(table, start, stop):
+    """Each mode's residual beside the carrier, in dBm, over a window."""
+    return {name: steps.carrier_residual_dbm(table["time"], signal, hqspice.FREQUENCY, start, stop, HARMONICS,
+                                             resistance)
+            for name, (signal, resistance) in modes(table).items()}
+
+
+def growth(early, late, floor):
+    """The largest growth from early to late among the modes more than MARGIN_DB above their floor."""
+    judged = [late[name] - early[name] for name in late if late[name] > floor[name] + MARGIN_DB]
+    return max(judged) if judged else UNJUDGED_DB
+
+
+def measure_ramp(output_table, grid_table, timeline, end, static_dbm, rows, floors, window):
     time = output_table["time"]
     output = output_table["v(outp)"] - output_table["v(outn)"]
     results = []
@@ -364,8 +387,9 @@ def measure_ramp(output_table, grid_table, timeline, end, static_dbm, rows):
         stop = timeline[index + 1][0] if index + 1 < len(timeline) else end
         name = f"{before} to {after}"
 
+        judged = stop - window
         settle_db, settle_at, envelope_dbm = steps.settle_error_db(
-            time, output, hqspice.FREQUENCY, change + SETTLE_AFTER, stop, static_dbm[after], hqspice.LOAD_OHMS)
+            time, output, hqspice.FREQUENCY, judged, stop, static_dbm[after], hqspice.LOAD_OHMS)
         starts, peaks = steps.envelope(time, output, hqspice.FREQUENCY, change, stop)
         distances = numpy.abs(fourier.power_dbm(peaks, hqspice.LOAD_OHMS) - static_dbm[after])
         output_within = steps.last_outside(starts, distances, SETTLE_LIMIT_DB, hqspice.FREQUENCY)
@@ -373,10 +397,15 @@ def measure_ramp(output_table, grid_table, timeline, end, static_dbm, rows):
         worst, errors = steps.bias_errors(grid_table["time"], grid_table, held_nodes(before, after, rows),
                                           hqspice.FREQUENCY, change + BIAS_AFTER, stop, SETTLED_CYCLES,
                                           BIAS_LIMIT_V)
+
+        middle = (judged + stop) / 2
+        early = residuals(output_table, judged, middle)
+        late = residuals(output_table, middle, stop)
         results.append({
             "name": name, "change": change, "settle_db": settle_db, "settle_at": settle_at,
             "envelope_dbm": envelope_dbm, "static_dbm": static_dbm[after], "output_within": output_within,
             "node": worst, "bias_v": errors[worst][0], "bias_at": errors[worst][1], "errors": errors,
+            "growth_db": growth(early, late, floors[after]), "late": late, "floor": floors[after],
         })
     return results
 
@@ -394,14 +423,11 @@ def ramp_stress(path, names, devices):
 # RUNS
 
 def ramp_run(settings, fixture, devices, pin_dbm):
-    bias_wait, ramp_step = controller_parameters(CONTROLLER.read_text())
-    times = schedule(bias_wait, ramp_step)
+    bias_wait, first_step, ramp_step = controller_parameters(CONTROLLER.read_text())
+    times = schedule(bias_wait, first_step, ramp_step)
     vvp = compile_controller(settings["work"])
-    pdk_root = os.environ.get("PDK_ROOT")
-    if not pdk_root:
-        raise hqspice.BenchError("PDK_ROOT is not set, so the enable buffers have no netlist")
     deck, output_saved, grid_saved, names = write_deck(settings, fixture, devices, vvp, times,
-                                                       hqspice.source_amplitude(pin_dbm), pdk_root)
+                                                       hqspice.source_amplitude(pin_dbm))
     output_table = hqspice.simulate(settings, deck, "time", output_saved)
     grid_table = waveform.read_wrdata(settings["work"] / "ramp_grid.txt")
     missing = [vector for vector in ["time"] + grid_saved if vector not in grid_table]
@@ -413,16 +439,28 @@ def ramp_run(settings, fixture, devices, pin_dbm):
 
     rows = enable_rows()
     logic = {port: grid_table[f"v(logic_{port})"] for port in hqspice.ENABLE_PORTS}
-    timeline = changes(grid_table["time"], logic, settings["vdd"], rows)
+    timeline = changes(grid_table["time"], logic, 1.0, rows)
     check_timeline(timeline, times["expected"])
     stress_figure = ramp_stress(settings["work"] / "ramp_stress.txt", names, devices)
-    return timeline, end, output_table, grid_table, stress_figure, (bias_wait, ramp_step)
+    return timeline, end, output_table, grid_table, stress_figure
+
+
+def floor_window(table, window):
+    """The static run's last stretch as long as half of a level's judged window, for its floor."""
+    end = float(table["time"][-1])
+    return end - window / 2, end
+
+
+def static_level(settings, fixture, devices, pin_dbm, level, window):
+    table, start = ladder.level_run(settings, fixture, devices, f"level{level}", pin_dbm, level)
+    figures, place = ladder.measure_level(settings, table, start, pin_dbm, devices)
+    return figures, place, residuals(table, *floor_window(table, window))
 
 
 def task(kind, *arguments):
     # One entry point for the pool, so that the lower levels and the ramp run side by side
     if kind == "level":
-        return ladder.lower_level(*arguments)
+        return static_level(*arguments)
     return ramp_run(*arguments)
 
 
@@ -436,19 +474,24 @@ def run():
           f"{settings['vdd']:g} V, seed {settings['SIGNOFF_SEED']}, {len(devices)} MOSFETs checked for stress")
 
     # DRIVE FOR 10 DBM AT THE TOP LEVEL
-    pin_dbm, figures, places = ladder.top_level(settings, fixture, devices)
+    bias_wait, first_step, ramp_step = controller_parameters(CONTROLLER.read_text())
+    window = ramp_step * CLOCK_PERIOD - SETTLE_AFTER
+    if not window > 10 * hqspice.PERIOD:
+        raise hqspice.BenchError(f"a ramp step of {ramp_step} clocks leaves no window after {1e9 * SETTLE_AFTER:g} ns")
+    pin_dbm, figures, places, top_table = ladder.top_level(settings, fixture, devices)
+    floors = {ladder.TOP_LEVEL: residuals(top_table, *floor_window(top_table, window))}
 
     # LOWER LEVELS AND THE RAMP
-    tasks = [("level", settings, fixture, devices, pin_dbm, level) for level in ladder.LOWER_LEVELS]
+    tasks = [("level", settings, fixture, devices, pin_dbm, level, window) for level in ladder.LOWER_LEVELS]
     tasks.append(("ramp", settings, fixture, devices, pin_dbm))
     results = fits.run_parallel(task, tasks, len(tasks))
-    for level, (level_figures, place) in zip(ladder.LOWER_LEVELS, results):
-        figures[level], places[level] = level_figures, place
+    for level, (level_figures, place, floor) in zip(ladder.LOWER_LEVELS, results):
+        figures[level], places[level], floors[level] = level_figures, place, floor
         print(f"level{level}: {pin_dbm:.3f} dBm in gives {figures[level]['pout_dbm']:.3f} dBm out")
-    timeline, end, output_table, grid_table, stress_figure, (bias_wait, ramp_step) = results[-1]
+    timeline, end, output_table, grid_table, stress_figure = results[-1]
 
     static_dbm = {level: figures[level]["pout_dbm"] for level in ladder.LEVELS}
-    ramp = measure_ramp(output_table, grid_table, timeline, end, static_dbm, enable_rows())
+    ramp = measure_ramp(output_table, grid_table, timeline, end, static_dbm, enable_rows(), floors, window)
 
     # FIGURES
     ladder.report(pin_dbm, figures, places)
@@ -456,11 +499,13 @@ def run():
         print(f"settle_error_db = {result['settle_db']:.4f}")
     for result in ramp:
         print(f"bias_error_mv = {1e3 * result['bias_v']:.4f}")
+    for result in ramp:
+        print(f"growth_db = {result['growth_db']:.4f}")
     volts, device, pair = stress_figure
     print(f"ramp_stress_v = {volts:.4f}")
 
     # LOG
-    print(f"controller: bias wait {bias_wait} clocks, ramp step {ramp_step} clocks")
+    print(f"controller: bias wait {bias_wait} clocks, first step {first_step} clocks, ramp step {ramp_step} clocks")
     for moment, state in timeline[1:]:
         print(f"ramp: {state} from {1e9 * moment:.1f} ns")
     print(f"ramp: worst stress {volts:.3f} V on {device}, terminals {pair}")
@@ -469,6 +514,9 @@ def run():
         print(f"ramp {result['name']}: {result['envelope_dbm']:.3f} dBm against {result['static_dbm']:.3f} dBm "
               f"static at {1e9 * result['settle_at']:.1f} ns, within {SETTLE_LIMIT_DB:g} dB from "
               f"{1e9 * (result['output_within'] - change):.1f} ns after the change")
+        print(f"ramp {result['name']}: residual beside the carrier " + ", ".join(
+            f"{name} {result['late'][name]:.1f} dBm against a floor of {result['floor'][name]:.1f} dBm"
+            for name in result["late"]))
         errors = result["errors"]
         for node in sorted(errors, key=lambda node: -errors[node][0])[:LISTED_NODES]:
             distance, at, settled, within = errors[node]

@@ -2,8 +2,9 @@
 `timescale 1ns / 1ps
 
 module hq_ladder #(
-    parameter int BIAS_WAIT = 6,  // clocks from bias_en to the first unit
-    parameter int RAMP_STEP = 4   // clocks that each level holds
+    parameter int BIAS_WAIT  = 6,  // clocks from bias_en to the first unit
+    parameter int FIRST_STEP = 8,  // clocks that the first unit holds level 0
+    parameter int RAMP_STEP  = 4   // clocks that each later level holds
 ) (
     input  logic       clk,
     input  logic       rst_n,
@@ -16,7 +17,8 @@ module hq_ladder #(
     output logic       ready
 );
 
-    localparam int TIMER_BITS = $clog2((BIAS_WAIT > RAMP_STEP ? BIAS_WAIT : RAMP_STEP) + 1);
+    localparam int LONGEST    = BIAS_WAIT > FIRST_STEP ? BIAS_WAIT : FIRST_STEP;
+    localparam int TIMER_BITS = $clog2((LONGEST > RAMP_STEP ? LONGEST : RAMP_STEP) + 1);
 
     // The output state counts off as 0 and levels 0 to 3 as 1 to 4.
     localparam logic [2:0] OFF = 3'd0;
@@ -52,6 +54,9 @@ module hq_ladder #(
         end
 
     // RAMP
+    // The first unit comes on at level 0 from an off unit, whose quarter bias copy charges the unit's
+    // gate network from vss. It takes 120 to 170 ns to come within 0.2 dB, so level 0 holds longer
+    // on the way up from off than any later step.
     logic [2:0]            state;
     logic [2:0]            goal;
     logic                  bias_on;
@@ -77,7 +82,7 @@ module hq_ladder #(
                 bias_on <= 1'b0;
             end else if (timer == 0 && state != goal) begin
                 state <= state < goal ? state + 1'b1 : state - 1'b1;
-                timer <= TIMER_BITS'(RAMP_STEP - 1);
+                timer <= state == OFF ? TIMER_BITS'(FIRST_STEP - 1) : TIMER_BITS'(RAMP_STEP - 1);
             end
         end
 

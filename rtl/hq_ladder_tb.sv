@@ -43,6 +43,7 @@ module hq_ladder_tb;
     always #(HALF_PERIOD_NS) clk = ~clk;
 
     int bias_wait;
+    int first_step;
     int ramp_step;
     int failures = 0;
     int clock    = 0;
@@ -290,7 +291,7 @@ module hq_ladder_tb;
         if (state != previous_state) begin
             last_change = clock;
             last_load   = clock;
-            hold        = ramp_step;
+            hold        = previous_state == OFF && state == 1 ? first_step : ramp_step;
         end
         if (bias && !previous_bias) begin
             last_load = clock;
@@ -316,7 +317,7 @@ module hq_ladder_tb;
 
     task automatic wait_state(int state, string what);
         for (int waited = 0; !at_state(state); waited++) begin
-            if (waited > bias_wait + STATES * ramp_step + 10) begin
+            if (waited > bias_wait + first_step + STATES * ramp_step + 10) begin
                 fail($sformatf("%s: state %0d not reached", what, state));
                 return;
             end
@@ -326,7 +327,7 @@ module hq_ladder_tb;
 
     task automatic wait_enables(logic [6:0] row, string what);
         for (int waited = 0; enables() !== row; waited++) begin
-            if (waited > bias_wait + 2 * STATES * ramp_step + 10) begin
+            if (waited > bias_wait + first_step + 2 * STATES * ramp_step + 10) begin
                 fail($sformatf("%s: enables never stood at %s", what, row_text(row)));
                 return;
             end
@@ -336,13 +337,13 @@ module hq_ladder_tb;
 
     task automatic settle(string what);
         for (int waited = 0; ready !== 1'b1; waited++) begin
-            if (waited > bias_wait + 2 * STATES * ramp_step + 10) begin
+            if (waited > bias_wait + first_step + 2 * STATES * ramp_step + 10) begin
                 fail($sformatf("%s: ready never rose", what));
                 return;
             end
             @(posedge clk);
         end
-        clocks((bias_wait > ramp_step ? bias_wait : ramp_step) + 2);
+        clocks(bias_wait + first_step + ramp_step + 2);
     endtask
 
     // Called at the edge that registers a request, and counts the clocks after it until the outputs
@@ -354,7 +355,7 @@ module hq_ladder_tb;
             @(posedge clk);
             if (at_state(to)) break;
             taken++;
-            if (taken > expected + 4 * ramp_step + bias_wait) begin
+            if (taken > expected + 4 * ramp_step + first_step + bias_wait) begin
                 fail($sformatf("%s: state %0d not reached", what, to));
                 return;
             end
@@ -366,7 +367,8 @@ module hq_ladder_tb;
 
     // A request from a settled output reaches its target a fixed number of clocks after the edge that
     // registers it: two for the ramp's register and the output register, the bias wait when the bias
-    // was off, a ramp step for each further level, and on the way to off one clock more for the bias.
+    // was off, the first unit's longer step when it leaves level 0 from off, a ramp step for each
+    // further level, and on the way to off one clock more for the bias.
     task automatic request(bit enable, int target_level, string what);
         int from;
         int to;
@@ -379,7 +381,7 @@ module hq_ladder_tb;
             apply(enable, target_level);
             return;
         end
-        if (from == OFF)     expected = 2 + bias_wait + (to - 1) * ramp_step;
+        if (from == OFF)     expected = 2 + bias_wait + (to > 1 ? first_step + (to - 2) * ramp_step : 0);
         else if (to == OFF)  expected = 3 + (from - 1) * ramp_step;
         else if (to > from)  expected = 2 + (to - from - 1) * ramp_step;
         else                 expected = 2 + (from - to - 1) * ramp_step;
@@ -400,8 +402,9 @@ module hq_ladder_tb;
         tx_en = 1'b0;
         level = 2'd0;
         #0 rst_n = 1'b0;
-        bias_wait = dut.BIAS_WAIT;
-        ramp_step = dut.RAMP_STEP;
+        bias_wait  = dut.BIAS_WAIT;
+        first_step = dut.FIRST_STEP;
+        ramp_step  = dut.RAMP_STEP;
         read_table();
 
         // POWER-UP AND RESET RELEASE
@@ -508,7 +511,7 @@ module hq_ladder_tb;
         clocks(3);
         @(negedge clk) rst_n = 1'b1;
         clocks(3);
-        arrive(4, 2 + bias_wait + 3 * ramp_step, "level 3 held through the reset");
+        arrive(4, 2 + bias_wait + first_step + 2 * ramp_step, "level 3 held through the reset");
         request(1'b0, 3, "off after the reset");
 
         clocks(10);

@@ -17,12 +17,11 @@ BENCHES = [
     ("signoff/hq_unit.toml", "unit"),
     ("sweeps/model.toml", "curve"),
     ("sweeps/model.toml", "twotone"),
-    ("signoff/horizon_quad.toml", "ladder"),
-    ("signoff/horizon_quad.toml", "step"),
+    ("signoff/horizon_quad.toml", "ramp"),
     ("signoff/horizon_quad.toml", "level_startup"),
 ]
 # The longest benches start first, in this order.
-LONG = ("curve", "twotone", "step", "ladder")
+LONG = ("curve", "twotone", "ramp")
 CORNER = "tt"
 TIGHTER = 10.0
 STEP_SCALE = 0.5
@@ -48,7 +47,7 @@ FLOOR_MARGIN_DB = 10.0
 FLOOR_FIGURE = "floor_dbm"
 RESIDUAL = re.compile(r"^residual_\w+_dbm$")
 
-# A figure is read as signoff reads it, so a line may carry words after the number (where the step
+# A figure is read as signoff reads it, so a line may carry words after the number (where the ramp
 # bench says which change and node a value belongs to).
 FIGURE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*(\S*)(.*)$")
 LOGS = ("command.log", "post.log")

@@ -288,17 +288,17 @@ def test_step_bench_figures_are_each_held_to_their_own_tolerance():
 
 def test_the_ladder_benches_are_transient_benches():
     names = [bench for _, bench in convergence.BENCHES]
-    assert {"ladder", "step", "level_startup"} <= set(names)
+    assert {"ramp", "level_startup"} <= set(names)
     assert dict((bench, config) for config, bench in convergence.BENCHES)["level_startup"] == "signoff/horizon_quad.toml"
 
 
 def test_named_benches_run_alone_in_the_table_order():
-    chosen = convergence.select(["level_startup", "ladder", "step", "ladder"], {})
-    assert [bench for _, bench in chosen] == ["ladder", "step", "level_startup"]
+    chosen = convergence.select(["level_startup", "ramp", "drive", "ramp"], {})
+    assert [bench for _, bench in chosen] == ["drive", "ramp", "level_startup"]
     assert convergence.select([], {}) == convergence.BENCHES
 
 
-@pytest.mark.parametrize("names", [["sparams"], ["ladder", "buffer_loop"], ["Ladder"], [""]])
+@pytest.mark.parametrize("names", [["sparams"], ["ramp", "buffer_loop"], ["Ramp"], ["step"], [""]])
 def test_a_bench_that_is_not_transient_is_refused(names):
     with pytest.raises(convergence.ConvergenceError):
         convergence.select(names, {})
@@ -306,15 +306,15 @@ def test_a_bench_that_is_not_transient_is_refused(names):
 
 def test_a_given_reltol_for_a_bench_left_out_is_refused():
     with pytest.raises(convergence.ConvergenceError):
-        convergence.select(["ladder"], {"curve": 1e-6})
+        convergence.select(["ramp"], {"curve": 1e-6})
     assert [bench for _, bench in convergence.select(["curve"], {"curve": 1e-6})] == ["curve"]
 
 
 def test_the_record_title_names_the_benches():
     assert convergence.title(convergence.BENCHES) == "Convergence of the transient benches"
-    chosen = convergence.select(["ladder", "step", "level_startup"], {})
-    assert convergence.title(chosen) == "Convergence of the ladder, step and level_startup benches"
-    assert convergence.title(convergence.select(["step"], {})) == "Convergence of the step bench"
+    chosen = convergence.select(["drive", "ramp", "level_startup"], {})
+    assert convergence.title(chosen) == "Convergence of the drive, ramp and level_startup benches"
+    assert convergence.title(convergence.select(["ramp"], {})) == "Convergence of the ramp bench"
 
 
 # POINTS
@@ -372,20 +372,20 @@ def fake_runs(logs):
     return run
 
 
-def test_the_record_holds_every_value_of_the_ladder(tmp_path, monkeypatch):
+def test_the_record_holds_every_value_of_the_ramp(tmp_path, monkeypatch):
     base = "pin_dbm = -14.0042\nstep_db = 6.1219\nstep_db = 6.1718\nstep_db = 5.5324\n"
     moved = "pin_dbm = -14.0042\nstep_db = 6.1219\nstep_db = 6.1918\nstep_db = 5.5324\n"
     monkeypatch.setattr(convergence, "run", fake_runs({"base": {"tt": base}, "reltol": {"tt": base},
                                                        "step": {"tt": moved}}))
     record = tmp_path / "record.md"
-    status = convergence.main(["--record", str(record), "--out", str(tmp_path / "out"), "--bench", "ladder"])
+    status = convergence.main(["--record", str(record), "--out", str(tmp_path / "out"), "--bench", "ramp"])
     text = record.read_text()
     assert status == 1
-    assert text.startswith("# Convergence of the ladder bench")
+    assert text.startswith("# Convergence of the ramp bench")
     assert "1 figures or benches are not converged" in text
     assert "| tt | step_db (2 of 3) | 6.1718 | 6.1718 | +0 | 6.1918 | +0.02 | 0.01 | no |" in text
     assert "| tt | step_db (3 of 3) | 5.5324 | 5.5324 | +0 | 5.5324 | +0 | 0.01 | yes |" in text
-    assert "## step" not in text and "## drive" not in text
+    assert "## level_startup" not in text and "## drive" not in text
 
 
 def test_a_failed_run_is_recorded_as_not_compared(tmp_path, monkeypatch):
@@ -393,7 +393,7 @@ def test_a_failed_run_is_recorded_as_not_compared(tmp_path, monkeypatch):
     monkeypatch.setattr(convergence, "run", fake_runs({"base": {"tt": good}, "reltol": {"tt": ""},
                                                        "step": {"tt": good}}))
     record = tmp_path / "record.md"
-    status = convergence.main(["--record", str(record), "--out", str(tmp_path / "out"), "--bench", "step"])
+    status = convergence.main(["--record", str(record), "--out", str(tmp_path / "out"), "--bench", "ramp"])
     assert status == 1
     assert "Not compared: signoff sim failed for reltol" in record.read_text()
 
@@ -418,9 +418,9 @@ def test_compare_only_reads_earlier_runs_and_runs_nothing(tmp_path, monkeypatch)
 
 
 def test_compare_only_with_a_run_missing_is_not_compared(tmp_path):
-    write_points(tmp_path / "step", "step", "base", ["tt"], "settle_error_db = 0.03 A 3 to 2\n")
-    write_points(tmp_path / "step", "step", "step", ["tt_step_scale_0.5"], "settle_error_db = 0.03 A 3 to 2\n")
+    write_points(tmp_path / "ramp", "ramp", "base", ["tt"], "settle_error_db = 0.03\n")
+    write_points(tmp_path / "ramp", "ramp", "step", ["tt_step_scale_0.5"], "settle_error_db = 0.03\n")
     record = tmp_path / "record.md"
-    status = convergence.main(["--record", str(record), "--out", str(tmp_path), "--bench", "step", "--compare-only"])
+    status = convergence.main(["--record", str(record), "--out", str(tmp_path), "--bench", "ramp", "--compare-only"])
     assert status == 1
     assert "Not compared:" in record.read_text()

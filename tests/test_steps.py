@@ -240,4 +240,4 @@ def test_held_nodes_leave_out_what_a_change_switches():
     assert "v(xdut.bias_2b)" in ramp.held_nodes(3, 2, rows)
     assert "v(xdut.xsplit_2b.drive)" in ramp.held_nodes(3, 2, rows)
     low = set(ramp.startup_post.BIAS_NODES) - set(ramp.held_nodes(1, 0, rows))
-    assert low == set(ramp.unit_nodes(1))
+    assert low == {"v(xdut.tail_2b)", "v(xdut.supply_2b)", *ramp.unit_nodes(1)}

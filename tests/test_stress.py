@@ -125,3 +125,55 @@ def test_table_without_a_terminal_raises():
     del data["v(xdut.xb.mid)"]
     with pytest.raises(KeyError, match="xdut.xb.mid"):
         worst_in_table(data, mosfets(CELL + PAIR, TOP))
+
+
+# STRESS FROM PAIR MAXIMA
+
+from hqmeasure.stress import node_pairs, worst_from_maxima  # noqa: E402
+
+DEVICES = [
+    Device("xdut.xn", "drain", "gate", "0", "0"),
+    Device("xdut.xp", "drain", "gate", "vdd", "vdd"),
+]
+
+
+def test_node_pairs_hold_each_pair_once_with_ground_last():
+    assert node_pairs(DEVICES) == [
+        ("drain", "0"), ("drain", "gate"), ("drain", "vdd"), ("gate", "0"), ("gate", "vdd")]
+
+
+@pytest.mark.parametrize("order", [DEVICES, DEVICES[::-1]])
+def test_worst_from_maxima_picks_the_larger_pair(order):
+    maxima = {pair: 0.5 for pair in node_pairs(DEVICES)}
+    maxima[("drain", "vdd")] = 1.9
+    maxima[("gate", "0")] = 1.2
+    assert worst_from_maxima(order, maxima) == (1.9, "xdut.xp", "d-s")
+
+
+def test_worst_from_maxima_agrees_with_the_waveforms():
+    time = numpy.linspace(0, 1e-9, 201)
+    waveforms = {
+        "time": time,
+        "drain": 0.9 + 0.8 * numpy.sin(2 * numpy.pi * 2.45e9 * time),
+        "gate": numpy.full_like(time, 0.7),
+        "vdd": numpy.full_like(time, 1.8),
+    }
+    maxima = {}
+    for first, second in node_pairs(DEVICES):
+        other = numpy.zeros_like(time) if second == "0" else waveforms[second]
+        maxima[(first, second)] = float(numpy.max(numpy.abs(waveforms[first] - other)))
+    assert worst_from_maxima(DEVICES, maxima) == pytest.approx(worst_pair(waveforms, DEVICES))
+
+
+def test_worst_from_maxima_without_a_pair_raises():
+    maxima = {pair: 0.5 for pair in node_pairs(DEVICES)[1:]}
+    with pytest.raises(ValueError, match="no maximum"):
+        worst_from_maxima(DEVICES, maxima)
+
+
+@pytest.mark.parametrize("value", [-0.1, float("nan")])
+def test_worst_from_maxima_refuses_what_is_no_voltage(value):
+    maxima = {pair: 0.5 for pair in node_pairs(DEVICES)}
+    maxima[("gate", "vdd")] = value
+    with pytest.raises(ValueError, match="not a voltage"):
+        worst_from_maxima(DEVICES, maxima)

@@ -113,3 +113,40 @@ def bias_errors(time, traces, nodes, frequency, start, stop, settled_cycles, tol
         errors[node] = (float(distance[index]), float(starts[index]), settled, within)
     worst = max(nodes, key=lambda node: errors[node][0])
     return worst, errors
+
+
+# RESIDUAL BESIDE THE CARRIER
+
+def carrier_residual_dbm(time, value, frequency, start, stop, harmonics, resistance, points_per_cycle=64):
+    """Power of what is left of a trace once the carrier and its harmonics are fitted over a window.
+
+    Each harmonic up to the given order and the DC term are fitted with an amplitude that may
+    change linearly across the window, so that an envelope still settling slowly leaves little,
+    while a tone away from the harmonics keeps its power. Returns dBm into resistance, or -inf
+    for a trace that the fit takes whole.
+    """
+    time, value = check_trace(time, value)
+    if not frequency > 0 or not math.isfinite(frequency):
+        raise ValueError(f"frequency must be positive and finite, got {frequency!r}")
+    if int(harmonics) != harmonics or harmonics < 1:
+        raise ValueError(f"harmonics must be a whole positive number, got {harmonics!r}")
+    if not resistance > 0:
+        raise ValueError(f"resistance must be positive, got {resistance!r}")
+    first, count = cycle_grid(time, frequency, start, stop)
+    if 2 * harmonics + 1 >= points_per_cycle:
+        raise ValueError(f"{points_per_cycle} points a cycle cannot hold {harmonics} harmonics")
+    grid, samples = resample(time, value, first, first + count / frequency, count * points_per_cycle)
+
+    centred = (grid - numpy.mean(grid)) / (grid[-1] - grid[0])
+    columns = [numpy.ones_like(grid), centred]
+    for order in range(1, int(harmonics) + 1):
+        angle = 2 * numpy.pi * order * frequency * grid
+        for wave in (numpy.cos(angle), numpy.sin(angle)):
+            columns += [wave, wave * centred]
+    basis = numpy.column_stack(columns)
+    coefficients, *_ = numpy.linalg.lstsq(basis, samples, rcond=None)
+    residual = samples - basis @ coefficients
+    power = float(numpy.mean(residual ** 2)) / resistance
+    if power == 0:
+        return -math.inf
+    return 10.0 * math.log10(power / 1e-3)
