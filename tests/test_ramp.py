@@ -1,3 +1,5 @@
+import math
+
 import numpy
 import pytest
 
@@ -130,3 +132,108 @@ def test_held_nodes_leave_out_the_switched_unit():
     top = ramp.held_nodes(2, 3, ROWS)
     assert "v(xdut.tail_2b)" not in top and "v(xdut.unit_3)" not in top and "v(xdut.unit_4)" not in top
     assert "v(xdut.unit_1)" in top and "v(xdut.unit_2)" in top
+
+
+# GROWTH
+
+FLOOR = {"dm": -100.0, "cm": -100.0}
+
+
+@pytest.mark.parametrize("dm, cm, expected", [
+    ((-60.0, -59.5), (-70.0, -70.2), 0.5),
+    ((-70.0, -70.2), (-60.0, -59.5), 0.5),
+    ((-60.0, -62.0), (-70.0, -71.0), -1.0),
+])
+def test_growth_is_the_largest_among_the_modes(dm, cm, expected):
+    early = {"dm": dm[0], "cm": cm[0]}
+    late = {"dm": dm[1], "cm": cm[1]}
+    assert ramp.growth(early, late, FLOOR) == pytest.approx(expected)
+
+
+def test_growth_judges_only_modes_above_their_floor():
+    early = {"dm": -95.0, "cm": -60.0}
+    late = {"dm": -91.0, "cm": -60.2}
+    # dm rises 4 dB but stays within 10 dB of its floor
+    assert ramp.growth(early, late, FLOOR) == pytest.approx(-0.2)
+    assert ramp.growth({"dm": -99.0, "cm": -99.0}, {"dm": -95.0, "cm": -96.0}, FLOOR) == ramp.UNJUDGED_DB
+
+
+# MEASUREMENT
+
+FREQUENCY = hqspice.FREQUENCY
+PERIOD = hqspice.PERIOD
+
+
+def uneven_time(stop, seed=3):
+    generator = numpy.random.default_rng(seed)
+    steps_taken = generator.uniform(PERIOD / 80, PERIOD / 40, int(stop / (PERIOD / 80)) + 10)
+    time = numpy.concatenate([[0.0], numpy.cumsum(steps_taken)])
+    return time[time <= stop]
+
+
+def dbm(peak):
+    return 10 * math.log10(peak ** 2 / 2 / 50.0 / 1e-3)
+
+
+def test_measure_ramp_reads_each_level():
+    # Bias alone, then levels 0, 1 and 2 at 0.25, 0.5 and 1 V, each reached 5 ns after its change, the
+    # first unit held for 250 ns, and SP2a's bias node 20 mV off after the change to level 2, settling
+    # with 10 ns
+    changes = [40e-9, 80e-9, 330e-9, 455e-9]
+    end = 580e-9
+    timeline = [(0.0, ramp.OFF), (changes[0], ramp.WAIT), (changes[1], 0), (changes[2], 1), (changes[3], 2)]
+    time = uneven_time(end + 2 * PERIOD)
+    angle = 2 * numpy.pi * FREQUENCY * time
+    amplitude = numpy.zeros_like(time)
+    for change, peak in zip(changes[1:], (0.25, 0.5, 1.0)):
+        amplitude[time > change + 5e-9] = peak
+    output = {"time": time, "v(outp)": 0.5 * amplitude * numpy.sin(angle), "v(outn)": -0.5 * amplitude * numpy.sin(angle)}
+    grid = {"time": time}
+    for node in ramp.startup_post.BIAS_NODES:
+        grid[node] = numpy.full(time.size, 0.7) + 0.02 * numpy.sin(angle)
+    after = numpy.clip(time - changes[3], 0, None)
+    grid["v(xdut.bias_2a)"] = 1.28 + 0.02 * numpy.exp(-after / 10e-9) * (time >= changes[3])
+    static = {0: dbm(0.25), 1: dbm(0.5), 2: dbm(1.0)}
+    floors = {level: {"dm": -200.0, "cm": -200.0} for level in (0, 1, 2)}
+
+    results = ramp.measure_ramp(output, grid, timeline, end, static, ROWS, floors, 25e-9)
+
+    assert [result["name"] for result in results] == ["bias to 0", "0 to 1", "1 to 2"]
+    for result in results:
+        assert result["settle_db"] == pytest.approx(0.0, abs=1e-3)
+        assert result["output_within"] == pytest.approx(result["change"] + 5e-9, abs=2 * PERIOD)
+    assert results[2]["node"] == "v(xdut.bias_2a)"
+    assert results[2]["bias_v"] == pytest.approx(0.02 * math.exp(-2), rel=0.05)
+    assert results[0]["bias_v"] == pytest.approx(0.0, abs=1e-4)
+    assert "v(xdut.unit_1)" not in results[0]["errors"] and "v(xdut.tail_2b)" not in results[0]["errors"]
+
+
+def test_measure_ramp_judges_the_last_stretch_of_a_long_step():
+    # The first unit reaches its level only 200 ns after its change, inside its 250 ns step
+    changes = [40e-9, 80e-9, 330e-9]
+    end = 455e-9
+    timeline = [(0.0, ramp.OFF), (changes[0], ramp.WAIT), (changes[1], 0), (changes[2], 1)]
+    time = uneven_time(end + 2 * PERIOD)
+    angle = 2 * numpy.pi * FREQUENCY * time
+    amplitude = numpy.where(time > changes[1] + 200e-9, 0.25, 0.125)
+    amplitude[time > changes[2] + 5e-9] = 0.5
+    output = {"time": time, "v(outp)": 0.5 * amplitude * numpy.sin(angle), "v(outn)": -0.5 * amplitude * numpy.sin(angle)}
+    grid = {"time": time, **{node: numpy.full(time.size, 0.7) for node in ramp.startup_post.BIAS_NODES}}
+    floors = {level: {"dm": -200.0, "cm": -200.0} for level in (0, 1)}
+    results = ramp.measure_ramp(output, grid, timeline, end, {0: dbm(0.25), 1: dbm(0.5)}, ROWS, floors, 25e-9)
+    assert results[0]["settle_db"] == pytest.approx(0.0, abs=1e-3)
+
+    late = numpy.where(time > changes[1] + 240e-9, 0.25, 0.125)
+    late[time > changes[2] + 5e-9] = 0.5
+    output = {"time": time, "v(outp)": 0.5 * late * numpy.sin(angle), "v(outn)": -0.5 * late * numpy.sin(angle)}
+    results = ramp.measure_ramp(output, grid, timeline, end, {0: dbm(0.25), 1: dbm(0.5)}, ROWS, floors, 25e-9)
+    assert results[0]["settle_db"] == pytest.approx(20 * math.log10(2), abs=0.01)
+
+
+def test_measure_ramp_fails_on_a_missing_node():
+    time = uneven_time(300e-9)
+    timeline = [(0.0, ramp.WAIT), (40e-9, 0)]
+    output = {"time": time, "v(outp)": numpy.sin(2 * numpy.pi * FREQUENCY * time), "v(outn)": numpy.zeros(time.size)}
+    grid = {"time": time}
+    with pytest.raises(ValueError, match="lacks"):
+        ramp.measure_ramp(output, grid, timeline, 290e-9, {0: 0.0}, ROWS, {0: FLOOR}, 25e-9)

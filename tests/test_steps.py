@@ -241,3 +241,58 @@ def test_held_nodes_leave_out_what_a_change_switches():
     assert "v(xdut.xsplit_2b.drive)" in ramp.held_nodes(3, 2, rows)
     low = set(ramp.startup_post.BIAS_NODES) - set(ramp.held_nodes(1, 0, rows))
     assert low == {"v(xdut.tail_2b)", "v(xdut.supply_2b)", *ramp.unit_nodes(1)}
+
+
+# RESIDUAL BESIDE THE CARRIER
+
+SPUR = 0.7e9
+
+
+def spur_dbm(peak, resistance=50.0):
+    return 10 * math.log10(peak ** 2 / 2 / resistance / 1e-3)
+
+
+def carrier_with_harmonics(amplitude=1.0):
+    return amplitude * (numpy.sin(ANGLE) + 0.2 * numpy.sin(3 * ANGLE + 0.4) + 0.05 * numpy.cos(7 * ANGLE))
+
+
+def test_residual_reads_a_spur_beside_the_carrier():
+    trace = carrier_with_harmonics() + 1e-3 * numpy.sin(2 * numpy.pi * SPUR * TIME)
+    level = steps.carrier_residual_dbm(TIME, trace, FREQUENCY, CHANGE, STOP, 15, 50.0)
+    assert level == pytest.approx(spur_dbm(1e-3), abs=0.3)
+
+
+@pytest.mark.parametrize("first, second", [(1e-3, 2e-3), (2e-3, 1e-3)])
+def test_residual_of_twice_the_spur_reads_six_db_more(first, second):
+    levels = [steps.carrier_residual_dbm(TIME, carrier_with_harmonics() + peak * numpy.sin(2 * numpy.pi * SPUR * TIME),
+                                         FREQUENCY, CHANGE, STOP, 15, 50.0) for peak in (first, second)]
+    assert levels[1] - levels[0] == pytest.approx(20 * math.log10(second / first), abs=0.2)
+
+
+def test_residual_leaves_out_the_harmonics_and_a_settling_envelope():
+    # A 2 % drift of the envelope across the window, on a carrier with its third harmonic
+    envelope = 1.0 + 0.02 * (TIME - CHANGE) / (STOP - CHANGE)
+    trace = envelope * (numpy.sin(ANGLE) + 0.2 * numpy.sin(3 * ANGLE + 0.4))
+    level = steps.carrier_residual_dbm(TIME, trace, FREQUENCY, CHANGE, STOP, 15, 50.0)
+    assert level < spur_dbm(1e-3) - 30
+
+
+def test_residual_keeps_a_harmonic_above_the_order_fitted():
+    fewer = steps.carrier_residual_dbm(TIME, carrier_with_harmonics(), FREQUENCY, CHANGE, STOP, 5, 50.0)
+    assert fewer == pytest.approx(spur_dbm(0.05), abs=0.5)
+
+
+def test_residual_input_fails():
+    trace = carrier_with_harmonics()
+    with pytest.raises(ValueError, match="harmonics"):
+        steps.carrier_residual_dbm(TIME, trace, FREQUENCY, CHANGE, STOP, 0, 50.0)
+    with pytest.raises(ValueError, match="cannot hold"):
+        steps.carrier_residual_dbm(TIME, trace, FREQUENCY, CHANGE, STOP, 40, 50.0)
+    with pytest.raises(ValueError, match="resistance"):
+        steps.carrier_residual_dbm(TIME, trace, FREQUENCY, CHANGE, STOP, 15, 0.0)
+    with pytest.raises(ValueError, match="not inside the data"):
+        steps.carrier_residual_dbm(TIME, trace, FREQUENCY, CHANGE, 2 * STOP, 15, 50.0)
+    garbled = trace.copy()
+    garbled[50] = numpy.nan
+    with pytest.raises(ValueError, match="NaN"):
+        steps.carrier_residual_dbm(TIME, garbled, FREQUENCY, CHANGE, STOP, 15, 50.0)
