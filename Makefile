@@ -4,7 +4,7 @@ CONFIGS := $(wildcard signoff/*.toml)
 CORNER ?= tt
 JOBS ?= $(shell nproc)
 
-.PHONY: install test pytest layout extract layout-plot flow flow-plot sim gmid crossings mismatch noise curve twotone convergence convergence-ladder ladder level-table plots clean
+.PHONY: install test pytest layout extract layout-plot flow flow-plot sim gmid crossings mismatch noise curve twotone convergence convergence-ladder ladder level-table plots ramp-plot clean
 
 # The project's own packages install in place, built by the backend pinned in requirements.txt.
 install:
@@ -153,7 +153,12 @@ level-table: install extract
 plots: install extract
 	signoff sim signoff/horizon_quad.toml sparams model --corner tt,ss_hot,ss_cold,ff_cold -j $(JOBS) \
 		--out build/plots
-	$(PYTHON) doc/plots/make_plots.py
+	$(PYTHON) doc/plots/make_plots.py gain stability compression phase twotone noise ladder
+
+# The ramp bench at tt, and the datasheet's plot of its output envelope and enables
+ramp-plot: install extract
+	signoff sim signoff/horizon_quad.toml ramp --corner tt --out build/ramp
+	$(PYTHON) doc/plots/make_plots.py ramp
 
 clean:
 	rm -rf build

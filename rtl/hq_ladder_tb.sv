@@ -177,6 +177,7 @@ module hq_ladder_tb;
     int   last_change        = NEVER;
     int   last_load          = NEVER;
     int   hold               = 0;
+    int   step_held          = 0;  // least clocks that the last move holds
 
     always @(posedge clk) begin : check
         logic [6:0] row;
@@ -235,9 +236,9 @@ module hq_ladder_tb;
             // One level per ramp step, no unit inside the bias wait, the bias last off
             if (state - previous_state > 1 || previous_state - state > 1)
                 fail($sformatf("level moved from state %0d to %0d in one clock", previous_state, state));
-            if (state != previous_state && clock - last_change < ramp_step)
-                fail($sformatf("level moved %0d clocks after the last move, RAMP_STEP is %0d",
-                               clock - last_change, ramp_step));
+            if (state != previous_state && clock - last_change < step_held)
+                fail($sformatf("level moved %0d clocks after the last move, which should hold %0d",
+                               clock - last_change, step_held));
             if (units && bias_clocks < bias_wait)
                 fail($sformatf("unit enabled after %0d clocks of bias_en, BIAS_WAIT is %0d",
                                bias_clocks, bias_wait));
@@ -292,6 +293,7 @@ module hq_ladder_tb;
             last_change = clock;
             last_load   = clock;
             hold        = previous_state == OFF && state == 1 ? first_step : ramp_step;
+            step_held   = hold;
         end
         if (bias && !previous_bias) begin
             last_load = clock;

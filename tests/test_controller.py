@@ -102,13 +102,14 @@ def test_reset_test_passes(tmp_path):
     assert "UNKNOWN" not in log and "NONZERO" not in log
 
 
-# The defaults are equal, so only unequal values show a bias wait and a ramp step taken for each other.
-@pytest.mark.parametrize("bias_wait, ramp_step", [(7, 3), (2, 5), (1, 1)])
-def test_testbench_passes_at_other_parameters(tmp_path, bias_wait, ramp_step):
+# Unequal values show a bias wait, a first step and a ramp step taken for one another.
+@pytest.mark.parametrize("bias_wait, first_step, ramp_step", [(7, 2, 3), (2, 9, 5), (1, 1, 1), (3, 4, 6)])
+def test_testbench_passes_at_other_parameters(tmp_path, bias_wait, first_step, ramp_step):
     parameters = tmp_path / "parameters.sv"
     parameters.write_text(
         "module parameters;\n"
         f"    defparam hq_ladder_tb.dut.BIAS_WAIT = {bias_wait};\n"
+        f"    defparam hq_ladder_tb.dut.FIRST_STEP = {first_step};\n"
         f"    defparam hq_ladder_tb.dut.RAMP_STEP = {ramp_step};\n"
         "endmodule\n")
     _, value = controller.simulate("testbench", work(tmp_path), LEVELS, extra=[parameters], roots=["parameters"])

@@ -29,6 +29,9 @@ LADDER_RECORDS = (ROOT / "doc/records/ladder.md", ROOT / "doc/records/ladder_sup
 LADDER_CORNERS = ["tt", "ss_hot", "ss_cold", "ff_cold", "ff_hot_low"]
 LADDER_LEVELS = [0, 1, 2, 3]
 LADDER_RUN = re.compile(r"^ladder (\S+?)(?: vdd=(\S+))?: (.+)$")
+RAMP = BUILD / "ramp/spec/ramp/tt"
+RAMP_ENABLES = ["bias_en", "unit_1_low", "unit_en_0", "unit_en_1", "unit_en_2", "unit_en_3", "branch_b_en"]
+STATIC = re.compile(r"^pout_level(\d)_dbm = (\S+)$", re.MULTILINE)
 CONFIGURATIONS = [ROOT / "signoff/corners.limits.toml", ROOT / "signoff/horizon_quad_crossings.toml"]
 HERE = pathlib.Path(__file__).resolve().parent
 
@@ -265,6 +268,39 @@ def ladder_plot():
     finish(figure, power_axis, "ladder.png")
 
 
+def ramp_plot():
+    from hqmeasure import fourier, steps, waveform
+
+    output = waveform.read_wrdata(required(RAMP / "ramp.txt", "make ramp-plot"))
+    enables = waveform.read_wrdata(required(RAMP / "ramp_grid.txt", "make ramp-plot"))
+    log = required(RAMP / "command.log", "make ramp-plot").read_text()
+    static = {int(level): float(value) for level, value in STATIC.findall(log)}
+    if sorted(static) != LADDER_LEVELS:
+        raise SystemExit(f"{RAMP / 'command.log'} gives no static output for every level")
+
+    time = output["time"]
+    starts, peaks = steps.envelope(time, output["v(outp)"] - output["v(outn)"], 2.45e9, 0.0, float(time[-1]))
+    levels = numpy.maximum(fourier.power_dbm(numpy.maximum(peaks, 1e-12), 50.0), -60.0)
+
+    figure, (output_axis, enable_axis) = pyplot.subplots(2, 1, figsize=(8, 5.5), dpi=100, sharex=True,
+                                                         gridspec_kw={"height_ratios": [3, 2]})
+    output_axis.plot(1e9 * starts, levels, color="C0", linewidth=1)
+    for level, value in static.items():
+        output_axis.axhline(value, color="grey", linestyle=":", linewidth=0.8)
+        output_axis.text(1e9 * time[-1], value, f" level {level}", fontsize=7, va="center")
+    output_axis.set_ylabel("output envelope (dBm)")
+    output_axis.set_ylim(-45, 14)
+    output_axis.set_title("Ramp bench at tt, 1.8 V: the controller in Icarus drives the ladder, extracted unit",
+                          fontsize=9)
+    output_axis.grid(True, alpha=0.4)
+    for index, name in enumerate(RAMP_ENABLES):
+        trace = enables[f"v(logic_{name})"]
+        enable_axis.plot(1e9 * enables["time"], 1.5 * index + 0.8 * trace, color=f"C{index}", linewidth=1)
+    enable_axis.set_yticks([1.5 * index + 0.4 for index in range(len(RAMP_ENABLES))], RAMP_ENABLES, fontsize=7)
+    enable_axis.set_xlabel("time (ns)")
+    finish(figure, enable_axis, "ramp.png")
+
+
 PLOTS = {
     "gain": gain_plot,
     "stability": stability_plot,
@@ -273,6 +309,7 @@ PLOTS = {
     "twotone": two_tone_plot,
     "noise": noise_plot,
     "ladder": ladder_plot,
+    "ramp": ramp_plot,
 }
 
 
