@@ -222,8 +222,8 @@ def write_deck(settings, fixture, devices, vvp, times, amplitude):
         "",
         ".control",
         "set num_threads=1",
-        # ngspice drops trtol from 7 to 1 when a circuit holds an XSPICE device, which took the
-        # ramp to 2.7 times the time points of the static runs. xtrtol keeps theirs.
+        # ngspice drops trtol from 7 to 1 when a circuit holds an XSPICE device, which steps the
+        # ramp under a tighter limit than the static runs that it is judged against. xtrtol keeps theirs.
         "set xtrtol=7",
         "run",
         "set wr_singlescale",

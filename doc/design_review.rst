@@ -397,3 +397,74 @@ the project's own.
        2. The crossings other than ff_hot_low moved to signoff/horizon_quad_crossings.toml with
        copies of the sparams and drive rows and no faults, as the plan foresaw for this case.
      - The CPU of each bench and the whole run's time in doc/cpu_time.md.
+
+The level controller and its ramp
+---------------------------------
+
+The level controller was built from the plan's section on it, verified in Icarus and through the
+stock flow, and then run in ngspice with the whole circuit. These rows were found on the way.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 28 30
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run that covers it
+   * - 33
+     - Found by the ramp bench at tt: U1 coming on at level 0 from off left the output near
+       -42 dBm for about 55 ns and 0.5 dB short of its static level when the controller moved
+       on after its ramp step of 125 ns. U1's quarter copy charges the unit's mirror node and
+       gate feeds from vss. A run from the bias-only state put it within 0.2 dB after 119 ns
+       (ff_cold) to 167 ns (ss_hot). The step bench had only changed between levels.
+     - high
+     - The controller holds the first unit at level 0 for FIRST_STEP, eight clocks (250 ns),
+       and every later level for the ramp step of four. The ramp bench judges each level over
+       its last 25 ns. The failure note on the first unit keeps the runs.
+     - ramp_settling at the four locked corners and ff_hot_low, and the controller's
+       testbench, which holds the first step's timing.
+   * - 34
+     - Found by the controller's testbench: after each reset release ready rose for one clock
+       from the reset value of the input register, while tx_en asked for level 3 and every
+       enable was off.
+     - low
+     - A register holds ready low until the first request after reset is registered.
+     - controller_failures, and a test that puts the old line back and counts its two failures.
+   * - 35
+     - Found in the first ramp run: with any XSPICE device in the circuit ngspice lowers trtol
+       from 7 to 1 ("Reducing trtol to 1 for xspice 'A' devices"), so the ramp stepped under a
+       tighter truncation limit than the static runs against whose outputs it is judged. It had
+       not finished after 22 CPU minutes at tt. With xtrtol at 7 a 520 ns cut of the same deck
+       took 175 s.
+     - medium
+     - The ramp deck sets xtrtol to 7, so the ramp and its static runs step alike.
+     - The CPU of the ramp bench in doc/cpu_time.md.
+   * - 36
+     - The ramp bench costs about 14 CPU minutes a corner at five corners. Beside the ladder and
+       step benches, which make the same static runs and two of its changes, and the ladder's
+       fault, which reran the ladder bench at four corners, CI would pass its 30 minutes.
+     - medium
+     - The ramp bench makes the ladder bench's drive search and static runs itself and prints
+       its figures, so the ladder rows read the ramp bench, and its level changes include every
+       change that the step bench made. The step bench is gone and the ladder bench runs only
+       in `make ladder`. The ladder's enable swap is caught by the model's row at every level
+       in seconds (13.7 dB at level 2 at tt).
+     - The ramp rows and the ladder rows at their corners, and the fault entry on
+       model_level_error.
+   * - 37
+     - Found by the ramp bench: with branch_b_en low, SP2b's tail reference rises on its 2 uA
+       trickle for some 300 ns after bias_en comes up, 120 mV over the first unit's step at tt,
+       and the bias error read it as a held node.
+     - low
+     - SP2b's tail and its filtered supply count as held only while its tail is on. They set
+       nothing while it is off, and the change from level 2 to 3 judges the tail's return.
+     - ramp_bias_error at tt, ff_cold and ss_cold.
+   * - 38
+     - The controller's bias wait must cover the slowest bias node at ss_cold. The start-up
+       deck at ss_cold, with its bias nodes written out, put the units' and SP1's gates within
+       10 mV of their operating points 129 ns after the supply ramp starts.
+     - medium
+     - BIAS_WAIT of six clocks, 187.5 ns from bias_en, about 1.45 times that time.
+     - ramp_bias_error from 20 ns after the first unit comes on, at tt, ff_cold and ss_cold.
