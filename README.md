@@ -37,6 +37,32 @@ The enables are 1.8 V CMOS inputs from the level controller on the same die, and
 | 2 | 1 | 0 | 0011 | 0 | U1, U2 |
 | 3 | 1 | 1 | 1111 | 0 | U1 to U4 |
 
+## Level controller
+
+rtl/hq_ladder.sv drives the enables. It is a small synchronous block on the transceiver's 32 MHz reference, on the same die. It registers tx_en and the target level once, brings bias_en up, waits for the bias, switches U1 on at level 0, and then moves one level a step toward the target, in either direction. A new target is taken at the next step. When tx_en falls the ladder ramps down to off, and bias_en falls on the next clock. After reset every output is 0.
+
+| Port | Direction | Function |
+|---|---|---|
+| clk | input | 32 MHz reference |
+| rst_n | input | asynchronous reset, released on the second clock edge |
+| tx_en | input | transmit request |
+| level[1:0] | input | target level, registered every clock |
+| bias_en, branch_b_en, unit_en[3:0], unit_1_low | output | the enables of horizon_quad, registered, as in the table of levels above |
+| ready | output | the enables stand at the target, or all off with tx_en low |
+
+| Parameter | Value | Sized from |
+|---|---|---|
+| BIAS_WAIT | 6 clocks, 187.5 ns | the slowest bias node at ss_cold in the start-up deck, within 10 mV of its operating point 129 ns after the supply ramp starts |
+| FIRST_STEP | 8 clocks, 250 ns | U1 from off to level 0, within 0.2 dB of its final output after 119 to 167 ns at four corners (failure note on the first unit) |
+| RAMP_STEP | 4 clocks, 125 ns | every change between levels within 0.2 dB of its static output in at most 86 ns in the step runs of the last CI run before the ramp |
+
+The controller is verified in four ways:
+
+- rtl/hq_ladder_tb.sv, a self-checking testbench in Icarus around the model. It reads the model's output at each level at tt from rtl/hq_ladder_levels.txt, which model/level_table.py generates (`make level-table`), and checks every clock of its sequences against the ramp's rules.
+- rtl/hq_ladder_reset_tb.sv, a reset test that counts any unknown output.
+- flow/run.py, which takes the controller through the stock OpenROAD flow on sky130hd with the slow and fast Liberty corners and a 5 % derate, then times the routed block at each corner alone.
+- benches/ramp.py, which runs the whole circuit in ngspice with the controller acting in Icarus through d_cosim (rtl/hq_ladder_cosim.sv puts its ports in one input and one output vector). The enables swing between the die's rails through 1 kohm and enter hq_bias through its own buffers.
+
 ## Results
 
 Every figure below comes from the last `.ci/run` on a clean clone, which runs `signoff run` on each configuration at ngspice's reltol of 1e-5, with the drawn unit extracted (Magic, capacitance only, parallel fingers merged) in all four places and the other blocks as schematics with junction areas and estimated wire loads between blocks. signoff/horizon_quad.toml holds the four locked corners (tt, ss_hot, ss_cold, ff_cold), every row and every planted fault. signoff/horizon_quad_crossings.toml holds the eight crossings of the specification's ranges where a row failed on the first circuit (ff_hot_low, fs_hot_low, sf_hot_low, ss_cold_low, ff_cold_high, tt_hot_low, ss_hot_low, ff_hot_high) with copies of the sparams, drive and model rows and the buffer loop row, and at ff_hot_low the power ladder's rows, with no faults. The large-signal rows run each corner at 1.71 V and 1.89 V. The worst value over both configurations is shown.
@@ -114,11 +140,14 @@ Every row of the three configurations is met, and each ends SIGNOFF PASS. The la
 | `make mismatch` | runs 30 mismatch samples at tt of the bias copy and unit quiescent currents, and writes doc/records/mismatch.md |
 | `make curve` | runs the transistors' drive sweep, the model's fit runs and the model's curve at tt and at ff_hot_high with 1.89 V, at reltol 1e-6, and writes doc/records/curve_tt.md and curve_ff_hot_high.md |
 | `make twotone` | runs two tones through the transistors at tt (-16 and -10 dBm a tone 49 MHz apart, and -16 dBm 4.9 MHz apart) beside the model's two-tone sweep, at reltol 1e-6, and writes doc/records/twotone_tt_*.md |
-| `make ladder` | runs the ladder bench at the five ladder corners at both supply ends and at tt at 1.8 V, writes doc/records/ladder.md and draws doc/plots/ladder.png |
+| `make ladder` | runs the ladder bench (the ramp bench's static runs alone) at the five ladder corners at their own supplies and at both supply ends, writes doc/records/ladder.md and ladder_supply_ends.md and draws doc/plots/ladder.png |
+| `make ramp-plot` | runs the ramp bench at tt and draws doc/plots/ramp.png |
+| `make flow` | runs the controller's OpenROAD flow and its timing check into build/flow |
+| `make flow-plot` | runs the flow and draws doc/plots/hq_ladder_layout.png with KLayout |
 | `make level-table` | runs the model bench at tt and writes the level controller's table of outputs, rtl/hq_ladder_levels.txt, with model/level_table.py |
 | `make noise` | runs the model's output noise estimate beside .noise of the whole chain at four corners, and writes doc/records/noise.md |
 | `make convergence` | reruns the drive, startup, unit, curve and twotone benches at tt with a tenfold tighter reltol and with half the step, and writes the change of every figure to doc/records/convergence.md |
-| `make convergence-ladder` | does the same for the ladder, step and level_startup benches, and writes doc/records/convergence_ladder.md |
+| `make convergence-ladder` | does the same for the ramp and level_startup benches, and writes doc/records/convergence_ladder.md |
 | `make plots` | reruns the sparams and model benches at the locked corners and draws the datasheet's plots from them and from the curve, twotone and noise runs |
 | `make gmid` | remakes the gm/ID tables in design/ |
 
@@ -126,7 +155,7 @@ CI runs `.ci/run`, which checks the tools and calls `make test`.
 
 ## Sign-off
 
-The project needs `signoff`, the machine's sign-off command, together with ngspice, Magic, netgen, KLayout and the SKY130 kit under `$PDK_ROOT`. The last line of `signoff run` is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in signoff/pending.
+The project needs `signoff`, the machine's sign-off command, together with ngspice (with its d_cosim code model and Icarus library), Icarus Verilog, Magic, netgen, KLayout, Yosys, OpenROAD with OpenROAD-flow-scripts under `$FLOW_HOME`, and the SKY130 kit under `$PDK_ROOT`. The last line of `signoff run` is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in signoff/pending.
 
 Every configuration sets ngspice's reltol in its [vars], and the transient benches scale their step by the corner parameter step_scale (1 when it is not given). `make convergence` uses both to show that each transient figure is converged: it reruns every transient bench at tt with `-D reltol=` a tenth of its own and with `--at step_scale=0.5`. The curve and twotone records run at 1e-6, a tenth of the configuration's, because their 1 dB points and third-order products magnify a gain error about threefold. The command benches read the parameter as SIGNOFF_STEP_SCALE and the start-up deck as a .param, and a value that is not a positive finite number fails the run.
 
@@ -135,9 +164,11 @@ Every configuration sets ngspice's reltol in its [vars], and the transient bench
 | Folder | Contents |
 |---|---|
 | spice/ | one block a file (hq_inductor, hq_input_match, hq_splitter, hq_interstage, hq_unit, hq_combiner, hq_bias) and the top level horizon_quad |
+| rtl/ | the level controller hq_ladder, its cosim wrapper, its testbench and reset test, and the model's level table |
+| flow/ | the controller's OpenROAD flow script, its configuration and constraints, and its timing and layout checks |
 | layout/ | the gdstk script that draws hq_unit, and the script that merges the extraction's parallel fingers |
 | hqspice/ | the simulation plumbing that the command benches, the model and design/ share: the signoff environment, the fixture and deck lines, the .ac and .tran analyses, the ngspice run and its table, and the source and power levels |
-| benches/ | the bench fixture, the sparams, startup, buffer loop and quiescent decks, the drive, ladder, step, unit, model (model_gain.py), curve, twotone and noise command benches, the post scripts and the measurement package hqmeasure |
+| benches/ | the bench fixture, the sparams, startup, buffer loop and quiescent decks, the drive, ladder, ramp, controller, unit, model (model_gain.py), curve, twotone and noise command benches, the post scripts and the measurement package hqmeasure |
 | model/ | the model: block runs, their differential cascade, the AM-AM and AM-PM laws and their fit runs, the envelope cascade and the noise estimate |
 | design/ | the gm/ID table script and its tables, the junction-area script and the per-stage compression split |
 | signoff/ | the three configurations, the copied locked limits and the pending list |
