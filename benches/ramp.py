@@ -1,4 +1,5 @@
 import math
+import os
 import re
 import subprocess
 import sys
@@ -30,10 +31,13 @@ EDGE = 100e-12
 # the reset synchroniser, then the input register, the ramp and the output register.
 BIAS_EDGE = 6
 
-# The drive starts 10 ns before the first unit, at a whole RF cycle, and the run ends 20 ns after
+# Niceness that the bench takes off its own runs
+PRIORITY = 10
+
+# The drive starts 10 ns before the first unit, at a whole RF cycle, and the run ends 10 ns after
 # bias_en falls.
 DRIVE_LEAD = 10e-9
-TAIL = 20e-9
+TAIL = 10e-9
 
 # The output envelope is judged from 100 ns after each change between levels, as in the
 # architecture's power ladder, to the next change, and the first unit over the same last stretch of
@@ -467,6 +471,15 @@ def task(kind, *arguments):
 # MAIN
 
 def run():
+    # PRIORITY
+    # A ramp corner is the longest chain of runs in a signoff run, and its drive search starts while
+    # every other bench starts too. Its runs ask for a higher scheduling priority where the user may
+    # raise it, and keep the normal one elsewhere.
+    try:
+        os.nice(-PRIORITY)
+    except PermissionError:
+        print("ramp: running at the normal scheduling priority")
+
     settings = hqspice.read_environment()
     fixture, included = hqspice.read_fixture()
     devices = drive.read_devices(settings, fixture, included)

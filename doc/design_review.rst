@@ -420,8 +420,9 @@ stock flow, and then run in ngspice with the whole circuit. These rows were foun
        gate feeds from vss. A run from the bias-only state put it within 0.2 dB after 119 ns
        (ff_cold) to 167 ns (ss_hot). The step bench had only changed between levels.
      - high
-     - The controller holds the first unit at level 0 for FIRST_STEP, eight clocks (250 ns),
-       and every later level for the ramp step of four. The ramp bench judges each level over
+     - The controller holds the first unit at level 0 for FIRST_STEP, seven clocks (218.75 ns),
+       about 1.37 times the slowest first unit in the ramp (160 ns at ss_cold), and every later
+       level for the ramp step of four. The ramp bench judges each level over
        its last 25 ns. The failure note on the first unit keeps the runs.
      - ramp_settling at the four locked corners and ff_hot_low, and the controller's
        testbench, which holds the first step's timing.
@@ -468,3 +469,12 @@ stock flow, and then run in ngspice with the whole circuit. These rows were foun
      - medium
      - BIAS_WAIT of six clocks, 187.5 ns from bias_en, about 1.45 times that time.
      - ramp_bias_error from 20 ns after the first unit comes on, at tt, ff_cold and ss_cold.
+   * - 39
+     - Found by the first CI run with the ramp bench: ramp_stress read 2.13 V at ff_hot_low and
+       2.03 V at ff_cold across SP1's and SP2a's tail copies in hq_bias. With bias_en low their
+       drains float, and the master line's fall at bias_en pulled them to -0.43 V.
+     - high
+     - A weak NMOS keeper, always on, ties each drain to its stage's tail reference (failure note
+       on the tail copy drains). The gate copies' replica nodes dip to -0.15 V at bias_en, which
+       is 2.04 V across a gate copy at 1.89 V, a supply at which no bench runs the ramp.
+     - ramp_stress at the four locked corners and ff_hot_low.

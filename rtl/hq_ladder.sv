@@ -3,7 +3,7 @@
 
 module hq_ladder #(
     parameter int BIAS_WAIT  = 6,  // clocks from bias_en to the first unit
-    parameter int FIRST_STEP = 8,  // clocks that the first unit holds level 0
+    parameter int FIRST_STEP = 7,  // clocks that the first unit holds level 0
     parameter int RAMP_STEP  = 4   // clocks that each later level holds
 ) (
     input  logic       clk,

@@ -92,6 +92,14 @@ xspill_trickle vss off_branch copy_trickle vdd sky130_fd_pr__pfet_01v8 w=0.5 l=0
 xthrough_1 tail_1 vss copy_tail_1 vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xthrough_2a tail_2a vss copy_tail_2a vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
+* KEEPERS
+* With bias_en low the copies are off and the PMOS switches above open, so the copies' drains float.
+* When bias_en rose, the master line's fall pulled them to -0.43 V through the copies' gate-drain
+* capacitance, 2.13 V from drain to source at ff_hot_low. A weak NMOS, always on, ties each drain to
+* its stage's reference. With the copy on it moves the drain by about 4 mV.
+xkeep_1 copy_tail_1 vdd tail_1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=2 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xkeep_2a copy_tail_2a vdd tail_2a vss sky130_fd_pr__nfet_01v8 w=0.42 l=2 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
 * OFF STAGES
 * An off unit's mirror node goes to vss, so its input pair carries nothing. Its cascode gate divider
 * stays on inside the unit, because the off unit's drain still swings with its sum node.

@@ -9,7 +9,7 @@ import ramp
 RTL = """
 module hq_ladder #(
     parameter int BIAS_WAIT  = 6,  // clocks from bias_en to the first unit
-    parameter int FIRST_STEP = 8,  // clocks that the first unit holds level 0
+    parameter int FIRST_STEP = 7,  // clocks that the first unit holds level 0
     parameter int RAMP_STEP  = 4   // clocks that each later level holds
 ) ();
 endmodule
@@ -19,13 +19,13 @@ endmodule
 # CONTROLLER PARAMETERS
 
 def test_parameters_read_from_the_source():
-    assert ramp.controller_parameters(RTL) == (6, 8, 4)
+    assert ramp.controller_parameters(RTL) == (6, 7, 4)
 
 
 def test_parameters_in_another_order():
     text = RTL.replace("BIAS_WAIT  = 6", "SWAP = 1").replace("RAMP_STEP  = 4", "BIAS_WAIT = 3")
     text = text.replace("SWAP = 1", "RAMP_STEP = 5")
-    assert ramp.controller_parameters(text) == (3, 8, 5)
+    assert ramp.controller_parameters(text) == (3, 7, 5)
 
 
 @pytest.mark.parametrize("text, message", [
@@ -48,7 +48,7 @@ def test_schedule_follows_the_registers():
     # level every four clocks, and the bias one clock after the last unit
     assert expected == pytest.approx([203.125, 390.625, 640.625, 765.625, 890.625, 1015.625, 1140.625,
                                       1265.625, 1390.625, 1421.875])
-    assert times["stop"] == pytest.approx(1441.875e-9)
+    assert times["stop"] == pytest.approx(1431.875e-9)
     assert 890.625e-9 < times["target_low"] < 1015.625e-9 - ramp.CLOCK_PERIOD
     assert 1140.625e-9 < times["tx_off"] < 1265.625e-9 - ramp.CLOCK_PERIOD
     assert times["drive_start"] <= 390.625e-9 - ramp.DRIVE_LEAD

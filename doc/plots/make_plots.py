@@ -287,7 +287,7 @@ def ramp_plot():
     output_axis.plot(1e9 * starts, levels, color="C0", linewidth=1)
     for level, value in static.items():
         output_axis.axhline(value, color="grey", linestyle=":", linewidth=0.8)
-        output_axis.text(1e9 * time[-1], value, f" level {level}", fontsize=7, va="center")
+        output_axis.text(0.0, value + 0.6, f"level {level}", fontsize=7)
     output_axis.set_ylabel("output envelope (dBm)")
     output_axis.set_ylim(-45, 14)
     output_axis.set_title("Ramp bench at tt, 1.8 V: the controller in Icarus drives the ladder, extracted unit",
@@ -298,7 +298,10 @@ def ramp_plot():
         enable_axis.plot(1e9 * enables["time"], 1.5 * index + 0.8 * trace, color=f"C{index}", linewidth=1)
     enable_axis.set_yticks([1.5 * index + 0.4 for index in range(len(RAMP_ENABLES))], RAMP_ENABLES, fontsize=7)
     enable_axis.set_xlabel("time (ns)")
-    finish(figure, enable_axis, "ramp.png")
+    enable_axis.grid(True, alpha=0.4)
+    figure.tight_layout()
+    figure.savefig(HERE / "ramp.png")
+    pyplot.close(figure)
 
 
 PLOTS = {

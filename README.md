@@ -53,7 +53,7 @@ rtl/hq_ladder.sv drives the enables. It is a small synchronous block on the tran
 | Parameter | Value | Sized from |
 |---|---|---|
 | BIAS_WAIT | 6 clocks, 187.5 ns | the slowest bias node at ss_cold in the start-up deck, within 10 mV of its operating point 129 ns after the supply ramp starts |
-| FIRST_STEP | 8 clocks, 250 ns | U1 from off to level 0, within 0.2 dB of its final output after 119 to 167 ns at four corners (failure note on the first unit) |
+| FIRST_STEP | 7 clocks, 218.75 ns | U1 from off to level 0, within 0.2 dB of its final output after 119 to 167 ns at four corners, and after 117 to 160 ns in the ramp at the five ladder corners (failure note on the first unit) |
 | RAMP_STEP | 4 clocks, 125 ns | every change between levels within 0.2 dB of its static output in at most 86 ns in the step runs of the last CI run before the ramp |
 
 The controller is verified in four ways:
