@@ -470,11 +470,15 @@ stock flow, and then run in ngspice with the whole circuit. These rows were foun
      - BIAS_WAIT of six clocks, 187.5 ns from bias_en, about 1.45 times that time.
      - ramp_bias_error from 20 ns after the first unit comes on, at tt, ff_cold and ss_cold.
    * - 39
-     - Found by the first CI run with the ramp bench: ramp_stress read 2.13 V at ff_hot_low and
-       2.03 V at ff_cold across SP1's and SP2a's tail copies in hq_bias. With bias_en low their
-       drains float, and the master line's fall at bias_en pulled them to -0.43 V.
+     - Found by the first two CI runs with the ramp bench: ramp_stress read 2.13 V at ff_hot_low
+       and 2.03 V at ff_cold across SP1's and SP2a's tail copies in hq_bias, then 2.08 V across
+       SP2b's. With bias_en low a copy's drain that reaches its stage through a PMOS switch
+       floats, and the master line's fall at bias_en pulled it to -0.43 V. The gate copies'
+       replica nodes dipped to -0.15 V, 2.05 V across a copy at 1.89 V, a supply at which no
+       bench runs the ramp.
      - high
-     - A weak NMOS keeper, always on, ties each drain to its stage's tail reference (failure note
-       on the tail copy drains). The gate copies' replica nodes dip to -0.15 V at bias_en, which
-       is 2.04 V across a gate copy at 1.89 V, a supply at which no bench runs the ramp.
+     - A weak NMOS keeper on SP1's and SP2a's tail copies, an NMOS beside the PMOS switches that
+       carry SP2b's tail copy and trickle while branch_b_en is low, and about 0.3 pF on each
+       replica node (failure note on the bias copy drains). Cut runs of the ramp at ff_hot_low
+       read 1.73 V at 1.71 V and 1.91 V at 1.89 V.
      - ramp_stress at the four locked corners and ff_hot_low.

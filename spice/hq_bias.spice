@@ -34,6 +34,14 @@ xgate_1 gate_1 line vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=1 nf=8 ad=5.8 as=7.25
 xgate_2a gate_2a line vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=1 nf=8 ad=5.8 as=7.25 pd=2.32 ps=12.9
 xgate_2b gate_2b line vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=1 nf=8 ad=5.8 as=7.25 pd=2.32 ps=12.9
 
+* The replica nodes sit near 0 V while bias_en is low, and the second line's fall at bias_en pulled
+* them to -0.15 V through the copies' gate-drain capacitance, 2.05 V across a copy at 1.89 V. About
+* 0.3 pF on each holds them up, and the copy then sees 1.83 V at most. It adds about 8 ns at 50 uA to
+* their rise.
+xhold_gate_1 gate_1 vss sky130_fd_pr__cap_mim_m3_1 w=12 l=12
+xhold_gate_2a gate_2a vss sky130_fd_pr__cap_mim_m3_1 w=12 l=12
+xhold_gate_2b gate_2b vss sky130_fd_pr__cap_mim_m3_1 w=12 l=12
+
 * BUFFER COPIES
 * 25 uA each for the splitters' bias buffers, on the second line, so that a buffer stays on with
 * bias_en while its splitter's tail is off
@@ -78,6 +86,7 @@ xspill_4 copy_4 off_4 dummy_4 vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.5
 xdummy_4 dummy_4 vss vss sky130_fd_pr__res_high_po w=1.41 l=14.5 $ 3.4 kohm
 xsteer_2b tail_2b off_branch copy_tail_2b vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xspill_2b dummy_tail_2b on_branch copy_tail_2b vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xspill_2b_n copy_tail_2b off_branch dummy_tail_2b vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xdummy_tail_2b dummy_tail_2b vss vss sky130_fd_pr__res_high_po w=1.41 l=74 $ 17 kohm
 
 * SP2B TRICKLE
@@ -86,6 +95,7 @@ xdummy_tail_2b dummy_tail_2b vss vss sky130_fd_pr__res_high_po w=1.41 l=74 $ 17 
 * 45 ns. The tail then carries 0.23 to 0.27 mA, 4 % of its current.
 xtrickle_2b copy_trickle line vdd vdd sky130_fd_pr__pfet_01v8 w=0.8 l=1 nf=1 ad=0.232 as=0.232 pd=2.18 ps=2.18
 xsteer_trickle tail_2b on_branch copy_trickle vdd sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xsteer_trickle_n copy_trickle off_branch tail_2b vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xspill_trickle vss off_branch copy_trickle vdd sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
 
 * Switches that are always on put SP1's and SP2a's tail copies at the drain voltage of SP2b's
@@ -96,7 +106,8 @@ xthrough_2a tail_2a vss copy_tail_2a vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1
 * With bias_en low the copies are off and the PMOS switches above open, so the copies' drains float.
 * When bias_en rose, the master line's fall pulled them to -0.43 V through the copies' gate-drain
 * capacitance, 2.13 V from drain to source at ff_hot_low. A weak NMOS, always on, ties each drain to
-* its stage's reference. With the copy on it moves the drain by about 4 mV.
+* its stage's reference. With the copy on it moves the drain by about 4 mV. SP2b's tail copy and its
+* trickle take an NMOS beside the PMOS switch that carries them while branch_b_en is low instead.
 xkeep_1 copy_tail_1 vdd tail_1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=2 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xkeep_2a copy_tail_2a vdd tail_2a vss sky130_fd_pr__nfet_01v8 w=0.42 l=2 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 

@@ -1,15 +1,19 @@
-# Tail copy drains pulled below ground at bias_en
+# Bias copy drains pulled below ground at bias_en
 
 ## What we saw
 The first CI run with the ramp bench missed ramp_stress at two corners: 2.13 V at ff_hot_low and 2.03 V at ff_cold, from drain to source of the tail copies of SP1 and SP2a in hq_bias (xtail_1, xtail_2a). Every static level and the step runs had stayed at or below the supply.
 
 ## Cause
-The ramp is the first bench that raises bias_en after the supply is up. While bias_en is low the master line sits at vdd, so the tail copies are off, and the always-on PMOS switches that lead their drains to the splitters' tail references are off as well, because their terminals sit near 0 V. The copies' drains then float. When bias_en rose the master line fell by about 1 V in 15 ns, and the copies' gate-drain capacitance pulled the floating drains to -0.43 V before the copies turned on. A run of the ramp deck at ff_hot_low cut to 300 ns with those drains written out (an experiment outside the benches) showed the dip 14 ns after bias_en.
-
-SP2b's copy does not float, because its spill switch ties it to its dummy resistor while its tail is off. The unit copies spill into their dummies too.
+The ramp is the first bench that raises bias_en after the supply is up. While bias_en is low both lines of hq_bias sit at vdd, so every copy is off. A copy whose drain reaches its stage only through a PMOS switch then floats, because the switch's terminals sit near 0 V. When bias_en rose the master line fell by about 1 V in 15 ns, and the copies' gate-drain capacitance pulled the floating drains to -0.43 V before the copies turned on. A run of the ramp deck at ff_hot_low cut to 300 ns with those drains written out (an experiment outside the benches) showed the dip 14 ns after bias_en.
 
 ## Fix
-A weak NMOS, always on (0.42/2 um, gate at vdd), ties each of the two drains to its stage's tail reference. In the same cut run the drains stayed at or above 0 V and the largest drain-to-source voltage was 1.70 V at 1.71 V. With the copy on the keeper moved the drain by 4 mV, from 1.1107 to 1.1066 V.
+- A weak NMOS keeper, always on (0.42/2 um, gate at vdd), ties the drains of SP1's and SP2a's tail copies to their stages' tail references. In the same cut run the drains stayed at or above 0 V. With the copy on the keeper moved the drain by 4 mV, from 1.1107 to 1.1066 V.
+- The second CI run then showed the same on SP2b's tail copy, 2.08 V at ff_hot_low, and a cut run with every terminal pair found its trickle copy and the gate copies too. SP2b's tail copy and its trickle float through their PMOS switches while branch_b_en is low, and each now has an NMOS beside the switch that carries it then, gated by off_branch.
+- The gate copies feed their splitters' replica nodes directly, which dipped to -0.15 V, 2.05 V across a copy at 1.89 V. A MIM of about 0.3 pF on each replica node holds it up.
 
-## Not yet judged
-The gate copies drive their splitters' replica nodes directly. In the same run SP1's replica node dipped to -0.15 V at bias_en, 1.86 V across its copy at 1.71 V. The ramp runs at each corner's own supply, so the same dip at 1.89 V, about 2.04 V, is not run by any bench.
+Cut runs of the ramp deck at ff_hot_low (320 ns, every terminal pair, extracted unit) gave the largest terminal-pair voltage of the whole circuit:
+
+| Supply | Before | With the SP2b switches | With the replica caps too |
+|---|---|---|---|
+| 1.71 V | 2.08 V, SP2b's tail copy | 1.86 V, SP1's gate copy | 1.73 V, an enable inverter |
+| 1.89 V | 2.28 V, SP2b's tail copy | 2.05 V, SP1's gate copy | 1.91 V, an enable inverter |
