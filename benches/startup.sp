@@ -24,16 +24,18 @@ iiref iref 0 dc 50u pwl(0 {powered*50u} 50n 50u)
 
 * SOURCE WITH KICKS
 * A symmetric ramp excites only the common mode and ngspice adds no noise, so the input gets a
-* repeatable kick of 1 mV for 50 ps, in differential and in common mode together.
-vsource_p source_p 0 pwl(0 0 {kick} 0 {kick+10p} 1.5m {kick+50p} 1.5m {kick+60p} 0)
-vsource_n source_n 0 pwl(0 0 {kick} 0 {kick+10p} 0.5m {kick+50p} 0.5m {kick+60p} 0)
+* repeatable kick of 1 mV for 40 ps between 20 ps edges, in differential and in common mode together.
+* With 10 ps edges the run of the start-up fault at ss_cold stopped at the end of the kick with
+* "Timestep too small" on the package node.
+vsource_p source_p 0 pwl(0 0 {kick} 0 {kick+20p} 1.5m {kick+60p} 1.5m {kick+80p} 0)
+vsource_n source_n 0 pwl(0 0 {kick} 0 {kick+20p} 0.5m {kick+60p} 0.5m {kick+80p} 0)
 rsource_p source_p inp 25
 rsource_n source_n inn 25
 
 * UNIT KICK
 * One gate of U1 alone gets a 4 uA pulse (about 1 mV on its node) at the same time, which excites
 * the modes between units that cancel at the output and that the input kick cannot reach.
-ikick_u1 0 xdut.gate_u1p pwl(0 0 {kick} 0 {kick+10p} 4u {kick+50p} 4u {kick+60p} 0)
+ikick_u1 0 xdut.gate_u1p pwl(0 0 {kick} 0 {kick+20p} 4u {kick+60p} 4u {kick+80p} 0)
 
 * LOAD
 rload_p outp 0 25

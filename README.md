@@ -88,14 +88,19 @@ Every figure below comes from the last `.ci/run` on a clean clone, which runs `s
 | buffer_phase_margin (project's row) | at least 60 degrees | 63.8 degrees | ss_hot_low, level 2 | buffer loop | extracted unit | met |
 | ladder_k_dm, ladder_k_cm (project's rows) | at least 1 | 1.1e5, 1.037 | ss_cold and ff_hot_low, level 2 | sparams | extracted unit | met |
 | ladder_startup_growth (project's row) | at most 0.01 dB | no mode above the floor | every point | level start-up | extracted unit | met |
-| ladder_step (project's row) | 4 to 8 dB | 5.53 to 6.57 dB | ss_cold and ff_hot_low | ladder | extracted unit | met |
-| ladder_stress (project's row) | at most 2.0 V | 1.89 V | ff_cold | ladder | extracted unit | met |
-| ladder_power_2, _1, _0 (project's rows) | at most 55, 40 and 30 mW | 48.3, 35.3 and 28.5 mW | tt | ladder | extracted unit | met |
-| step_settling (project's row) | at most 0.2 dB | 0.131 dB | ss_hot, level 1 to 0 | step | extracted unit | met |
-| step_stress (project's row) | at most 2.0 V | 1.94 V | ff_cold | step | extracted unit | met |
-| step_bias_error (project's row) | at most 10 mV | 2.95 mV | tt, level 3 to 2 | step | extracted unit | met |
+| ladder_step (project's row) | 4 to 8 dB | @STEP@ | @STEPWHERE@ | ramp (static runs) | extracted unit | met |
+| ladder_stress (project's row) | at most 2.0 V | @LSTRESS@ | @LSTRESSWHERE@ | ramp (static runs) | extracted unit | met |
+| ladder_power_2, _1, _0 (project's rows) | at most 55, 40 and 30 mW | @PDC@ mW | tt | ramp (static runs) | extracted unit | met |
+| ramp_settling (project's row) | at most 0.2 dB | @SETTLE@ | @SETTLEWHERE@ | ramp | extracted unit | met |
+| ramp_stress (project's row) | at most 2.0 V | @RSTRESS@ | @RSTRESSWHERE@ | ramp | extracted unit | met |
+| ramp_bias_error (project's row) | at most 10 mV | @BIAS@ | @BIASWHERE@ | ramp | extracted unit | met |
+| ramp_growth (project's row) | at most 0.1 dB | no mode above its floor | every ladder corner | ramp | extracted unit | met |
+| model_level_error (project's row) | at most 0.5 dB | @MLE@ | @MLEWHERE@ | model | model against extracted unit | met |
+| controller_failures, controller_unknown_outputs (project's rows) | 0 | 0 and 0 | | controller testbench, reset test | RTL in Icarus | met |
+| flow_setup_slack, flow_hold_slack (project's rows) | at least 0 ns | @SETUP@ and @HOLD@ ns | @SLACKWHERE@ | flow | routed controller | met |
+| flow_route_violations, flow_antenna_violations (project's rows) | 0 | 0 and 0 | | flow | routed controller | met |
 
-The stress rows now read the die's supply, 1.89 V at 1.89 V, on the enable buffers and steering switches of hq_bias. Before the ladder the worst was a unit cascode at 1.56 V (ss_cold_low, 1.89 V). The step bench's 1.94 V at ff_cold is the die's supply ringing at an enable edge, on SP2b's spill switch.
+The stress rows at a static level read the die's supply, 1.89 V at 1.89 V, on the enable buffers and steering switches of hq_bias. Before the ladder the worst was a unit cascode at 1.56 V (ss_cold_low, 1.89 V). The ramp's largest terminal-pair voltage, @RSTRESSTEXT@, comes when bias_en rises and the bias lines fall from vdd. In the first CI run with the ramp it read 2.13 V across copies whose drains floated while bias_en was low, and hq_bias now ties them (failure note on the bias copy drains).
 
 The table below comes from `make ladder` (doc/records/ladder.md and doc/records/ladder_supply_ends.md), which runs the ladder bench at the five ladder corners at their own supplies and at both supply ends, at the input drive that gives 10 dBm at level 3. Each cell lists levels 3, 2, 1 and 0, and the steps are each level's output below the one above.
 
@@ -117,13 +122,13 @@ The DC power aims at tt and 1.8 V are 55, 40 and 30 mW at levels 2, 1 and 0, and
 
 The compression row holds the absolute difference from the small-signal gain. At tt the gain at 10 dBm sits 0.07 dB below the small-signal gain, and at the hot crossings with low passives up to 0.56 dB below it, where the splitters carry most of the compression. The units expand by 0.1 to 0.2 dB, because their class AB bias sits near the input pair's third-order null, and they offset part of the splitters' share. At ngspice's default reltol of 1e-3 the last signed-off run read 0.25 dB at that point. The failure note on the transient tolerance gives the runs that set the tolerance.
 
-The start-up bench kicks the circuit at 140 ns, once every bias node stands within 10 mV of its operating point, and prints the largest bias error at the kick. A buffer copies each splitter's gate bias replica onto its bias node, and a second bias line carries the gate and unit copies, so that the bias settles about 20 ns after the supply ramp (failure note on the start-up bias). The planted start-up fault (a crossed capacitor pair of 300 fF on all four units) is caught by the startup row. The planted model fault (every splitter's tail multiplier written as the size alone, a tenth of its cells) is caught by gain_ss on the transistors and by the model's own gain row. The ladder's planted fault (unit_en[1] and unit_en[2] swapped at hq_bias's enable buffers) is caught by ladder_step, and the start-up path's (the bias node damper left out of every splitter) by k_cm.
+The start-up bench kicks the circuit at 140 ns, once every bias node stands within 10 mV of its operating point, and prints the largest bias error at the kick. A buffer copies each splitter's gate bias replica onto its bias node, and a second bias line carries the gate and unit copies, so that the bias settles about 20 ns after the supply ramp (failure note on the start-up bias). The planted start-up fault (a crossed capacitor pair of 300 fF on all four units) is caught by the startup row. The planted model fault (every splitter's tail multiplier written as the size alone, a tenth of its cells) is caught by gain_ss on the transistors and by the model's own gain row. The ladder's planted fault (unit_en[1] and unit_en[2] swapped at hq_bias's enable buffers) is caught by the model's row at every level, the start-up path's (the bias node damper left out of every splitter) by k_cm, and the controller's (the ramp jumping straight to its target) by the controller's testbench.
 
 The model (model/, doc/model.md) cascades block runs made at each corner. Its small-signal gain lies within 0.12 dB of the transistors' at all twelve corners. The long records made with it are in doc/records: the compression curve against the transistors' at tt and ff_hot_high (`make curve`), two-tone spectra (`make twotone`) and the output noise estimate (`make noise`).
 
 `signoff run signoff/hq_unit.toml` ends SIGNOFF PASS on the drawn unit alone: zero DRC errors in KLayout's and Magic's decks, LVS matched, 17,519 um2, the planted layout fault caught by LVS, and the unit row met at the four locked corners (worst 0.30 dB at ss_cold against the plan's 0.6 dB, on Magic's extraction at reltol 1e-5).
 
-Every row of the three configurations is met, and each ends SIGNOFF PASS. The last `.ci/run` on a clean clone took 29 min 47 s on 8 cores (doc/cpu_time.md). signoff/pending lists the power ladder's level controller, which is not built yet, and the output balun that the specification says follows later. doc/datasheet.md gives the figures by corner and the model's records.
+Every row of the three configurations is met, and each ends SIGNOFF PASS. The last `.ci/run` on a clean clone took @CITIME@ on 8 cores (doc/cpu_time.md). signoff/pending lists the output balun that the specification says follows later. doc/datasheet.md gives the figures by corner and the model's records.
 
 ## Commands
 

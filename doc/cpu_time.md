@@ -20,6 +20,20 @@ The power ladder added four benches. Their CPU comes from runs made while the la
 | ladder | .ac, two drive runs of 120 cycles at level 3, and one run at each of levels 2, 1 and 0 side by side | 141 to 250 s of ngspice CPU |
 | step | .ac, two drive runs, three static level runs side by side, and two step transients side by side | 612 s at tt (380 ns transients), 757 s at tt in CI2 |
 
+The level controller then brought the ramp bench, which took over the ladder and step benches, and three short benches of logic. The ramp's figures are ngspice's CPU for each run, from a `signoff sim` at tt and ss_cold beside one other corner and from the CI runs below.
+
+| Bench | What one corner runs | CPU at one corner |
+|---|---|---|
+| ramp | .ac, two drive runs at level 3, then the three static levels and the ramp side by side. The ramp holds a 50 ns supply ramp, the bias wait, the first unit's 218.75 ns, six ramp steps of 125 ns and one clock before bias_en falls, 1,401 ns in all, of which the last 1,020 ns carry the drive | 790 s (tt) and 773 s (ss_cold) for the ramp alone, with 250 ns for the first unit; 910 to 980 s in the first CI run with it |
+| controller testbench, reset test | Icarus on the RTL | about 1.5 s each, signoff's start included |
+| flow | the stock OpenROAD flow on two cores and OpenSTA at each corner | 82 to 105 s of wall time, 101 to 130 s of CPU |
+| model | twelve block runs as before, three at the lower levels, and the chain's .ac at each level | about 10 s of ngspice CPU |
+
+The plan held the ramp to about 3 CPU minutes a corner, at about 0.2 s of CPU a nanosecond. With the ladder's switching in hq_bias a nanosecond under drive takes about 0.68 s, and the power-up takes about 0.32 s a nanosecond at the transient step's cap of 5.1 ps, so the ramp takes 13 to 16 CPU minutes a corner. The ramp's rows need each level held for its settling and a window after it, so the run cannot be much shorter. The ramp therefore replaced the ladder and step benches, whose static runs and level changes it holds, and the ladder's enable swap fault moved to the model's row at every level, which catches it in seconds. Two more things keep CI in time:
+
+- With any XSPICE device in a circuit ngspice lowers trtol from 7 to 1. The first ramp run at tt had not finished after 22 CPU minutes. The ramp sets xtrtol to 7, as in every other run.
+- A ramp corner is the longest chain of runs in CI. Its rows stand first among the project's own, so that signoff starts its runs early, and the bench lowers its own niceness by 10 where it may (as root), so that its drive search does not wait behind the runs that start beside it. In the first CI run with the ramp, without either, the ramp corners of signoff/horizon_quad.toml started 9 minutes into the run and the spec check took 1,666 s. In the next, with both, it took 1,204 s.
+
 The switching that the ladder put into hq_bias made every transient slower. A 120-cycle run at tt took 20.6 s of analysis against 11.5 s before the ladder, with the same number of time points, because ngspice evaluates every MOSFET at every iteration and the bias block went from 15 to 65 of them. An earlier cut with 83 took 58.7 s against 26.4 s on a busy machine. The whole-run figures below include this.
 
 The start-up fault makes the circuit oscillate at about +22 dBm, and its start-up runs take 190 to 226 s of analysis a corner, 2,494 s over the twelve. That is most of the CPU of the faults, which is why `make test` gives signoff three times the cores: signoff shares them evenly among the three fault entries.

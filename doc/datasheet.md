@@ -101,29 +101,52 @@ The supply and iref ramp in 50 ns, then the input and one gate of U1 get a 1 mV 
 
 The start-up rows run at the four locked corners. The limits are -50 dBm for the residual and the project's 10 mV for the bias error. No mode rises 10 dB above the solver floor (-130 dBm) at any corner, so growth_db prints -999 and no growth is judged. The level start-up runs (levels 0 to 2 from their operating points, 80 ns) show no mode above the floor at any of the five ladder corners either. The last node to settle is the drawn unit's cascode gate divider (6.4 kohm on 2 pF), which follows the supply ramp. SP1's bias node, which carries both 8 pF input caps, is charged by its buffer with 2 to 3 mA and settles within about 20 ns of the ramp.
 
-## Power ladder (ladder bench, make ladder)
+## Power ladder (ramp bench, make ladder)
 
-The enables set four output levels at the input drive that gives 10 dBm at level 3. Level 2 runs U1 and U2 with SP2a, level 1 runs U1 alone, and level 0 runs U1 at a quarter of its bias. The README gives the output, DC power and PAE of each level at the five ladder corners at both supply ends, from `make ladder` (doc/records/ladder.md, extracted unit, reltol 1e-5), which runs the ladder bench where its rows ask.
+The enables set four output levels at the input drive that gives 10 dBm at level 3. Level 2 runs U1 and U2 with SP2a, level 1 runs U1 alone, and level 0 runs U1 at a quarter of its bias. The ramp bench finds that drive and runs each level at it for the ladder's rows. The README gives the output, DC power and PAE of each level at the five ladder corners at both supply ends, from `make ladder` (doc/records/ladder.md, extracted unit, reltol 1e-5), which runs the same static runs alone.
 
 ![Output and DC power against level](plots/ladder.png)
 
-- Every step lies between 5.5 and 6.8 dB, inside the project's 4 to 8 dB. The DC power at tt and 1.8 V is 48.3, 35.3 and 28.5 mW at levels 2, 1 and 0, against the aims of 55, 40 and 30 mW.
-- The largest terminal-pair voltage of any 1.8 V device, off devices included, is the supply at every level (1.89 V at 1.89 V). It sits on the steering switches of hq_bias, gate to body, whose gates swing the full supply. At level 2 before the combiner's isolation resistors a unit cascode reached 2.24 V (failure note on the second harmonic between the sums).
+- Every step lies between 5.5 and 6.8 dB, inside the project's 4 to 8 dB. The DC power at tt and 1.8 V is 48.3, 35.3 and 28.6 mW at levels 2, 1 and 0, against the aims of 55, 40 and 30 mW.
+- The largest terminal-pair voltage of any 1.8 V device at a static level, off devices included, is the supply (1.89 V at 1.89 V in `make ladder`). It sits on the steering switches of hq_bias, whose gates swing the full supply.
 - At level 0 at ff_hot_low the output is below the available input power, so the PAE is negative.
 
-The step bench runs level 3 to 2 and back, and level 1 to 0 and back, at the same drive with the enables switched in 100 ps, and compares the output envelope with each level's static output from 100 ns after each change. In the last CI run:
+## Ramp with the level controller (ramp bench)
 
-| Corner | Settling, 3 to 2 / 2 to 3 / 1 to 0 / 0 to 1 (dB) | Largest bias error from 20 ns (mV) | Largest terminal-pair voltage (V) |
-|---|---|---|---|
-| tt | 0.033 / 0.017 / 0.067 / 0.015 | 2.95 | 1.84 |
-| ss_hot | 0.041 / 0.058 / 0.131 / 0.012 | 3.39, not judged | 1.74 |
-| ss_cold | 0.045 / 0.041 / 0.092 / 0.018 | 2.71 | 1.77 |
-| ff_cold | 0.020 / 0.018 / 0.033 / 0.010 | 2.67 | 1.94 |
-| ff_hot_low | 0.024 / 0.021 / 0.053 / 0.012 | 2.99, not judged | 1.76 |
+The ramp bench runs the whole circuit in ngspice with the level controller acting in Icarus through d_cosim, on a 32 MHz clock. The supply and the iref sink ramp up in 50 ns, the power-on reset is released at 62.5 ns together with tx_en and a target of level 3, and the drive for 10 dBm at level 3 starts 10 ns before the first unit. Once level 3 stands, the target falls to level 1, and once level 1 stands again tx_en falls, so the run passes off, bias alone, levels 0, 1, 2, 3, 2, 1 and 0, bias alone and off. Each output of the controller swings between the die's rails through 1 kohm and enters hq_bias through its own enable buffers.
 
-The bias error is judged at tt, ff_cold and ss_cold, over every bias node that a change does not switch, SP2b's bias node, replica, buffer drive and gates included. The largest terminal-pair voltages fall on the enable buffers and switches of hq_bias at the enable edges.
+![Output envelope and enables against time in the ramp at tt](plots/ramp.png)
 
-The buffer loop bench measures each splitter buffer's return ratio by Tian's method with the loop closed on its bias node. Over the twelve corners at level 3 and level 2 the least phase margin is 63.8 degrees (SP2a and SP2b at ss_hot_low) and the least gain margin 43.6 dB (ss_cold_low). Level 2 moves the margins by less than 0.5 degrees.
+The bench compares the output envelope over the last 25 ns of each level with that level's static output at the same drive, reads every held bias node from 20 ns after each change, and takes the largest terminal-pair voltage of every 1.8 V MOSFET over the whole run. It also fits the carrier and its first 15 harmonics to the output's differential and common mode in the two halves of each level's last 25 ns, and judges the growth of what is left wherever it stands 10 dB above what the same fit leaves of the static run. In the last CI run:
+
+| Corner | Drive (dBm) | Settling at levels 0, 1, 2, 3, 2, 1, 0 (dB) | Largest bias error (mV) | Largest terminal-pair voltage (V) | Growth beside the carrier | First unit within 0.2 dB (ns) | ngspice CPU of the ramp (s) |
+|---|---|---|---|---|---|---|---|
+| tt | -11.35 | 0.051 / 0.011 / 0.027 / 0.025 / 0.032 / 0.008 / 0.054 | 3.09 | 1.839 (xbuffer_bias_n, d-s) | none above its floor | 136.7 | 877 |
+| ss_hot | -9.87 | 0.048 / 0.016 / 0.036 / 0.058 / 0.041 / 0.015 / 0.117 | 4.20, not judged | 1.746 (xbuffer_bias_n, d-s) | none above its floor | 158.3 | 855 |
+| ss_cold | -14.00 | 0.065 / 0.030 / 0.030 / 0.041 / 0.045 / 0.017 / 0.080 | 2.77 | 1.776 (xbuffer_branch_n, d-s) | none above its floor | 160.0 | 842 |
+| ff_cold | -12.39 | 0.042 / 0.003 / 0.018 / 0.019 / 0.020 / 0.001 / 0.020 | 2.68 | 1.932 (xbuffer_branch_n, d-s) | none above its floor | 116.7 | 905 |
+| ff_hot_low | -4.01 | 0.044 / 0.009 / 0.021 / 0.022 / 0.023 / 0.007 / 0.044 | 3.10, not judged | 1.747 (xbuffer_bias_n, d-s) | none above its floor | 117.1 | 885 |
+
+The rows hold settling to 0.2 dB, the terminal-pair voltage to 2.0 V and the growth to 0.1 dB at every ladder corner, and the bias error to 10 mV at tt, ff_cold and ss_cold. Over a ramp step of 125 ns each change between levels comes within 0.2 dB of its static output 4 to 85 ns after it, and the first unit, which the controller holds for 218.75 ns, within 117 to 160 ns (failure note on the first unit). The largest terminal-pair voltages fall on the enable buffers of hq_bias at the enable edges. Before hq_bias tied the drains of its off copies, the fall of the bias lines at bias_en read up to 2.13 V (failure note on the bias copy drains).
+
+The buffer loop bench measures each splitter buffer's return ratio by Tian's method with the loop closed on its bias node. Over the twelve corners at level 3 and level 2 the least phase margin is 64.8 degrees (ss_hot_low, level 2).
+
+## Level controller (flow/run.py, controller testbench and reset test)
+
+rtl/hq_ladder.sv, with BIAS_WAIT of 6 clocks, FIRST_STEP of 7 and RAMP_STEP of 4, passes its testbench around the model's level table with no failure and its reset test with no unknown output. The planted ramp jump makes the testbench count 136 failures. The stock OpenROAD flow on sky130hd routes it, and OpenSTA times the routed block at each Liberty corner alone with the flow's SDC, a 32 MHz clock and a 5 % derate:
+
+| Figure | Value |
+|---|---|
+| Slow Liberty | ss_n40C_1v28 |
+| Fast Liberty | ff_n40C_1v95 |
+| Worst setup slack, slow and fast | 8.739 and 17.489 ns |
+| Worst hold slack, slow and fast | 1.964 and 0.162 ns |
+| Detailed route violations | 0 |
+| Antenna violations | 0 |
+| Core area | 2,477 um2 |
+| Cells with a signal pin | 99 |
+
+![Routed level controller](plots/hq_ladder_layout.png)
 
 ## Drawn unit
 
@@ -150,24 +173,24 @@ These come from `signoff run signoff/hq_unit.toml` at reltol 1e-5, with the unit
 
 ## Model
 
-The model (doc/model.md) cascades block runs made at the corner. Its small-signal gain at 2.45 GHz against the whole chain's .ac on the transistors, from the model bench in the same `signoff run`:
+The model (doc/model.md) cascades block runs made at the corner. Its small-signal gain at 2.45 GHz against the whole chain's .ac on the transistors, from the model bench in the same `signoff run`, with the largest difference over the four levels of the power ladder:
 
-| Corner | Model (dB) | Transistors (dB) | Difference (dB) |
-|---|---|---|---|
-| tt | 21.47 | 0.25 | 14.6 |
-| ss_hot | 20.06 | 0.27 | 13.7 |
-| ss_cold | 24.09 | 0.30 | 13.4 |
-| ff_cold | 22.59 | 0.17 | 15.6 |
-| ff_hot_low | 14.33 | 14.25 | 0.087 |
-| fs_hot_low | 15.74 | 15.68 | 0.064 |
-| sf_hot_low | 16.41 | 16.35 | 0.052 |
-| ss_cold_low | 19.07 | 19.01 | 0.061 |
-| ff_cold_high | 25.30 | 25.19 | 0.111 |
-| tt_hot_low | 16.13 | 16.07 | 0.057 |
-| ss_hot_low | 15.45 | 15.38 | 0.066 |
-| ff_hot_high | 18.98 | 18.88 | 0.097 |
+| Corner | Model (dB) | Transistors (dB) | Difference (dB) | Largest difference at any level (dB) |
+|---|---|---|---|---|
+| tt | 21.47 | 21.41 | 0.057 | 0.057 |
+| ss_hot | 20.13 | 20.03 | 0.097 | 0.097 |
+| ss_cold | 24.03 | 23.95 | 0.078 | 0.078 |
+| ff_cold | 22.66 | 22.55 | 0.109 | 0.109 |
+| ff_hot_low | 14.38 | 14.29 | 0.090 | 0.090 |
+| fs_hot_low | 15.80 | 15.73 | 0.067 | 0.067 |
+| sf_hot_low | 16.34 | 16.29 | 0.051 | 0.051 |
+| ss_cold_low | 18.96 | 18.90 | 0.062 | 0.062 |
+| ff_cold_high | 25.32 | 25.21 | 0.113 | 0.113 |
+| tt_hot_low | 16.12 | 16.07 | 0.058 | 0.058 |
+| ss_hot_low | 15.45 | 15.38 | 0.066 | 0.066 |
+| ff_hot_high | 19.06 | 18.96 | 0.098 | 0.098 |
 
-The locked row model_gain allows 1 dB. The model reads 0.05 to 0.11 dB high at every corner. The planted fault that halves every splitter's tail mirror drops the gain at ff_hot_low from 14.25 to 9.55 dB on the transistors and to 9.61 dB in the model, so gain_ss and the model's own gain row both catch it.
+The locked row model_gain allows 1 dB, and the project's row model_level_error 0.5 dB at every level. The model reads 0.05 to 0.11 dB high at every corner, largest at level 3. The planted fault that writes every splitter's tail multiplier as its size alone, a tenth of its cells, drops the gain at the four locked corners to between -3.83 and 1.56 dB on the transistors and to between -3.81 and 1.58 dB in the model, so gain_ss and the model's own gain row both catch it. The ladder's enable swap puts the model 14.1 dB away from the transistors at level 2 (ss_hot).
 
 ## Compression curve and efficiency (make curve)
 
