@@ -24,18 +24,21 @@ iiref iref 0 dc 50u pwl(0 {powered*50u} 50n 50u)
 
 * SOURCE WITH KICKS
 * A symmetric ramp excites only the common mode and ngspice adds no noise, so the input gets a
-* repeatable kick of 1 mV for 40 ps between 20 ps edges, in differential and in common mode together.
-* With 10 ps edges the run of the start-up fault at ss_cold stopped at the end of the kick with
-* "Timestep too small" on the package node.
-vsource_p source_p 0 pwl(0 0 {kick} 0 {kick+20p} 1.5m {kick+60p} 1.5m {kick+80p} 0)
-vsource_n source_n 0 pwl(0 0 {kick} 0 {kick+20p} 0.5m {kick+60p} 0.5m {kick+80p} 0)
+* repeatable kick of 1 mV for about 50 ps, in differential and in common mode together. Its shape is a
+* raised cosine 100 ps wide with no corner. With PWL corners ngspice took a breakpoint at each, and
+* at one corner or another a run stopped with "Timestep too small" on the package node: the start-up
+* fault's run at ss_cold with 10 ps edges, a level start-up at tt with 20 ps edges.
+.param kick_width=100p
+.func kick_shape(t) {(t > kick && t < kick + kick_width) ? 0.5 - 0.5*cos(6.283185307*(t - kick)/kick_width) : 0}
+bsource_p source_p 0 v=1.5m*kick_shape(time)
+bsource_n source_n 0 v=0.5m*kick_shape(time)
 rsource_p source_p inp 25
 rsource_n source_n inn 25
 
 * UNIT KICK
 * One gate of U1 alone gets a 4 uA pulse (about 1 mV on its node) at the same time, which excites
 * the modes between units that cancel at the output and that the input kick cannot reach.
-ikick_u1 0 xdut.gate_u1p pwl(0 0 {kick} 0 {kick+20p} 4u {kick+60p} 4u {kick+80p} 0)
+bkick_u1 0 xdut.gate_u1p i=4u*kick_shape(time)
 
 * LOAD
 rload_p outp 0 25
@@ -86,7 +89,7 @@ set wr_vecnames
 wrdata startup.txt v(outp) v(outn) v(xdut.drain_1p) v(xdut.drain_1n) v(xdut.drain_2p) v(xdut.drain_2n) v(xdut.drain_3p) v(xdut.drain_3n) v(xdut.drain_4p) v(xdut.drain_4n)
 
 * BIAS AT THE KICK
-* The last point before the kick, which the PWL sources make a breakpoint
+* The last point before the kick
 let kick_index = length(time) - mean(time ge kick_time) * length(time) - 1
 print kick_time time[kick_index] > startup_kick.txt
 print v(iref)[kick_index] v(xdut.xbias.mirror)[kick_index] v(xdut.xbias.line)[kick_index] >> startup_kick.txt

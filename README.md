@@ -88,19 +88,19 @@ Every figure below comes from the last `.ci/run` on a clean clone, which runs `s
 | buffer_phase_margin (project's row) | at least 60 degrees | 63.8 degrees | ss_hot_low, level 2 | buffer loop | extracted unit | met |
 | ladder_k_dm, ladder_k_cm (project's rows) | at least 1 | 1.1e5, 1.037 | ss_cold and ff_hot_low, level 2 | sparams | extracted unit | met |
 | ladder_startup_growth (project's row) | at most 0.01 dB | no mode above the floor | every point | level start-up | extracted unit | met |
-| ladder_step (project's row) | 4 to 8 dB | @STEP@ | @STEPWHERE@ | ramp (static runs) | extracted unit | met |
-| ladder_stress (project's row) | at most 2.0 V | @LSTRESS@ | @LSTRESSWHERE@ | ramp (static runs) | extracted unit | met |
-| ladder_power_2, _1, _0 (project's rows) | at most 55, 40 and 30 mW | @PDC@ mW | tt | ramp (static runs) | extracted unit | met |
-| ramp_settling (project's row) | at most 0.2 dB | @SETTLE@ | @SETTLEWHERE@ | ramp | extracted unit | met |
-| ramp_stress (project's row) | at most 2.0 V | @RSTRESS@ | @RSTRESSWHERE@ | ramp | extracted unit | met |
-| ramp_bias_error (project's row) | at most 10 mV | @BIAS@ | @BIASWHERE@ | ramp | extracted unit | met |
+| ladder_step (project's row) | 4 to 8 dB | 5.53 to 6.57 dB | ss_cold and ff_hot_low | ramp (static runs) | extracted unit | met |
+| ladder_stress (project's row) | at most 2.0 V | 1.89 V | ff_cold | ramp (static runs) | extracted unit | met |
+| ladder_power_2, _1, _0 (project's rows) | at most 55, 40 and 30 mW | 48.3, 35.3 and 28.6 mW | tt | ramp (static runs) | extracted unit | met |
+| ramp_settling (project's row) | at most 0.2 dB | 0.117 dB | ss_hot, level 1 to 0 | ramp | extracted unit | met |
+| ramp_stress (project's row) | at most 2.0 V | 1.93 V | ff_cold | ramp | extracted unit | met |
+| ramp_bias_error (project's row) | at most 10 mV | 3.09 mV | tt | ramp | extracted unit | met |
 | ramp_growth (project's row) | at most 0.1 dB | no mode above its floor | every ladder corner | ramp | extracted unit | met |
-| model_level_error (project's row) | at most 0.5 dB | @MLE@ | @MLEWHERE@ | model | model against extracted unit | met |
+| model_level_error (project's row) | at most 0.5 dB | 0.113 dB | ff_cold_high, level 3 | model | model against extracted unit | met |
 | controller_failures, controller_unknown_outputs (project's rows) | 0 | 0 and 0 | | controller testbench, reset test | RTL in Icarus | met |
-| flow_setup_slack, flow_hold_slack (project's rows) | at least 0 ns | @SETUP@ and @HOLD@ ns | @SLACKWHERE@ | flow | routed controller | met |
+| flow_setup_slack, flow_hold_slack (project's rows) | at least 0 ns | 8.74 and 0.162 ns | slow and fast Liberty corners | flow | routed controller | met |
 | flow_route_violations, flow_antenna_violations (project's rows) | 0 | 0 and 0 | | flow | routed controller | met |
 
-The stress rows at a static level read the die's supply, 1.89 V at 1.89 V, on the enable buffers and steering switches of hq_bias. Before the ladder the worst was a unit cascode at 1.56 V (ss_cold_low, 1.89 V). The ramp's largest terminal-pair voltage, @RSTRESSTEXT@, comes when bias_en rises and the bias lines fall from vdd. In the first CI run with the ramp it read 2.13 V across copies whose drains floated while bias_en was low, and hq_bias now ties them (failure note on the bias copy drains).
+The stress rows at a static level read the die's supply, 1.89 V at 1.89 V, on the enable buffers and steering switches of hq_bias. Before the ladder the worst was a unit cascode at 1.56 V (ss_cold_low, 1.89 V). The ramp's largest terminal-pair voltage, 1.93 V at ff_cold, sits on an enable buffer of hq_bias at an enable edge. In the first CI run with the ramp it read 2.13 V across bias copies whose drains floated while bias_en was low and fell below vss when it rose, and hq_bias now ties them (failure note on the bias copy drains).
 
 The table below comes from `make ladder` (doc/records/ladder.md and doc/records/ladder_supply_ends.md), which runs the ladder bench at the five ladder corners at their own supplies and at both supply ends, at the input drive that gives 10 dBm at level 3. Each cell lists levels 3, 2, 1 and 0, and the steps are each level's output below the one above.
 
