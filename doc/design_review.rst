@@ -482,3 +482,12 @@ stock flow, and then run in ngspice with the whole circuit. These rows were foun
        replica node (failure note on the bias copy drains). Cut runs of the ramp at ff_hot_low
        read 1.73 V at 1.71 V and 1.91 V at 1.89 V.
      - ramp_stress at the four locked corners and ff_hot_low.
+   * - 40
+     - Found by the third CI run with the ramp bench: the planted start-up fault's run at ss_cold
+       stopped with "Timestep too small" at a corner of the PWL kick, so the startup row gave no
+       value there and the fault was not counted as caught. With 20 ps edges a level start-up at
+       tt stopped at its own kick corner instead.
+     - medium
+     - The kick is a raised cosine with the same area and no corner (failure note on the start-up
+       kick).
+     - The start-up fault's entry, the startup rows and ladder_startup_growth.

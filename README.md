@@ -76,17 +76,17 @@ Every figure below comes from the last `.ci/run` on a clean clone, which runs `s
 | s11 (stretch) | at most -10 dB | -15.63 dB | ff_cold | sparams | extracted unit | met |
 | op1db_typical | at most 1 dB | 0.07 dB | tt | drive | extracted unit | met |
 | compression | at most 1 dB | 0.55 dB | ss_hot_low, 1.71 V | drive | extracted unit | met |
-| compression_mismatch | at most 1 dB | 0.17 dB | tt, sample 5 | drive | extracted unit | met |
+| compression_mismatch | at most 1 dB | 0.24 dB | tt, sample 1 | drive | extracted unit | met |
 | pae | at least 10 % | 10.67 % | ff_hot_low, 1.89 V | drive | extracted unit | met |
-| stress | at most 2.0 V | 1.89 V | ss_hot_low, 1.89 V | drive | extracted unit | met |
+| stress | at most 2.0 V | 1.90 V | ss_hot_low, 1.89 V | drive | extracted unit | met |
 | dc_power | at most 120 mW | 84.9 mW | tt | drive | extracted unit | met |
-| startup | at most -50 dBm | -145.1 dBm | ss_cold | startup | extracted unit | met |
+| startup | at most -50 dBm | -141.95 dBm | ss_cold | startup | extracted unit | met |
 | startup_growth (project's row) | at most 0.01 dB | no mode above the floor | every corner | startup | extracted unit | met |
-| startup_bias_error (project's row) | at most 10 mV | 4.85 mV | ss_cold | startup | extracted unit | met |
+| startup_bias_error (project's row) | at most 10 mV | 7.08 mV | ss_cold | startup | extracted unit | met |
 | model_gain | at most 1 dB | 0.113 dB | ff_cold_high | model | model against extracted unit | met |
 | model_gain_ss (project's row) | at least 12 dB | 14.38 dB | ff_hot_low | model | model | met |
-| buffer_phase_margin (project's row) | at least 60 degrees | 63.8 degrees | ss_hot_low, level 2 | buffer loop | extracted unit | met |
-| ladder_k_dm, ladder_k_cm (project's rows) | at least 1 | 1.1e5, 1.037 | ss_cold and ff_hot_low, level 2 | sparams | extracted unit | met |
+| buffer_phase_margin (project's row) | at least 60 degrees | 64.8 degrees | ss_hot_low, level 2 | buffer loop | extracted unit | met |
+| ladder_k_dm, ladder_k_cm (project's rows) | at least 1 | 1.1e5, 1.037 | ss_cold and ff_cold, level 2 | sparams | extracted unit | met |
 | ladder_startup_growth (project's row) | at most 0.01 dB | no mode above the floor | every point | level start-up | extracted unit | met |
 | ladder_step (project's row) | 4 to 8 dB | 5.53 to 6.57 dB | ss_cold and ff_hot_low | ramp (static runs) | extracted unit | met |
 | ladder_stress (project's row) | at most 2.0 V | 1.89 V | ff_cold | ramp (static runs) | extracted unit | met |
@@ -118,7 +118,7 @@ The table below comes from `make ladder` (doc/records/ladder.md and doc/records/
 | ff_hot_low, 1.71 V | -4.01 | 9.97 / 4.12 / -1.85 / -8.42 | 5.85 / 5.97 / 6.57 | 80.6 / 46.0 / 33.5 / 26.6 | 11.83 / 4.74 / 0.76 / -0.95 |
 | ff_hot_low, 1.89 V | -5.66 | 9.99 / 4.12 / -1.87 / -8.65 | 5.87 / 5.99 / 6.78 | 90.9 / 51.9 / 37.8 / 30.0 | 10.67 / 4.45 / 1.00 / -0.45 |
 
-The DC power aims at tt and 1.8 V are 55, 40 and 30 mW at levels 2, 1 and 0, and tt at 1.8 V meets them (48.3, 35.3 and 28.5 to 28.6 mW). At 1.89 V level 0 draws 30.0 to 30.3 mW at every corner, so the records, which judge the tt rows at every corner they run, show ladder_power_0 missed there and `make ladder` exits 1. At level 0 at ff_hot_low the output is below the available input power, so the PAE is negative.
+These records were made before the ramp bench and its changes to hq_bias. At tt and 1.8 V the ramp bench's static runs in the last CI run give the same outputs and DC power to the digit printed here. The DC power aims at tt and 1.8 V are 55, 40 and 30 mW at levels 2, 1 and 0, and tt at 1.8 V meets them (48.3, 35.3 and 28.5 to 28.6 mW). At 1.89 V level 0 draws 30.0 to 30.3 mW at every corner, so the records, which judge the tt rows at every corner they run, show ladder_power_0 missed there and `make ladder` exits 1. At level 0 at ff_hot_low the output is below the available input power, so the PAE is negative.
 
 The compression row holds the absolute difference from the small-signal gain. At tt the gain at 10 dBm sits 0.07 dB below the small-signal gain, and at the hot crossings with low passives up to 0.56 dB below it, where the splitters carry most of the compression. The units expand by 0.1 to 0.2 dB, because their class AB bias sits near the input pair's third-order null, and they offset part of the splitters' share. At ngspice's default reltol of 1e-3 the last signed-off run read 0.25 dB at that point. The failure note on the transient tolerance gives the runs that set the tolerance.
 
@@ -128,7 +128,7 @@ The model (model/, doc/model.md) cascades block runs made at each corner. Its sm
 
 `signoff run signoff/hq_unit.toml` ends SIGNOFF PASS on the drawn unit alone: zero DRC errors in KLayout's and Magic's decks, LVS matched, 17,519 um2, the planted layout fault caught by LVS, and the unit row met at the four locked corners (worst 0.30 dB at ss_cold against the plan's 0.6 dB, on Magic's extraction at reltol 1e-5).
 
-Every row of the three configurations is met, and each ends SIGNOFF PASS. The last `.ci/run` on a clean clone took @CITIME@ on 8 cores (doc/cpu_time.md). signoff/pending lists the output balun that the specification says follows later. doc/datasheet.md gives the figures by corner and the model's records.
+Every row of the three configurations is met, and each ends SIGNOFF PASS. The last `.ci/run` on a clean clone took 24 min 44 s on 8 cores (doc/cpu_time.md). signoff/pending lists the output balun that the specification says follows later. doc/datasheet.md gives the figures by corner and the model's records.
 
 ## Commands
 

@@ -24,15 +24,15 @@ The level controller then brought the ramp bench, which took over the ladder and
 
 | Bench | What one corner runs | CPU at one corner |
 |---|---|---|
-| ramp | .ac, two drive runs at level 3, then the three static levels and the ramp side by side. The ramp holds a 50 ns supply ramp, the bias wait, the first unit's 218.75 ns, six ramp steps of 125 ns and one clock before bias_en falls, 1,401 ns in all, of which the last 1,020 ns carry the drive | 790 s (tt) and 773 s (ss_cold) for the ramp alone, with 250 ns for the first unit; 910 to 980 s in the first CI run with it |
+| ramp | .ac, two drive runs at level 3, then the three static levels and the ramp side by side. The ramp holds a 50 ns supply ramp, the bias wait, the first unit's 218.75 ns, six ramp steps of 125 ns and one clock before bias_en falls, 1,401 ns in all, of which the last 1,020 ns carry the drive | 790 s (tt) and 773 s (ss_cold) for the ramp alone, with 250 ns for the first unit; 910 to 980 s in the first CI run with it, and 679 to 743 s in the last |
 | controller testbench, reset test | Icarus on the RTL | about 1.5 s each, signoff's start included |
 | flow | the stock OpenROAD flow on two cores and OpenSTA at each corner | 82 to 105 s of wall time, 101 to 130 s of CPU |
 | model | twelve block runs as before, three at the lower levels, and the chain's .ac at each level | about 10 s of ngspice CPU |
 
-The plan held the ramp to about 3 CPU minutes a corner, at about 0.2 s of CPU a nanosecond. With the ladder's switching in hq_bias a nanosecond under drive takes about 0.68 s, and the power-up takes about 0.32 s a nanosecond at the transient step's cap of 5.1 ps, so the ramp takes 13 to 16 CPU minutes a corner. The ramp's rows need each level held for its settling and a window after it, so the run cannot be much shorter. The ramp therefore replaced the ladder and step benches, whose static runs and level changes it holds, and the ladder's enable swap fault moved to the model's row at every level, which catches it in seconds. Two more things keep CI in time:
+The plan held the ramp to about 3 CPU minutes a corner, at about 0.2 s of CPU a nanosecond. With the ladder's switching in hq_bias a nanosecond under drive takes about 0.68 s, and the power-up takes about 0.32 s a nanosecond at the transient step's cap of 5.1 ps, so the ramp bench takes 13 to 16 CPU minutes a corner. The ramp's rows need each level held for its settling and a window after it, so the run cannot be much shorter. The ramp therefore replaced the ladder and step benches, whose static runs and level changes it holds, and the ladder's enable swap fault moved to the model's row at every level, which catches it in seconds. Two more things keep CI in time:
 
 - With any XSPICE device in a circuit ngspice lowers trtol from 7 to 1. The first ramp run at tt had not finished after 22 CPU minutes. The ramp sets xtrtol to 7, as in every other run.
-- A ramp corner is the longest chain of runs in CI. Its rows stand first among the project's own, so that signoff starts its runs early, and the bench lowers its own niceness by 10 where it may (as root), so that its drive search does not wait behind the runs that start beside it. In the first CI run with the ramp, without either, the ramp corners of signoff/horizon_quad.toml started 9 minutes into the run and the spec check took 1,666 s. In the next, with both, it took 1,204 s.
+- A ramp corner is the longest chain of runs in CI. Its rows stand first among the project's own, so that signoff starts its runs early, and the bench lowers its own niceness by 10 where it may (as root), so that its drive search does not wait behind the runs that start beside it. In the first CI run with the ramp, without either, the ramp corners of signoff/horizon_quad.toml started 9 minutes into the run and the spec check took 1,666 s. In the next, with both, it took 1,204 s, and 1,104 s in the last.
 
 The switching that the ladder put into hq_bias made every transient slower. A 120-cycle run at tt took 20.6 s of analysis against 11.5 s before the ladder, with the same number of time points, because ngspice evaluates every MOSFET at every iteration and the bias block went from 15 to 65 of them. An earlier cut with 83 took 58.7 s against 26.4 s on a busy machine. The whole-run figures below include this.
 
@@ -51,18 +51,26 @@ The drive bench prints its own CPU time for each ngspice run in its log. The dec
 
 ## Whole runs
 
-The last `.ci/run` on a fresh clone with an empty HOME (704 tests, drawing and extraction, three configurations side by side) took 29 min 47 s of wall time and 204 CPU minutes on 8 cores. We timed its checks from signoff's output.
+The last `.ci/run` on a fresh clone with an empty HOME (822 tests, drawing and extraction, three configurations side by side) took 24 min 44 s of wall time and 152 CPU minutes on 8 cores. We timed its checks from signoff's output.
 
 | Check | What it runs | Wall time |
 |---|---|---|
-| horizon_quad spec | 4 locked corners of sparams (and at levels 0 to 2), model, startup, buffer loop, level start-up, ladder and step, 14 drive points and 5 mismatch samples | 1,258 s |
-| horizon_quad faults | the start-up fault, both entries of the model fault, the damper fault and the ladder's enable swap, each at the four corners | 448 s |
-| horizon_quad_crossings spec | 8 crossings of sparams, drive at both supply ends, model and buffer loop, and the ladder's rows at ff_hot_low | 1,202 s, beside the first |
-| hq_unit | DRC, LVS, extraction, the unit row at four corners on Magic's own extraction, and the layout fault | 602 s for its spec, beside the others |
+| horizon_quad spec | 4 locked corners of sparams (and at levels 0 to 2), model, startup, buffer loop, level start-up and ramp, 14 drive points and 5 mismatch samples, the controller's testbench and reset test, and the flow | 1,104 s |
+| horizon_quad faults | the start-up fault, both entries of the model fault, the damper fault and the ladder's enable swap, each at the four corners, and the controller's ramp jump | 306 s |
+| horizon_quad_crossings spec | 8 crossings of sparams, drive at both supply ends, model and buffer loop, and the ramp and level start-up at ff_hot_low | 1,011 s, beside the first |
+| hq_unit | DRC, LVS, extraction, the unit row at four corners on Magic's own extraction, and the layout fault | 813 s for its spec, beside the others |
 
-The start-up fault now holds a crossed pair of 300 fF, whose oscillating runs take about 5 minutes each, and it sets the length of the fault stage.
+The start-up fault holds a crossed pair of 300 fF, whose oscillating runs take about 5 minutes each, and it sets the length of the fault stage. The ramp corners set the length of both spec stages.
 
-A run before the crossings moved to their own configuration, with the ladder bench at both supply ends, the start-up rows at twelve corners and the level start-up at four levels, did not finish within 45 minutes and was stopped. doc/design_review.rst (row 32) lists what was changed. The margin to the 30-minute aim is small, so a bench that grows moves first to a make target.
+The runs before it, with the ramp built:
+
+| Run | Wall time | What changed after it |
+|---|---|---|
+| first | 34 min 54 s, ramp_stress missed at ff_cold and ff_hot_low | the keepers on SP1's and SP2a's tail copies; the ramp rows first and the ramp's priority; the first unit's step from 8 to 7 clocks |
+| second | 26 min 12 s, ramp_stress missed at ff_hot_low | the NMOS beside SP2b's switches and the caps on the replica nodes |
+| third | 27 min 44 s, every row met, the start-up fault not caught | the start-up kick as a raised cosine |
+
+A run before the crossings moved to their own configuration, with the ladder bench at both supply ends, the start-up rows at twelve corners and the level start-up at four levels, did not finish within 45 minutes and was stopped. doc/design_review.rst (row 32) lists what was changed then. A bench that grows moves first to a make target.
 
 ## Magic's netlist against the merged one
 

@@ -38,17 +38,17 @@ The quiescent figures come from `make mismatch` (doc/records/mismatch.md), the c
 | Corner | Gain at 2.45 GHz (dB) | Flatness, 2.2 to 2.7 GHz (dB) | S11, 2.2 to 2.7 GHz (dB) | Least k, differential | Least k, common mode |
 |---|---|---|---|---|---|
 | tt | 21.41 | 1.32 | -22.4 | 6.1e5 | 1.041 |
-| ss_hot | 20.03 | 1.89 | -28.3 | 5.4e5 | 1.047 |
+| ss_hot | 20.03 | 1.89 | -28.3 | 5.4e5 | 1.046 |
 | ss_cold | 23.95 | 1.83 | -30.4 | 5.9e5 | 1.047 |
 | ff_cold | 22.55 | 0.73 | -15.6 | 4.4e5 | 1.037 |
-| ff_hot_low | 14.29 | 0.84 | -16.3 | 6.3e5 | 1.037 |
+| ff_hot_low | 14.29 | 0.84 | -16.3 | 6.3e5 | 1.036 |
 | fs_hot_low | 15.73 | 0.75 | -16.2 | 6.8e5 | 1.035 |
 | sf_hot_low | 16.29 | 0.74 | -16.2 | 1.4e6 | 1.035 |
-| ss_cold_low | 18.90 | 0.78 | -15.5 | 1.0e6 | 1.035 |
-| ff_cold_high | 25.21 | 1.93 | -30.1 | 2.2e5 | 1.050 |
+| ss_cold_low | 18.90 | 0.78 | -15.5 | 1.0e6 | 1.034 |
+| ff_cold_high | 25.21 | 1.93 | -30.1 | 2.2e5 | 1.049 |
 | tt_hot_low | 16.07 | 0.74 | -16.2 | 9.9e5 | 1.035 |
 | ss_hot_low | 15.38 | 0.86 | -16.2 | 4.7e5 | 1.034 |
-| ff_hot_high | 18.96 | 2.10 | -28.0 | 2.5e5 | 1.050 |
+| ff_hot_high | 18.96 | 2.10 | -28.0 | 2.5e5 | 1.049 |
 
 The small-signal rows run each corner at its own supply (1.89 V at ff_cold, 1.8 V at tt, 1.71 V elsewhere). The least common-mode k lies near 13 to 15 GHz, where the common mode couples through the chain passively in both directions. The differential k is far above 1 everywhere, since the reverse isolation is high.
 
@@ -72,10 +72,10 @@ The plots are drawn by doc/plots/make_plots.py (`make plots`), which reruns the 
 | ss_cold_low | 0.22 | 0.31 | 12.51 | 11.13 | 1.89 |
 | ff_cold_high | 0.09 | 0.02 | 12.54 | 11.11 | 1.89 |
 | tt_hot_low | 0.38 | 0.31 | 12.01 | 10.79 | 1.89 |
-| ss_hot_low | 0.55 | 0.45 | 12.06 | 10.75 | 1.89 |
+| ss_hot_low | 0.55 | 0.45 | 12.06 | 10.75 | 1.90 |
 | ff_hot_high | 0.09 | 0.10 | 12.21 | 10.90 | 1.89 |
 
-At tt and 1.8 V the compression is 0.07 dB, with 84.9 mW of DC power. Over five mismatch samples at tt it lies between 0.06 and 0.17 dB. The compression figure is the absolute difference from the small-signal gain. The stress column is the die's supply at every corner, on the enable buffers and steering switches of hq_bias, whose gates swing the full supply. Before the ladder the largest was always a unit cascode, drain to source (1.56 V at ss_cold_low).
+At tt and 1.8 V the compression is 0.07 dB, with 84.9 mW of DC power. Over five mismatch samples at tt it lies between 0.03 and 0.24 dB. The compression figure is the absolute difference from the small-signal gain. The stress column is the die's supply at every corner, on the enable buffers and steering switches of hq_bias, whose gates swing the full supply, and 1.90 V at ss_hot_low. Before the ladder the largest was always a unit cascode, drain to source (1.56 V at ss_cold_low).
 
 The drive bench also prints the settling left in its 100-cycle window (the fundamental's change from the first 20 cycles to the last 20), which is 0.05 to 0.09 dB. Added to the compression it stays below 0.61 dB at every point.
 
@@ -90,16 +90,16 @@ The units expand slightly and offset part of the splitters' compression. At the 
 
 ## Start-up (startup bench)
 
-The supply and iref ramp in 50 ns, then the input and one gate of U1 get a 1 mV kick for 50 ps at 140 ns. Just before the kick the bench compares 40 bias nodes (both lines of hq_bias, every copy, each splitter's reference, buffer and bias node, the filtered supplies, every AC-coupled gate and the unit cascode gates) with the DC operating point. The residual is the largest of fourteen modes (differential and common-mode output, and the drain differences of every pair of units) over 230 to 250 ns.
+The supply and iref ramp in 50 ns, then the input and one gate of U1 get a kick of 1 mV, a raised cosine 100 ps wide, at 140 ns. Just before the kick the bench compares 40 bias nodes (both lines of hq_bias, every copy, each splitter's reference, buffer and bias node, the filtered supplies, every AC-coupled gate and the unit cascode gates) with the DC operating point. The residual is the largest of fourteen modes (differential and common-mode output, and the drain differences of every pair of units) over 230 to 250 ns.
 
 | Corner | Residual (dBm) | Largest bias error at the kick (mV) | Node |
 |---|---|---|---|
-| tt | -166.8 | 0.84 | U1 cascode gate |
-| ss_hot | -149.5 | 3.47 | U1 cascode gate |
-| ss_cold | -145.1 | 4.85 | gate_u1p |
-| ff_cold | -181.0 | 0.13 | U1 cascode gate |
+| tt | -165.5 | 1.03 | gate_u1p |
+| ss_hot | -145.9 | 4.36 | gate_u1p |
+| ss_cold | -142.0 | 7.08 | gate_u1p |
+| ff_cold | -181.0 | 0.17 | U1 cascode gate |
 
-The start-up rows run at the four locked corners. The limits are -50 dBm for the residual and the project's 10 mV for the bias error. No mode rises 10 dB above the solver floor (-130 dBm) at any corner, so growth_db prints -999 and no growth is judged. The level start-up runs (levels 0 to 2 from their operating points, 80 ns) show no mode above the floor at any of the five ladder corners either. The last node to settle is the drawn unit's cascode gate divider (6.4 kohm on 2 pF), which follows the supply ramp. SP1's bias node, which carries both 8 pF input caps, is charged by its buffer with 2 to 3 mA and settles within about 20 ns of the ramp.
+The start-up rows run at the four locked corners. The limits are -50 dBm for the residual and the project's 10 mV for the bias error. No mode rises 10 dB above the solver floor (-130 dBm) at any corner, so growth_db prints -999 and no growth is judged. The level start-up runs (levels 0 to 2 from their operating points, 80 ns) show no mode above the floor at any of the five ladder corners either. The last node to settle is U1's gate at ss_cold, 7.08 mV from its operating point at the kick since hq_bias took the caps on its replica nodes and the NMOS beside SP2b's switches. It read 4.85 mV in the CI run before them, which already held the keepers on SP1's and SP2a's tail copies (failure note on the bias copy drains). At the other corners it is U1's gate or the drawn unit's cascode gate divider (6.4 kohm on 2 pF), which follows the supply ramp. SP1's bias node, which carries both 8 pF input caps, is charged by its buffer with 2 to 3 mA and settles within about 20 ns of the ramp.
 
 ## Power ladder (ramp bench, make ladder)
 
@@ -121,11 +121,11 @@ The bench compares the output envelope over the last 25 ns of each level with th
 
 | Corner | Drive (dBm) | Settling at levels 0, 1, 2, 3, 2, 1, 0 (dB) | Largest bias error (mV) | Largest terminal-pair voltage (V) | Growth beside the carrier | First unit within 0.2 dB (ns) | ngspice CPU of the ramp (s) |
 |---|---|---|---|---|---|---|---|
-| tt | -11.35 | 0.051 / 0.011 / 0.027 / 0.025 / 0.032 / 0.008 / 0.054 | 3.09 | 1.839 (xbuffer_bias_n, d-s) | none above its floor | 136.7 | 877 |
-| ss_hot | -9.87 | 0.048 / 0.016 / 0.036 / 0.058 / 0.041 / 0.015 / 0.117 | 4.20, not judged | 1.746 (xbuffer_bias_n, d-s) | none above its floor | 158.3 | 855 |
-| ss_cold | -14.00 | 0.065 / 0.030 / 0.030 / 0.041 / 0.045 / 0.017 / 0.080 | 2.77 | 1.776 (xbuffer_branch_n, d-s) | none above its floor | 160.0 | 842 |
-| ff_cold | -12.39 | 0.042 / 0.003 / 0.018 / 0.019 / 0.020 / 0.001 / 0.020 | 2.68 | 1.932 (xbuffer_branch_n, d-s) | none above its floor | 116.7 | 905 |
-| ff_hot_low | -4.01 | 0.044 / 0.009 / 0.021 / 0.022 / 0.023 / 0.007 / 0.044 | 3.10, not judged | 1.747 (xbuffer_bias_n, d-s) | none above its floor | 117.1 | 885 |
+| tt | -11.35 | 0.051 / 0.011 / 0.027 / 0.025 / 0.032 / 0.008 / 0.054 | 3.09 | 1.839 (xbuffer_bias_n, d-s) | none above its floor | 136.7 | 743 |
+| ss_hot | -9.87 | 0.048 / 0.016 / 0.036 / 0.058 / 0.041 / 0.015 / 0.117 | 4.20, not judged | 1.746 (xbuffer_bias_n, d-s) | none above its floor | 158.3 | 716 |
+| ss_cold | -14.00 | 0.065 / 0.030 / 0.030 / 0.041 / 0.045 / 0.017 / 0.080 | 2.77 | 1.776 (xbuffer_branch_n, d-s) | none above its floor | 160.0 | 679 |
+| ff_cold | -12.39 | 0.042 / 0.003 / 0.018 / 0.019 / 0.020 / 0.001 / 0.020 | 2.68 | 1.932 (xbuffer_branch_n, d-s) | none above its floor | 116.7 | 734 |
+| ff_hot_low | -4.01 | 0.044 / 0.009 / 0.021 / 0.022 / 0.023 / 0.007 / 0.044 | 3.10, not judged | 1.747 (xbuffer_bias_n, d-s) | none above its floor | 117.1 | 728 |
 
 The rows hold settling to 0.2 dB, the terminal-pair voltage to 2.0 V and the growth to 0.1 dB at every ladder corner, and the bias error to 10 mV at tt, ff_cold and ss_cold. Over a ramp step of 125 ns each change between levels comes within 0.2 dB of its static output 4 to 85 ns after it, and the first unit, which the controller holds for 218.75 ns, within 117 to 160 ns (failure note on the first unit). The largest terminal-pair voltages fall on the enable buffers of hq_bias at the enable edges. Before hq_bias tied the drains of its off copies, the fall of the bias lines at bias_en read up to 2.13 V (failure note on the bias copy drains).
 
