@@ -118,7 +118,7 @@ The table below comes from `make ladder` (doc/records/ladder.md and doc/records/
 | ff_hot_low, 1.71 V | -4.01 | 9.97 / 4.12 / -1.85 / -8.42 | 5.85 / 5.97 / 6.57 | 80.6 / 46.0 / 33.5 / 26.6 | 11.83 / 4.74 / 0.76 / -0.95 |
 | ff_hot_low, 1.89 V | -5.66 | 9.99 / 4.12 / -1.87 / -8.65 | 5.87 / 5.99 / 6.78 | 90.9 / 51.9 / 37.8 / 30.0 | 10.67 / 4.45 / 1.00 / -0.45 |
 
-These records were made before the ramp bench and its changes to hq_bias. At tt and 1.8 V the ramp bench's static runs in the last CI run give the same outputs and DC power to the digit printed here. The DC power aims at tt and 1.8 V are 55, 40 and 30 mW at levels 2, 1 and 0, and tt at 1.8 V meets them (48.3, 35.3 and 28.5 to 28.6 mW). At 1.89 V level 0 draws 30.0 to 30.3 mW at every corner, so the records, which judge the tt rows at every corner they run, show ladder_power_0 missed there and `make ladder` exits 1. At level 0 at ff_hot_low the output is below the available input power, so the PAE is negative.
+These records were made before the ramp bench and its changes to hq_bias. At tt and 1.8 V the ramp bench's static runs in the last CI run give the same outputs and DC power to the digit printed here. The DC power aims at tt and 1.8 V are 55, 40 and 30 mW at levels 2, 1 and 0, and tt at 1.8 V meets them (48.3, 35.3 and 28.5 to 28.6 mW). At 1.89 V level 0 draws 30.0 to 30.3 mW at every corner. The records, made while the ladder bench held the ladder's rows, judge the tt rows at every corner they run, so they show ladder_power_0 missed there. The ladder bench of `make ladder` now holds no row, and the rows stand on the ramp bench at each corner's own supply. At level 0 at ff_hot_low the output is below the available input power, so the PAE is negative.
 
 The compression row holds the absolute difference from the small-signal gain. At tt the gain at 10 dBm sits 0.07 dB below the small-signal gain, and at the hot crossings with low passives up to 0.56 dB below it, where the splitters carry most of the compression. The units expand by 0.1 to 0.2 dB, because their class AB bias sits near the input pair's third-order null, and they offset part of the splitters' share. At ngspice's default reltol of 1e-3 the last signed-off run read 0.25 dB at that point. The failure note on the transient tolerance gives the runs that set the tolerance.
 
