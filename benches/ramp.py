@@ -134,7 +134,7 @@ def schedule(bias_wait, first_step, ramp_step):
     }
 
 
-def step_source(name, node, vdd, points):
+def step_source(name, node, points):
     text = " ".join(f"{time:.12e} {value:.6g}" for time, value in points)
     return f"v{name} {node} 0 dc 0 pwl({text})"
 
@@ -148,10 +148,10 @@ def controller_lines(settings, vvp, times):
         "* hq_ladder in Icarus, with its clock and inputs from the transceiver's logic",
         f"vclock clock 0 dc 0 pulse(0 {vdd:.6g} {FIRST_EDGE - EDGE / 2:.12e} {EDGE:.12e} {EDGE:.12e} "
         f"{CLOCK_PERIOD / 2 - EDGE:.12e} {CLOCK_PERIOD:.12e})",
-        step_source("reset_n", "reset_n", vdd, high),
-        step_source("tx_en", "tx_en", vdd, high + [(tx_off, vdd), (tx_off + EDGE, 0.0)]),
-        step_source("level_1", "level_1", vdd, high + [(target_low, vdd), (target_low + EDGE, 0.0)]),
-        step_source("level_0", "level_0", vdd, high),
+        step_source("reset_n", "reset_n", high),
+        step_source("tx_en", "tx_en", high + [(tx_off, vdd), (tx_off + EDGE, 0.0)]),
+        step_source("level_1", "level_1", high + [(target_low, vdd), (target_low + EDGE, 0.0)]),
+        step_source("level_0", "level_0", high),
         f"abridge_in [{' '.join(INPUTS)}] [{' '.join('digital_' + name for name in INPUTS)}] bridge_in",
         f".model bridge_in adc_bridge(in_low={vdd / 2:.6g} in_high={vdd / 2:.6g})",
         f"acontroller [{' '.join('digital_' + name for name in INPUTS)}] "
