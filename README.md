@@ -162,7 +162,7 @@ CI runs `.ci/run`, which checks the tools and calls `make test`.
 
 The project needs `signoff`, the machine's sign-off command, together with ngspice (with its d_cosim code model and Icarus library), Icarus Verilog, Magic, netgen, KLayout, Yosys, OpenROAD with OpenROAD-flow-scripts under `$FLOW_HOME`, and the SKY130 kit under `$PDK_ROOT`. The last line of `signoff run` is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in signoff/pending.
 
-Every configuration sets ngspice's reltol in its [vars], and the transient benches scale their step by the corner parameter step_scale (1 when it is not given). `make convergence` uses both to show that each transient figure is converged: it reruns every transient bench at tt with `-D reltol=` a tenth of its own and with `--at step_scale=0.5`. The curve and twotone records run at 1e-6, a tenth of the configuration's, because their 1 dB points and third-order products magnify a gain error about threefold. The command benches read the parameter as SIGNOFF_STEP_SCALE and the start-up deck as a .param, and a value that is not a positive finite number fails the run.
+Every configuration sets ngspice's reltol in its [vars], and the transient benches scale their step by the corner parameter step_scale (1 when it is not given). `make convergence` uses both to show that each transient figure is converged: it reruns every transient bench at tt with `-D reltol=` a tenth of its own and with `--at step_scale=0.5`. The curve and twotone records run at 1e-6, a tenth of the configuration's, because their 1 dB points and third-order products magnify a gain error about threefold. The ramp bench's two finer runs stopped with "Timestep too small" at corners of its clock source, so its convergence is not shown yet (doc/records/convergence_ladder.md and the failure note on the ramp's convergence runs). The command benches read the parameter as SIGNOFF_STEP_SCALE and the start-up deck as a .param, and a value that is not a positive finite number fails the run.
 
 ## Layout of the repository
 
