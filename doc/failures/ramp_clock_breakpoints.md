@@ -12,4 +12,10 @@ The same bench at its own step and reltol ran through at the four locked corners
 The ramp's 32 MHz clock is an analog PULSE source with 100 ps edges ahead of the controller's input bridge. ngspice sets a breakpoint at every corner of a PULSE source and cuts its step there, four times a clock period. Both stops fall on such corners, at the end of a falling edge of the clock: 218.7 ns is 15 ns after bias_en rose, while the bias lines were still falling from vdd, and 781.3 ns is a clock period after level 3's enables came on. This is the failure of the start-up kick's PWL corners again (failure note on the start-up kick).
 
 ## Fix
-Not made yet. The fix that served the kick would serve here too: a clock without corners, such as a sine through the input bridge's threshold, or a digital source that sets no analog breakpoint, and the same for tx_en, level and the reset. It needs a whole CI run and the convergence runs again, and neither was run with it. Until then the ramp's convergence stays unshown, and its CI figures rest on a step and reltol that have not been checked against finer ones for this bench.
+Not made in the bench that CI runs. A trial on a branch of its own (clock) replaced the PULSE clock with a sine of the same period through the bridge's threshold, rising through it at the same times, and reran the three runs at tt with sweeps/convergence.py into build/conv_try:
+
+- the base run gave the CI's figures (settling at level 0 0.0511 dB against 0.051 dB in CI);
+- the half-step run ran through, with settling at level 0 0.0509 dB;
+- the run at reltol 1e-6 ran through, and the comparison of the three found every judged figure within its tolerance: the first step moved 0.0008 dB, the first level's settling 0.0008 dB, the ramp's stress 0.3 mV.
+
+The trial needs a whole CI run with it before it can land, and none was made. The same holds for tx_en, level and the reset, whose PWL sources set a few breakpoints of their own. Until then the ramp's convergence is not shown by the record of the bench that CI runs.
