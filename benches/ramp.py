@@ -47,6 +47,8 @@ SETTLE_AFTER = 100e-9
 BIAS_AFTER = 20e-9
 SETTLED_CYCLES = 25
 SETTLE_LIMIT_DB = 0.2
+BIAS_LIMIT_V = 10e-3
+LISTED_NODES = 3
 
 # GROWTH
 # The output's differential and common mode, less the carrier and its first 15 harmonics, in the two
@@ -56,8 +58,6 @@ SETTLE_LIMIT_DB = 0.2
 HARMONICS = 15
 MARGIN_DB = 10.0
 UNJUDGED_DB = -999.0
-BIAS_LIMIT_V = 10e-3
-LISTED_NODES = 3
 
 # ngspice keeps every time point of the run. The output and the supply current are written as
 # simulated, and the bias nodes and the enables on a grid of 16 points a cycle, which keeps their
@@ -277,8 +277,9 @@ def enable_rows():
 def changes(time, logic, high, rows, settle=1e-9):
     """The states that the enables pass, each with the time that it starts.
 
-    logic maps each enable to its waveform, which swings from 0 to high. Crossings of high/2 within settle of each other make one
-    change, and the state is read settle after the last of them. A pattern that is no state fails.
+    logic maps each enable to its waveform, which swings from 0 to high. Crossings of high/2 within
+    settle of each other make one change, and the state is read settle after the last of them. A
+    pattern that is no state fails.
     """
     time = numpy.asarray(time, dtype=float)
     crossings = []
@@ -426,9 +427,7 @@ def ramp_stress(path, names, devices):
 
 # RUNS
 
-def ramp_run(settings, fixture, devices, pin_dbm):
-    bias_wait, first_step, ramp_step = controller_parameters(CONTROLLER.read_text())
-    times = schedule(bias_wait, first_step, ramp_step)
+def ramp_run(settings, fixture, devices, pin_dbm, times):
     vvp = compile_controller(settings["work"])
     deck, output_saved, grid_saved, names = write_deck(settings, fixture, devices, vvp, times,
                                                        hqspice.source_amplitude(pin_dbm))
@@ -496,7 +495,7 @@ def run():
 
     # LOWER LEVELS AND THE RAMP
     tasks = [("level", settings, fixture, devices, pin_dbm, level, window) for level in ladder.LOWER_LEVELS]
-    tasks.append(("ramp", settings, fixture, devices, pin_dbm))
+    tasks.append(("ramp", settings, fixture, devices, pin_dbm, schedule(bias_wait, first_step, ramp_step)))
     results = fits.run_parallel(task, tasks, len(tasks))
     for level, (level_figures, place, floor) in zip(ladder.LOWER_LEVELS, results):
         figures[level], places[level], floors[level] = level_figures, place, floor

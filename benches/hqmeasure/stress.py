@@ -223,18 +223,20 @@ def worst_in_table(table, devices, start=None):
 # A long run keeps its waveforms in the simulator, which hands back the largest voltage of each
 # node pair instead.
 
+def _pair_key(device, pair):
+    """The device's two nodes of a terminal pair in the order node_pairs keys them, or None if they are one node."""
+    first, second = (device.node(terminal) for terminal in pair.split("-"))
+    if first == second:
+        return None
+    if first == "0" or (second != "0" and second < first):
+        first, second = second, first
+    return first, second
+
+
 def node_pairs(devices):
     """Every distinct pair of nodes that some terminal pair of a device spans, ground last in a pair."""
-    pairs = set()
-    for device in devices:
-        for pair in PAIRS:
-            first, second = (device.node(terminal) for terminal in pair.split("-"))
-            if first == second:
-                continue
-            if first == "0" or (second != "0" and second < first):
-                first, second = second, first
-            pairs.add((first, second))
-    return sorted(pairs)
+    keys = {_pair_key(device, pair) for device in devices for pair in PAIRS}
+    return sorted(keys - {None})
 
 
 def worst_from_maxima(devices, maxima):
@@ -244,17 +246,15 @@ def worst_from_maxima(devices, maxima):
     worst = (-1.0, None, None)
     for device in devices:
         for pair in PAIRS:
-            first, second = (device.node(terminal) for terminal in pair.split("-"))
-            if first == second:
+            key = _pair_key(device, pair)
+            if key is None:
                 volts = 0.0
             else:
-                if first == "0" or (second != "0" and second < first):
-                    first, second = second, first
-                if (first, second) not in maxima:
-                    raise ValueError(f"no maximum for the nodes {first} and {second} of {device.path}")
-                volts = float(maxima[(first, second)])
+                if key not in maxima:
+                    raise ValueError(f"no maximum for the nodes {key[0]} and {key[1]} of {device.path}")
+                volts = float(maxima[key])
                 if not math.isfinite(volts) or volts < 0:
-                    raise ValueError(f"the maximum across {first} and {second} is {volts!r}, not a voltage")
+                    raise ValueError(f"the maximum across {key[0]} and {key[1]} is {volts!r}, not a voltage")
             if volts > worst[0]:
                 worst = (volts, device.path, pair)
     return worst
