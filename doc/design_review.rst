@@ -491,3 +491,9 @@ stock flow, and then run in ngspice with the whole circuit. These rows were foun
      - The kick is a raised cosine with the same area and no corner (failure note on the start-up
        kick).
      - The start-up fault's entry, the startup rows and ladder_startup_growth.
+   * - 41
+     - hq_bias's buffer copies' drains float while bias_en is low, and its rise on a settled die
+       puts over 2.0 V across them at 1.89 V and 85 C.
+     - medium
+     - Unchanged. The specification's limit binds at 10 dBm output.
+     - None.

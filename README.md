@@ -48,7 +48,7 @@ rtl/hq_ladder.sv drives the enables. It is a small synchronous block on the tran
 | tx_en | input | transmit request |
 | level[1:0] | input | target level, registered every clock |
 | bias_en, branch_b_en, unit_en[3:0], unit_1_low | output | the enables of horizon_quad, registered, as in the table of levels above |
-| ready | output | the enables stand at the target, or all off with tx_en low |
+| ready | output | the enables stand at the target, or all off with tx_en low. ready changes on the second rising clock edge after tx_en or level changes, and until then answers the previous request |
 
 | Parameter | Value | Sized from |
 |---|---|---|
@@ -100,7 +100,7 @@ Every figure below comes from the last `.ci/run` on a clean clone, which runs `s
 | flow_setup_slack, flow_hold_slack (project's rows) | at least 0 ns | 8.74 and 0.162 ns | slow and fast Liberty corners | flow | routed controller | met |
 | flow_route_violations, flow_antenna_violations (project's rows) | 0 | 0 and 0 | | flow | routed controller | met |
 
-The stress rows at a static level read the die's supply, 1.89 V at 1.89 V, on the enable buffers and steering switches of hq_bias. Before the ladder the worst was a unit cascode at 1.56 V (ss_cold_low, 1.89 V). The ramp's largest terminal-pair voltage, 1.93 V at ff_cold, sits on an enable buffer of hq_bias at an enable edge. In the first CI run with the ramp it read 2.13 V across bias copies whose drains floated while bias_en was low and fell below vss when it rose, and hq_bias now ties them (failure note on the bias copy drains).
+The stress rows at a static level read the die's supply, 1.89 V at 1.89 V, on the enable buffers and steering switches of hq_bias. Before the ladder the worst was a unit cascode at 1.56 V (ss_cold_low, 1.89 V). The ramp's largest terminal-pair voltage, 1.93 V at ff_cold, sits on an enable buffer of hq_bias at an enable edge. It holds for the ramp bench's schedule, which raises bias_en about 150 ns after the supply ramp. hq_bias ties the drains of its tail copies and holds the gate copies' replica nodes up with about 0.3 pF each, but does neither for its three buffer copies, whose drains float while bias_en is low. When bias_en rises after the die has settled with the bias off, those drains fall below vss, and the buffer copies see more than 2.0 V at 1.89 V and 85 C at every process corner, and at the fast corner also at 1.8 V and 85 C and at 1.89 V and 27 C. No bench of the project raises bias_en on a settled die (failure note on the bias copy drains).
 
 The table below comes from `make ladder` (doc/records/ladder.md and doc/records/ladder_supply_ends.md), which runs the ladder bench at the five ladder corners at their own supplies and at both supply ends, at the input drive that gives 10 dBm at level 3. Each cell lists levels 3, 2, 1 and 0, and the steps are each level's output below the one above.
 

@@ -127,7 +127,7 @@ The bench compares the output envelope over the last 25 ns of each level with th
 | ff_cold | -12.39 | 0.042 / 0.003 / 0.018 / 0.019 / 0.020 / 0.001 / 0.020 | 2.68 | 1.932 (xbuffer_branch_n, d-s) | none above its floor | 116.7 | 734 |
 | ff_hot_low | -4.01 | 0.044 / 0.009 / 0.021 / 0.022 / 0.023 / 0.007 / 0.044 | 3.10, not judged | 1.747 (xbuffer_bias_n, d-s) | none above its floor | 117.1 | 728 |
 
-The rows hold settling to 0.2 dB, the terminal-pair voltage to 2.0 V and the growth to 0.1 dB at every ladder corner, and the bias error to 10 mV at tt, ff_cold and ss_cold. Over a ramp step of 125 ns each change between levels comes within 0.2 dB of its static output 4 to 85 ns after it, and the first unit, which the controller holds for 218.75 ns, within 117 to 160 ns (failure note on the first unit). The largest terminal-pair voltages fall on the enable buffers of hq_bias at the enable edges. Before hq_bias tied the drains of its off copies, the fall of the bias lines at bias_en read up to 2.13 V (failure note on the bias copy drains).
+The rows hold settling to 0.2 dB, the terminal-pair voltage to 2.0 V and the growth to 0.1 dB at every ladder corner, and the bias error to 10 mV at tt, ff_cold and ss_cold. Over a ramp step of 125 ns each change between levels comes within 0.2 dB of its static output 4 to 85 ns after it, and the first unit, which the controller holds for 218.75 ns, within 117 to 160 ns (failure note on the first unit). The largest terminal-pair voltages fall on the enable buffers of hq_bias at the enable edges. These figures hold for the bench's schedule, which raises bias_en about 150 ns after the supply ramp. hq_bias ties the drains of its tail copies and holds the gate copies' replica nodes up with about 0.3 pF each, but does neither for its three buffer copies, whose drains float while bias_en is low. When bias_en rises after the die has settled with the bias off, those drains fall below vss, and the buffer copies see more than 2.0 V at 1.89 V and 85 C at every process corner, and at the fast corner also at 1.8 V and 85 C and at 1.89 V and 27 C (failure note on the bias copy drains).
 
 The buffer loop bench measures each splitter buffer's return ratio by Tian's method with the loop closed on its bias node. Over the twelve corners at level 3 and level 2 the least phase margin is 64.8 degrees (ss_hot_low, level 2).
 
