@@ -11,22 +11,38 @@ install:
 	$(PYTHON) -m pip install --quiet --no-cache-dir -r requirements.txt
 	$(PYTHON) -m pip install --quiet --no-cache-dir --no-build-isolation --check-build-dependencies -e .
 
-# signoff shares its cores evenly among the fault entries, and the start-up fault's oscillating runs
-# take most of the faults' CPU. Three times the cores lets that fault use the whole machine once the
-# short entries are done. The configurations run side by side, so that the crossings and the unit
-# fill the cores that the faults of signoff/horizon_quad.toml leave idle. Each run's output is
-# printed whole when all have ended, and any failure fails the target.
+# RUNS IN FLIGHT
+# The runs in flight stay at or below the cores. Every command bench runs one ngspice run at a time
+# here (HQ_PARALLEL_RUNS=1), and the controller's flow takes FLOW_CORES, one more than signoff counts.
+# signoff/horizon_quad.toml holds four of the five ramp corners, the longest chains of runs, and the
+# faults, so it takes most of the cores. The other configurations follow each other on the rest,
+# the crossings first for the fifth ramp corner. Below four cores the configurations run one after
+# another. Each run's output is printed whole when all have ended, and any failure fails the target.
 SIGNOFF_CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
+MAIN_CONFIG := signoff/horizon_quad.toml
+SIDE_CONFIGS := $(filter-out $(MAIN_CONFIG),$(SIGNOFF_CONFIGS))
+FLOW_CORES := 2
 test: pytest extract
 	@mkdir -p build
-	@for config in $(SIGNOFF_CONFIGS); do \
-		name=$$(basename $$config .toml); \
-		( signoff run -j $$(( 3 * $(JOBS) )) $$config > build/signoff-$$name.log 2>&1; \
-		  echo $$? > build/signoff-$$name.status ) & \
-	done; \
-	wait; \
+	@export HQ_PARALLEL_RUNS=1; \
+	spare=$$(( $(FLOW_CORES) - 1 )); \
+	signoff_config() { \
+		name=$$(basename $$1 .toml); \
+		signoff run -j $$2 $$1 > build/signoff-$$name.log 2>&1; \
+		echo $$? > build/signoff-$$name.status; \
+	}; \
+	if [ $(JOBS) -ge 4 ]; then \
+		side=$$(( $(JOBS) / 4 )); \
+		main=$$(( $(JOBS) - side - spare )); \
+		signoff_config $(MAIN_CONFIG) $$main & \
+		( for config in $(SIDE_CONFIGS); do signoff_config $$config $$side; done ) & \
+		wait; \
+	else \
+		cores=$$(( $(JOBS) > spare + 1 ? $(JOBS) - spare : 1 )); \
+		for config in $(MAIN_CONFIG) $(SIDE_CONFIGS); do signoff_config $$config $$cores; done; \
+	fi; \
 	status=0; \
-	for config in $(SIGNOFF_CONFIGS); do \
+	for config in $(MAIN_CONFIG) $(SIDE_CONFIGS); do \
 		name=$$(basename $$config .toml); \
 		cat build/signoff-$$name.log; \
 		[ "$$(cat build/signoff-$$name.status)" = 0 ] || status=1; \

@@ -1,5 +1,4 @@
 import math
-import os
 import re
 import subprocess
 import sys
@@ -30,9 +29,6 @@ EDGE = 100e-12
 # The controller's registers put bias_en out on the sixth edge after the release: two edges of
 # the reset synchroniser, then the input register, the ramp and the output register.
 BIAS_EDGE = 6
-
-# Niceness that the bench takes off its own runs
-PRIORITY = 10
 
 # The drive starts 10 ns before the first unit, at a whole RF cycle, and the run ends 10 ns after
 # bias_en falls.
@@ -470,15 +466,6 @@ def task(kind, *arguments):
 # MAIN
 
 def run():
-    # PRIORITY
-    # A ramp corner is the longest chain of runs in a signoff run, and its drive search starts while
-    # every other bench starts too. Its runs ask for a higher scheduling priority where the user may
-    # raise it, and keep the normal one elsewhere.
-    try:
-        os.nice(-PRIORITY)
-    except PermissionError:
-        print("ramp: running at the normal scheduling priority")
-
     settings = hqspice.read_environment()
     fixture, included = hqspice.read_fixture()
     devices = drive.read_devices(settings, fixture, included)
@@ -494,13 +481,15 @@ def run():
     floors = {ladder.TOP_LEVEL: residuals(top_table, *floor_window(top_table, window))}
 
     # LOWER LEVELS AND THE RAMP
-    tasks = [("level", settings, fixture, devices, pin_dbm, level, window) for level in ladder.LOWER_LEVELS]
-    tasks.append(("ramp", settings, fixture, devices, pin_dbm, schedule(bias_wait, first_step, ramp_step)))
-    results = fits.run_parallel(task, tasks, len(tasks))
-    for level, (level_figures, place, floor) in zip(ladder.LOWER_LEVELS, results):
+    # The ramp goes first, so that with two runs at a time the static levels follow each other
+    # beside it. HQ_PARALLEL_RUNS sets how many run at once.
+    tasks = [("ramp", settings, fixture, devices, pin_dbm, schedule(bias_wait, first_step, ramp_step))]
+    tasks += [("level", settings, fixture, devices, pin_dbm, level, window) for level in ladder.LOWER_LEVELS]
+    results = fits.run_parallel(task, tasks)
+    for level, (level_figures, place, floor) in zip(ladder.LOWER_LEVELS, results[1:]):
         figures[level], places[level], floors[level] = level_figures, place, floor
         print(f"level{level}: {pin_dbm:.3f} dBm in gives {figures[level]['pout_dbm']:.3f} dBm out")
-    timeline, end, output_table, grid_table, stress_figure = results[-1]
+    timeline, end, output_table, grid_table, stress_figure = results[0]
 
     static_dbm = {level: figures[level]["pout_dbm"] for level in ladder.LEVELS}
     ramp = measure_ramp(output_table, grid_table, timeline, end, static_dbm, enable_rows(), floors, window)
