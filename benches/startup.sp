@@ -83,6 +83,10 @@ print v(xdut.gate_u1p) v(xdut.gate_u1n) v(xdut.gate_u2p) v(xdut.gate_u2n) v(xdut
 print v(xdut.xu1.gate_cascode) v(xdut.xu2.gate_cascode) v(xdut.xu3.gate_cascode) v(xdut.xu4.gate_cascode) >> startup_op.txt
 
 * TRANSIENT
+* An output past 0.25 V after the kick, about +4 dBm and far above the startup row's limit, stops
+* the run, because an oscillating run takes several times the CPU of a quiet one. The post script
+* then measures the last stretch that the run reached.
+stop when time > $&kick_time when v(outp) > 0.25
 run
 set wr_singlescale
 set wr_vecnames

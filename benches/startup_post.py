@@ -29,6 +29,12 @@ BIAS_NODES += [f"v(xdut.xu{unit}.gate_cascode)" for unit in UNITS]
 KICK_SUFFIX = "[kick_index]"
 FALLBACK = "Transient op finished"
 
+# RUNAWAY
+# The deck stops a run whose output passes its runaway level after the kick, and ngspice logs the
+# condition. Such a run is measured over its last two stretches of RUNAWAY_WINDOW instead.
+RUNAWAY_WINDOW = 10e-9
+STOPPED = "condition met: stop"
+
 # With no mode above the floor there is no growth to judge, so growth_db prints this instead.
 # A mode above the floor sits at -120 dBm or more in the late window and no node of the IP reaches
 # +30 dBm, so no measured growth can come this low.
@@ -107,6 +113,21 @@ def bias_at_kick(folder, early_window=EARLY_WINDOW):
     return worst, errors, operating, settled
 
 
+def runaway_windows(folder, time, late_window):
+    """The early and late windows of a run that the deck stopped, or None for a run that went on."""
+    log = os.path.join(folder, "run.log")
+    if not os.path.isfile(log):
+        raise ValueError(f"{log} does not exist, so it is unknown whether the run was stopped")
+    if STOPPED not in open(log, errors="replace").read():
+        return None
+    end = time[-1]
+    if end >= late_window[1]:
+        raise ValueError(f"{log} says the run was stopped, but its table reaches {end:g} s, past the late window")
+    if end - 2 * RUNAWAY_WINDOW < time[0]:
+        raise ValueError(f"the run was stopped at {end:g} s, too early for two windows of {RUNAWAY_WINDOW:g} s")
+    return (end - 2 * RUNAWAY_WINDOW, end - RUNAWAY_WINDOW), (end - RUNAWAY_WINDOW, end)
+
+
 def modes(vectors):
     outp, outn = vectors["v(outp)"], vectors["v(outn)"]
     result = {
@@ -128,12 +149,14 @@ def measure(early_window=EARLY_WINDOW, late_window=LATE_WINDOW):
     # The floor is what the solver resolves at all. The level before the kick is no floor, since an
     # asymmetric circuit (a fault, a mismatch sample) already carries the ramp's response there.
     floor = solver_floor_dbm(os.environ["SIGNOFF_DIR"])
+    stopped = runaway_windows(os.environ["SIGNOFF_DIR"], time, late_window)
+    early_measured, late_measured = stopped or (early_window, late_window)
 
     residual = {}
     growth = {}
     for name, (signal, resistance) in signals.items():
-        late = finite(startup.level_dbm(time, signal, *late_window, resistance))
-        early = finite(startup.level_dbm(time, signal, *early_window, resistance))
+        late = finite(startup.level_dbm(time, signal, *late_measured, resistance))
+        early = finite(startup.level_dbm(time, signal, *early_measured, resistance))
         residual[name] = late
         growth[name] = late - early
 
@@ -151,7 +174,7 @@ def measure(early_window=EARLY_WINDOW, late_window=LATE_WINDOW):
     }
     figures.update({f"residual_{name}_dbm": value for name, value in residual.items()})
     figures.update({f"growth_{name}_db": value for name, value in judged.items()})
-    return figures, above, floor, (worst, errors, operating, settled)
+    return figures, above, floor, (worst, errors, operating, settled), stopped
 
 
 # WINDOWS
@@ -174,11 +197,16 @@ def windows(arguments):
 def main(arguments=None):
     try:
         early, late = windows(arguments)
-        figures, above, floor, (worst, errors, operating, settled) = measure(early, late)
+        figures, above, floor, (worst, errors, operating, settled), stopped = measure(early, late)
     except ValueError as error:
         print(f"startup_post: {error}", file=sys.stderr)
         return 1
 
+    if stopped:
+        (early_start, early_stop), (late_start, late_stop) = stopped
+        print(f"startup_post: the deck stopped the run at {1e9 * late_stop:.3f} ns with the output past its "
+              f"runaway level, so the growth is measured from {1e9 * early_start:.3f} to "
+              f"{1e9 * early_stop:.3f} ns and the residual from there to the stop", file=sys.stderr)
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
 

@@ -334,6 +334,90 @@ def test_bias_sampled_away_from_the_kick_fails(tmp_path, sample):
     assert "not just before the kick" in result.stderr
 
 
+# RUNAWAY
+STOPPED_LOG = "Initial Transient Solution\n1 : condition met: stop  when time > 1e-07 when v(outp) > 0.25\n"
+
+
+def stopped_run(folder, differential, stop):
+    # A run that the deck stopped: the table ends at the stop, and the log names the condition
+    vectors = traces(matched_units=True)
+    vectors["v(outp)"] = 0.9 + differential / 2
+    vectors["v(outn)"] = 0.9 - differential / 2
+    kept = vectors["time"] <= stop
+    write(folder, {name: value[kept] for name, value in vectors.items()})
+    write_bias(folder, log=STOPPED_LOG)
+
+
+def test_stopped_run_reads_its_last_stretch(tmp_path):
+    # 0.4 V of steady differential swing is 10 log10(0.4**2 / 2 / 50 / 1e-3) = 2.04 dBm
+    time = traces()["time"]
+    stopped_run(tmp_path, numpy.where(time >= KICK, 0.4 * numpy.sin(2 * numpy.pi * FREQUENCY * time), 0.0), 150e-9)
+    result, figures = run(tmp_path)
+
+    assert result.returncode == 0, result.stderr
+    assert "stopped the run" in result.stderr
+    assert figures["residual_dm_dbm"] == pytest.approx(2.041, abs=0.05)
+    assert figures["residual_dbm"] == figures["residual_dm_dbm"]
+    assert figures["residual_dbm"] > -50
+    assert figures["growth_dm_db"] == pytest.approx(0.0, abs=0.05)
+    assert figures["bias_error_mv"] == 0.0
+
+
+def test_stopped_run_reads_the_growth_before_the_stop(tmp_path):
+    # A 50 ns time constant grows 8.686 * 10 / 50 = 1.737 dB over one window
+    time = traces()["time"]
+    stopped_run(tmp_path, ring(time, 0.01, -50e-9), 152e-9)
+    result, figures = run(tmp_path)
+
+    assert result.returncode == 0, result.stderr
+    assert figures["growth_dm_db"] == pytest.approx(1.737, abs=0.1)
+    assert figures["growth_db"] == figures["growth_dm_db"]
+
+
+def test_short_table_without_a_stop_fails(tmp_path):
+    vectors = traces()
+    kept = vectors["time"] <= 150e-9
+    write(tmp_path, {name: value[kept] for name, value in vectors.items()})
+    result, figures = run(tmp_path)
+
+    assert result.returncode != 0
+    assert "not inside the data" in result.stderr
+    assert figures == {}
+
+
+def test_stop_logged_on_a_whole_run_fails(tmp_path):
+    write(tmp_path, traces())
+    write_bias(tmp_path, log=STOPPED_LOG)
+    result, figures = run(tmp_path)
+
+    assert result.returncode != 0
+    assert "past the late window" in result.stderr
+    assert figures == {}
+
+
+def test_stop_too_early_for_two_windows_fails(tmp_path):
+    time = traces()["time"]
+    stopped_run(tmp_path, 0.4 * numpy.sin(2 * numpy.pi * FREQUENCY * time), 15e-9)
+    result, figures = run(tmp_path)
+
+    assert result.returncode != 0
+    assert "too early" in result.stderr
+    assert figures == {}
+
+
+def test_runaway_level_is_far_above_the_startup_row():
+    # The deck stops once v(outp) passes its level after the kick. A differential swing of twice
+    # that level into 50 ohm must stand at least 40 dB above the row's limit.
+    line = next(line for line in DECK.read_text().splitlines() if line.startswith("stop when"))
+    match = re.fullmatch(r"stop when time > \$&kick_time when v\(outp\) > ([0-9.]+)", line)
+    assert match, line
+    runaway_dbm = 10 * numpy.log10((2 * float(match[1])) ** 2 / 2 / 50 / 1e-3)
+    limits = tomllib.loads((ROOT / "signoff" / "horizon_quad.limits.toml").read_text())["spec"]
+    limit = next(row["max"] for row in limits if row["name"] == "startup")
+    assert runaway_dbm == pytest.approx(3.98, abs=0.01)
+    assert runaway_dbm > limit + 40
+
+
 def deck_lists(deck=DECK):
     lines = deck.read_text().splitlines()
     saved = [word for line in lines if line.startswith(".save") for word in line.split()[1:]]
