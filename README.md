@@ -122,13 +122,13 @@ These records were made before the ramp bench and its changes to hq_bias. At tt 
 
 The compression row holds the absolute difference from the small-signal gain. At tt the gain at 10 dBm sits 0.07 dB below the small-signal gain, and at the hot crossings with low passives up to 0.56 dB below it, where the splitters carry most of the compression. The units expand by 0.1 to 0.2 dB, because their class AB bias sits near the input pair's third-order null, and they offset part of the splitters' share. At ngspice's default reltol of 1e-3 the last signed-off run read 0.25 dB at that point. The failure note on the transient tolerance gives the runs that set the tolerance.
 
-The start-up bench kicks the circuit at 140 ns, once every bias node stands within 10 mV of its operating point, and prints the largest bias error at the kick. A buffer copies each splitter's gate bias replica onto its bias node, and a second bias line carries the gate and unit copies, so that the bias settles about 20 ns after the supply ramp (failure note on the start-up bias). The planted start-up fault (a crossed capacitor pair of 300 fF on all four units) is caught by the startup row. The planted model fault (every splitter's tail multiplier written as the size alone, a tenth of its cells) is caught by gain_ss on the transistors and by the model's own gain row. The ladder's planted fault (unit_en[1] and unit_en[2] swapped at hq_bias's enable buffers) is caught by the model's row at every level, the start-up path's (the bias node damper left out of every splitter) by k_cm, and the controller's (the ramp jumping straight to its target) by the controller's testbench.
+The start-up bench kicks the circuit at 140 ns, once every bias node stands within 10 mV of its operating point, and prints the largest bias error at the kick. A buffer copies each splitter's gate bias replica onto its bias node, and a second bias line carries the gate and unit copies, so that the bias settles about 20 ns after the supply ramp (failure note on the start-up bias). The planted start-up fault (a crossed capacitor pair of 300 fF on all four units) is caught by the startup row. Its runs oscillate from 45 to 61 ns and stop at the kick, because the deck ends a run whose outp passes 0.25 V after the kick, and the post script reads the residual over the last 10 ns that the run reached (+15.4 to +18.9 dBm in the last CI run). The planted model fault (every splitter's tail multiplier written as the size alone, a tenth of its cells) is caught by gain_ss on the transistors and by the model's own gain row. The ladder's planted fault (unit_en[1] and unit_en[2] swapped at hq_bias's enable buffers) is caught by the model's row at every level, the start-up path's (the bias node damper left out of every splitter) by k_cm, and the controller's (the ramp jumping straight to its target) by the controller's testbench.
 
 The model (model/, doc/model.md) cascades block runs made at each corner. Its small-signal gain lies within 0.12 dB of the transistors' at all twelve corners. The long records made with it are in doc/records: the compression curve against the transistors' at tt and ff_hot_high (`make curve`), two-tone spectra (`make twotone`) and the output noise estimate (`make noise`).
 
 `signoff run signoff/hq_unit.toml` ends SIGNOFF PASS on the drawn unit alone: zero DRC errors in KLayout's and Magic's decks, LVS matched, 17,519 um2, the planted layout fault caught by LVS, and the unit row met at the four locked corners (worst 0.30 dB at ss_cold against the plan's 0.6 dB, on Magic's extraction at reltol 1e-5).
 
-Every row of the three configurations is met, and each ends SIGNOFF PASS. The last `.ci/run` on a clean clone took 24 min 44 s on 8 cores (doc/cpu_time.md). signoff/pending lists the output balun that the specification says follows later. doc/datasheet.md gives the figures by corner and the model's records.
+Every row of the three configurations is met, and each ends SIGNOFF PASS. The last `.ci/run` on a clean clone took 66 min 41 s on 8 cores of a machine about three times slower than the one before, with the runs in flight kept at the cores (doc/cpu_time.md). signoff/pending lists the output balun that the specification says follows later. doc/datasheet.md gives the figures by corner and the model's records.
 
 ## Commands
 
@@ -136,7 +136,7 @@ Every row of the three configurations is met, and each ends SIGNOFF PASS. The la
 |---|---|
 | `make install` | installs the pinned Python packages of requirements.txt, then the project's packages hqspice, hqmeasure and model in place (`pip install -e .`) |
 | `make pytest` | installs, then runs the tests in tests/ |
-| `make test` | installs the Python packages, runs the tests of the measurement code, draws and extracts the unit, runs `signoff run` on each configuration in signoff/, and prints signoff/pending |
+| `make test` | installs the Python packages, runs the tests of the measurement code, draws and extracts the unit, runs `signoff run` on each configuration in signoff/ with the runs in flight at or below the cores, and prints signoff/pending |
 | `make layout` | draws the unit into build/gds/hq_unit.gds |
 | `make extract` | extracts the unit with Magic through `signoff extract` and merges its parallel fingers into build/extracted/hq_unit_merged.spice |
 | `make layout-plot` | draws doc/plots/hq_unit_layout.png with KLayout |

@@ -1,6 +1,6 @@
 # CPU time of the benches
 
-We read these times from the logs of the `.ci/run` below, on this machine (8 cores), with the drawn unit extracted and its parallel fingers merged (layout/merge_fingers.py). ngspice runs on one thread in every bench, at reltol 1e-5. `make test` gives `signoff run` 24 cores on this machine (three times nproc), so 24 runs shared the 8 cores and each run's CPU reads higher than it does alone. A drive run at tt alone took 9.4 to 10.0 s.
+We read the per-bench times below from the logs of the `.ci/run`s on the faster of the two 8-core machines that the project has run on, with the drawn unit extracted and its parallel fingers merged (layout/merge_fingers.py). ngspice runs on one thread in every bench, at reltol 1e-5. `make test` then gave `signoff run` 24 cores (three times nproc), so 24 runs shared the 8 cores and each run's CPU reads higher than it does alone. A drive run at tt alone took 9.4 to 10.0 s there before the ladder. The slower machine and how CI now shares the cores come under whole runs below.
 
 | Bench | What one corner runs | CPU at one corner in the CI run | Planned |
 |---|---|---|---|
@@ -24,7 +24,7 @@ The level controller then brought the ramp bench, which took over the ladder and
 
 | Bench | What one corner runs | CPU at one corner |
 |---|---|---|
-| ramp | .ac, two drive runs at level 3, then the three static levels and the ramp side by side. The ramp holds a 50 ns supply ramp, the bias wait, the first unit's 218.75 ns, six ramp steps of 125 ns and one clock before bias_en falls, 1,401 ns in all, of which the last 1,020 ns carry the drive | 790 s (tt) and 773 s (ss_cold) for the ramp alone, with 250 ns for the first unit; 910 to 980 s in the first CI run with it, and 679 to 743 s in the last |
+| ramp | .ac, two drive runs at level 3, then the ramp and the three static levels, HQ_PARALLEL_RUNS of them at a time (one in CI). The ramp holds a 50 ns supply ramp, the bias wait, the first unit's 218.75 ns, six ramp steps of 125 ns and one clock before bias_en falls, 1,401 ns in all, of which the last 1,020 ns carry the drive | 790 s (tt) and 773 s (ss_cold) for the ramp alone, with 250 ns for the first unit; 910 to 980 s in the first CI run with it, and 679 to 743 s in the last |
 | controller testbench, reset test | Icarus on the RTL | about 1.5 s each, signoff's start included |
 | flow | the stock OpenROAD flow on two cores and OpenSTA at each corner | 82 to 105 s of wall time, 101 to 130 s of CPU |
 | model | twelve block runs as before, three at the lower levels, and the chain's .ac at each level | about 10 s of ngspice CPU |
@@ -32,11 +32,11 @@ The level controller then brought the ramp bench, which took over the ladder and
 The plan held the ramp to about 3 CPU minutes a corner, at about 0.2 s of CPU a nanosecond. With the ladder's switching in hq_bias a nanosecond under drive takes about 0.68 s, and the power-up takes about 0.32 s a nanosecond at the transient step's cap of 5.1 ps, so the ramp bench takes 13 to 16 CPU minutes a corner. The ramp's rows need each level held for its settling and a window after it, so the run cannot be much shorter. The ramp therefore replaced the ladder and step benches, whose static runs and level changes it holds, and the ladder's enable swap fault moved to the model's row at every level, which catches it in seconds. Two more things keep CI in time:
 
 - With any XSPICE device in a circuit ngspice lowers trtol from 7 to 1. The first ramp run at tt had not finished after 22 CPU minutes. The ramp sets xtrtol to 7, as in every other run.
-- A ramp corner is the longest chain of runs in CI. Its rows stand first among the project's own, so that signoff starts its runs early, and the bench lowers its own niceness by 10 where it may (as root), so that its drive search does not wait behind the runs that start beside it. In the first CI run with the ramp, without either, the ramp corners of signoff/horizon_quad.toml started 9 minutes into the run and the spec check took 1,666 s. In the next, with both, it took 1,204 s, and 1,104 s in the last.
+- A ramp corner is the longest chain of runs in CI. Its rows stand first among the project's own, so that signoff starts its runs early. In the first CI run with the ramp the ramp corners of signoff/horizon_quad.toml started 9 minutes into the run and the spec check took 1,666 s. From the second run the bench also raised its own scheduling priority, which starved every other bench on the slower machine, so it no longer does.
 
 The switching that the ladder put into hq_bias made every transient slower. A 120-cycle run at tt took 20.6 s of analysis against 11.5 s before the ladder, with the same number of time points, because ngspice evaluates every MOSFET at every iteration and the bias block went from 15 to 65 of them. An earlier cut with 83 took 58.7 s against 26.4 s on a busy machine. The whole-run figures below include this.
 
-The start-up fault makes the circuit oscillate at about +22 dBm, and its start-up runs take 190 to 226 s of analysis a corner, 2,494 s over the twelve. That is most of the CPU of the faults, which is why `make test` gives signoff three times the cores: signoff shares them evenly among the three fault entries.
+The start-up fault makes the circuit oscillate at about +22 dBm. Its start-up runs took 190 to 226 s of analysis a corner on the faster machine and 397 to 588 s on the slower one, most of the CPU of the faults. signoff shares its cores evenly among the fault entries, so with one core each the fault's four corners ran one after another. The deck now stops a run whose outp passes 0.25 V after the kick, and the post script reads that run's last 20 ns.
 
 The make targets that hold the long records run outside CI, curve and twotone at reltol 1e-6. Their ngspice CPU, summed from each run's log, on a machine that ran several targets at once:
 
@@ -51,18 +51,40 @@ The drive bench prints its own CPU time for each ngspice run in its log. The dec
 
 ## Whole runs
 
-The last `.ci/run` on a fresh clone with an empty HOME (822 tests, drawing and extraction, three configurations side by side) took 24 min 44 s of wall time and 152 CPU minutes on 8 cores. We timed its checks from signoff's output.
+The last `.ci/run` on a fresh clone with an empty HOME (828 tests, drawing and extraction, three configurations) ran on a slower 8-core machine. There the drive bench's first 120-cycle run at tt alone takes 64.9 s of CPU (`signoff sim signoff/horizon_quad.toml drive --corner tt --samples 0 -j 1`), against 20.6 s on the faster machine, and a ramp corner 39 to 41 CPU minutes against 13 to 16.
+
+`make test` keeps the runs in flight at or below the cores. It exports HQ_PARALLEL_RUNS=1, so each command bench runs one ngspice run at a time, and no bench changes its scheduling priority. signoff/horizon_quad.toml runs at `-j 5` beside the crossings and then the unit at `-j 2`, and the controller's flow takes one core more than signoff counts. Below four cores the configurations run one after another.
+
+The run took 66 min 41 s of wall time. Its ngspice runs used 18,638 s of CPU (the sum of the command benches' own CPU lines and the decks' analysis times in build/signoff), about 287 drive runs of that machine. We timed its checks from signoff's output.
 
 | Check | What it runs | Wall time |
 |---|---|---|
-| horizon_quad spec | 4 locked corners of sparams (and at levels 0 to 2), model, startup, buffer loop, level start-up and ramp, 14 drive points and 5 mismatch samples, the controller's testbench and reset test, and the flow | 1,104 s |
-| horizon_quad faults | the start-up fault, both entries of the model fault, the damper fault and the ladder's enable swap, each at the four corners, and the controller's ramp jump | 306 s |
-| horizon_quad_crossings spec | 8 crossings of sparams, drive at both supply ends, model and buffer loop, and the ramp and level start-up at ff_hot_low | 1,011 s, beside the first |
-| hq_unit | DRC, LVS, extraction, the unit row at four corners on Magic's own extraction, and the layout fault | 813 s for its spec, beside the others |
+| horizon_quad spec | 4 locked corners of sparams (and at levels 0 to 2), model, startup, buffer loop, level start-up and ramp, 14 drive points and 5 mismatch samples, the controller's testbench and reset test, and the flow | 3,092 s |
+| horizon_quad faults | the start-up fault, both entries of the model fault, the damper fault and the ladder's enable swap, each at the four corners, and the controller's ramp jump | 758 s |
+| horizon_quad_crossings spec | 8 crossings of sparams, drive at both supply ends, model and buffer loop, and the ramp and level start-up at ff_hot_low | 2,529 s, beside the first |
+| hq_unit | DRC, LVS, extraction, the unit row at four corners on Magic's own extraction, and the layout fault | 307 s for its spec, after the crossings |
 
-The start-up fault holds a crossed pair of 300 fF, whose oscillating runs take about 5 minutes each, and it sets the length of the fault stage. The ramp corners set the length of both spec stages.
+The ramp corners set the length of both spec stages. A ramp corner's runs used 2,355 to 2,454 s of ngspice CPU, 1,952 to 2,130 s of it in the ramp itself. signoff started the ramps of signoff/horizon_quad.toml about 10 minutes after its own start, behind the decks, and each ramp bench ran for about 42 minutes. The start-up fault's four runs, one after another, stopped at the kick after 139 to 229 s of analysis each and read +15.4 to +18.9 dBm against the row's -50 dBm.
 
-The runs before it, with the ramp built:
+The aims are not met on this machine. The whole run used about 287 drive runs of CPU against an aim of 200, and the longest chain, a ramp corner, about 38. On 2 cores of this machine the same CPU alone would take more than 150 minutes, past CI's 120. The cuts that would bring it in, a cheaper ramp power-up and static runs among them, are not made.
+
+The runs on this machine before it:
+
+| Run | Wall time | What changed after it |
+|---|---|---|
+| first | stopped after 40 minutes, with hq_unit at SIGNOFF FAIL: the unit bench passed signoff's 30 minutes while 44 ngspice runs shared the 8 cores, five ramps at a raised priority among them | one run at a time in each bench, the configurations split over the cores, no raised priority, 120 minutes for the ramp |
+| second | 94 min 0 s, every configuration SIGNOFF PASS. The start-up fault's four runs took 397 to 588 s of analysis each, one after another, and the fault stage 2,003 s | the start-up deck's stop on a runaway output |
+
+The last run on the faster machine, with three configurations side by side at `signoff run -j 24` each and the ramp at a raised priority, took 24 min 44 s of wall time and 152 CPU minutes (822 tests).
+
+| Check | Wall time on the faster machine |
+|---|---|
+| horizon_quad spec | 1,104 s |
+| horizon_quad faults | 306 s |
+| horizon_quad_crossings spec | 1,011 s, beside the first |
+| hq_unit | 813 s for its spec, beside the others |
+
+The runs before it on the faster machine, with the ramp built:
 
 | Run | Wall time | What changed after it |
 |---|---|---|

@@ -90,7 +90,7 @@ The units expand slightly and offset part of the splitters' compression. At the 
 
 ## Start-up (startup bench)
 
-The supply and iref ramp in 50 ns, then the input and one gate of U1 get a kick of 1 mV, a raised cosine 100 ps wide, at 140 ns. Just before the kick the bench compares 40 bias nodes (both lines of hq_bias, every copy, each splitter's reference, buffer and bias node, the filtered supplies, every AC-coupled gate and the unit cascode gates) with the DC operating point. The residual is the largest of fourteen modes (differential and common-mode output, and the drain differences of every pair of units) over 230 to 250 ns.
+The supply and iref ramp in 50 ns, then the input and one gate of U1 get a kick of 1 mV, a raised cosine 100 ps wide, at 140 ns. Just before the kick the bench compares 40 bias nodes (both lines of hq_bias, every copy, each splitter's reference, buffer and bias node, the filtered supplies, every AC-coupled gate and the unit cascode gates) with the DC operating point. The residual is the largest of fourteen modes (differential and common-mode output, and the drain differences of every pair of units) over 230 to 250 ns. A run whose outp passes 0.25 V after the kick, about +4 dBm, stops there. Its residual is then read over the last 10 ns it reached and its growth against the 10 ns before. In the last CI run no run of the circuit as built stopped, and the planted start-up fault's runs stopped at the kick.
 
 | Corner | Residual (dBm) | Largest bias error at the kick (mV) | Node |
 |---|---|---|---|
