@@ -85,12 +85,16 @@ def read():
     return vectors
 
 
-def bias_at_kick(folder, early_window=EARLY_WINDOW):
+def read_log(folder):
     log = os.path.join(folder, "run.log")
     if not os.path.isfile(log):
-        raise ValueError(f"{log} does not exist, so the operating point cannot be checked")
-    if FALLBACK in open(log, errors="replace").read():
-        raise ValueError(f"{log} says '{FALLBACK}': the operating point failed and fell back to a transient op")
+        raise ValueError(f"{log} does not exist, so neither the operating point nor a stop can be checked")
+    return open(log, errors="replace").read()
+
+
+def bias_at_kick(folder, log, early_window=EARLY_WINDOW):
+    if FALLBACK in log:
+        raise ValueError(f"run.log says '{FALLBACK}': the operating point failed and fell back to a transient op")
 
     operating = bias.read_printed(os.path.join(folder, "startup_op.txt"))
     printed = bias.read_printed(os.path.join(folder, "startup_kick.txt"))
@@ -113,16 +117,13 @@ def bias_at_kick(folder, early_window=EARLY_WINDOW):
     return worst, errors, operating, settled
 
 
-def runaway_windows(folder, time, late_window):
+def runaway_windows(log, time, late_window):
     """The early and late windows of a run that the deck stopped, or None for a run that went on."""
-    log = os.path.join(folder, "run.log")
-    if not os.path.isfile(log):
-        raise ValueError(f"{log} does not exist, so it is unknown whether the run was stopped")
-    if STOPPED not in open(log, errors="replace").read():
+    if STOPPED not in log:
         return None
     end = time[-1]
     if end >= late_window[1]:
-        raise ValueError(f"{log} says the run was stopped, but its table reaches {end:g} s, past the late window")
+        raise ValueError(f"run.log says the run was stopped, but its table reaches {end:g} s, past the late window")
     if end - 2 * RUNAWAY_WINDOW < time[0]:
         raise ValueError(f"the run was stopped at {end:g} s, too early for two windows of {RUNAWAY_WINDOW:g} s")
     return (end - 2 * RUNAWAY_WINDOW, end - RUNAWAY_WINDOW), (end - RUNAWAY_WINDOW, end)
@@ -148,8 +149,10 @@ def measure(early_window=EARLY_WINDOW, late_window=LATE_WINDOW):
 
     # The floor is what the solver resolves at all. The level before the kick is no floor, since an
     # asymmetric circuit (a fault, a mismatch sample) already carries the ramp's response there.
-    floor = solver_floor_dbm(os.environ["SIGNOFF_DIR"])
-    stopped = runaway_windows(os.environ["SIGNOFF_DIR"], time, late_window)
+    folder = os.environ["SIGNOFF_DIR"]
+    floor = solver_floor_dbm(folder)
+    log = read_log(folder)
+    stopped = runaway_windows(log, time, late_window)
     early_measured, late_measured = stopped or (early_window, late_window)
 
     residual = {}
@@ -164,7 +167,7 @@ def measure(early_window=EARLY_WINDOW, late_window=LATE_WINDOW):
     # above it are judged, and the others print the stated sentinel.
     above = [name for name in signals if residual[name] > floor + MARGIN_DB]
     judged = {name: growth[name] if name in above else UNJUDGED_DB for name in signals}
-    worst, errors, operating, settled = bias_at_kick(os.environ["SIGNOFF_DIR"], early_window)
+    worst, errors, operating, settled = bias_at_kick(folder, log, early_window)
     figures = {
         "residual_dbm": max(residual.values()),
         "growth_db": max(judged.values()),
@@ -203,7 +206,7 @@ def main(arguments=None):
         return 1
 
     if stopped:
-        (early_start, early_stop), (late_start, late_stop) = stopped
+        (early_start, early_stop), (_, late_stop) = stopped
         print(f"startup_post: the deck stopped the run at {1e9 * late_stop:.3f} ns with the output past its "
               f"runaway level, so the growth is measured from {1e9 * early_start:.3f} to "
               f"{1e9 * early_stop:.3f} ns and the residual from there to the stop", file=sys.stderr)

@@ -338,13 +338,17 @@ def test_bias_sampled_away_from_the_kick_fails(tmp_path, sample):
 STOPPED_LOG = "Initial Transient Solution\n1 : condition met: stop  when time > 1e-07 when v(outp) > 0.25\n"
 
 
+def cut(vectors, stop):
+    kept = vectors["time"] <= stop
+    return {name: value[kept] for name, value in vectors.items()}
+
+
 def stopped_run(folder, differential, stop):
     # A run that the deck stopped: the table ends at the stop, and the log names the condition
     vectors = traces(matched_units=True)
     vectors["v(outp)"] = 0.9 + differential / 2
     vectors["v(outn)"] = 0.9 - differential / 2
-    kept = vectors["time"] <= stop
-    write(folder, {name: value[kept] for name, value in vectors.items()})
+    write(folder, cut(vectors, stop))
     write_bias(folder, log=STOPPED_LOG)
 
 
@@ -375,9 +379,7 @@ def test_stopped_run_reads_the_growth_before_the_stop(tmp_path):
 
 
 def test_short_table_without_a_stop_fails(tmp_path):
-    vectors = traces()
-    kept = vectors["time"] <= 150e-9
-    write(tmp_path, {name: value[kept] for name, value in vectors.items()})
+    write(tmp_path, cut(traces(), 150e-9))
     result, figures = run(tmp_path)
 
     assert result.returncode != 0
